@@ -15,7 +15,10 @@ frequency computed elsewhere: --fixed NAME=VALUE, or a line `NAME = VALUE` of a 
     echo "pole_p = $&fp" >> poles.txt        or        print pole_p > poles.txt
 Every value must be positive and every name given once.  Each --below-one NAME FILE is a loop
 that a switch breaks: it prints tpeak_NAME, the largest |T|, and fails unless |T| < 1 at every
-frequency.  Figures are printed only once all are in hand; exits non-zero on any failure.
+frequency.  Each --band NAME FILE is a loop whose |T| may rise above 1 in a band (a common-mode
+loop held by a switch): it prints pm_NAME_deg, the least margin over its unity crossings (180 -
+|angle T| at each), which joins the groups like a pair's margin, or tpeak_NAME when |T| stays
+below 1.  Figures are printed only once all are in hand; exits non-zero on any failure.
 
     loop_fit.py --pair main_t1 loop_main_t1.txt --pair main_t2 loop_main_t2.txt \\
                 --group main=pm_main_deg
@@ -87,6 +90,9 @@ def main(argv=None):
     p.add_argument("--below-one", nargs=2, action="append", default=[], metavar=("NAME", "FILE"),
                    help="a loop that a switch breaks: prints tpeak_NAME, the largest |T|, and "
                         "fails unless it stays below 1 at every frequency")
+    p.add_argument("--band", nargs=2, action="append", default=[], metavar=("NAME", "FILE"),
+                   help="a loop that may cross unity in a band: the least margin over its "
+                        "crossings, or its peak |T| when it stays below 1")
     a = p.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     # names, figures and fixed values are checked before any loop is read
@@ -123,6 +129,17 @@ def main(argv=None):
             raise ValueError(f"--below-one {name}: |T| reaches {peak:.4g}; the loop crosses "
                              "unity, so its margin must be measured with --pair")
         out.append(f"tpeak_{name} = {peak:.6g}")
+    for name, file in a.band:
+        if name in pair_names or name in margins:
+            raise ValueError(f"--band {name}: name given twice")
+        d = measure.read_wrdata(folder / file, 4)
+        T = d[:, 1] + 1j * d[:, 3]
+        pms, _ = measure.crossing_margins(d[:, 0], T)
+        if pms:
+            margins[name] = measure.worst(pms, "min")
+            out.append(f"pm_{name}_deg = {margins[name]:.6g}")
+        else:
+            out.append(f"tpeak_{name} = {measure.peak_loop_gain(d[:, 0], T):.6g}")
     for spec in a.group:
         prefix, sep, figure = spec.partition("=")
         if not sep or not prefix or not figure:

@@ -7,16 +7,16 @@
 # state) and pole_ugf_ratio (each cascode's pole over its booster's unity-gain frequency).
 # In reset the switches break each main loop (the outputs on vcmo, the virtual grounds on vcmi):
 # it never reaches |T| = 1, so it has no margin and no bandwidth; loop_fit prints its largest |T|
-# (tpeak_*) and fails should it reach 1. The CM loop in reset (cmc on vcmc through a switch) is
-# written by the deck but not judged here: it rises above |T| = 1 in a band at tt, ss_hot and
-# ss_cold, and a margin for such a band is not built yet (signoff/pending, cm_loop_reset).
+# (tpeak_*) and fails should it reach 1. The CM loop in reset (cmc on vcmc through a switch) can
+# rise above |T| = 1 in a band: its margin is the least over its crossings (--band), and joins
+# pm_cm_deg.
 set -euo pipefail
 here=$(dirname "$0")
 args=()
 for st in 0 1 2; do
   for k in 1 2; do
     if [ "$st" = 0 ]; then
-      args+=(--below-one "main${k}_s$st" "loop_s$st-m$k.txt")
+      args+=(--below-one "main${k}_s$st" "loop_s$st-m$k.txt" --band "cm${k}_s$st" "loop_s$st-c$k.txt")
     else
       args+=(--pair "main${k}_s$st" "loop_s$st-m$k.txt" --pair "cm${k}_s$st" "loop_s$st-c$k.txt")
     fi

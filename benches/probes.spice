@@ -1,29 +1,9 @@
-* benches/probes.spice - the filter with its probe pairs opened, for the OTA benches
-* (ota_dc, ota_noise, ota_loop). Included after benches/drive.spice and a clock.
-*
-* Every pair that the filter top joins is joined here through a probe: a 0 V source (the
-* voltage injection of a Tian probe, + on the side that the loop drives into) and a current
-* source into that side (the current injection). Both carry ac 0 until a deck alters them.
-*   main loops:  o*p/o*n (OTA input pins) from g*p/g*n (virtual grounds)
-*   boost loops: ncg/pcg (cascode gates) from nbo/pbo (booster outputs)
-*   CM loops:    co* (the OTA's cmc pin) from cf* (the CMFB's output)
-*
-* DC loops for the operating point (a switched-capacitor network has no DC path, and an OTA of
-* 80 dB cannot be held open-loop): a path across each integrating capacitor through a source
-* (Vdl*, which benches/opcheck.spice sets to the capacitor's voltage in the clocked transient),
-* and a source on each cmc pin (Vcmc1, Vcmc2, which opcheck.spice bisects until the output common
-* mode is vcm within 1 mV). Each path is a resistor that conducts at DC only: 1 Ohm in the
-* frozen solves (opcheck.spice sets it), 1e15 Ohm in the clocked transient where the loops must
-* not act, and always 1e15 Ohm in AC and noise runs (ngspice's ac= value) and noiseless
-* (noisy=0), so nothing in the fixture conducts at a measured frequency. (A 1 TH inductor in its
-* place stalled the transient's first step at the slow-hot and fast-cold corners.) Vsw* add a
-* differential output offset (the swing check).
-
+* the filter with its probe pairs opened, for ota_dc, ota_noise and ota_loop
 Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ready vcmi v1p v1n
 + g1p g1n o1p o1n cf1 co1 nbo1p nbo1n ncg1p ncg1n pbo1p pbo1n pcg1p pcg1n
 + g2p g2n o2p o2n cf2 co2 nbo2p nbo2n ncg2p ncg2n pbo2p pbo2n pcg2p pcg2n ariboost_core
 
-* ---- probes, integrator 1 ----
+* tian probes: 0 v source and current source, + on the driven side
 Vm1p o1p g1p dc 0 ac 0
 Vm1n o1n g1n dc 0 ac 0
 Im1p 0 o1p dc 0 ac 0
@@ -38,7 +18,6 @@ Ip1p 0 pcg1p dc 0 ac 0
 Ip1n 0 pcg1n dc 0 ac 0
 Vc1 co1 cf1 dc 0 ac 0
 Ic1 0 co1 dc 0 ac 0
-* ---- probes, integrator 2 ----
 Vm2p o2p g2p dc 0 ac 0
 Vm2n o2n g2n dc 0 ac 0
 Im2p 0 o2p dc 0 ac 0
@@ -54,21 +33,115 @@ Ip2n 0 pcg2n dc 0 ac 0
 Vc2 co2 cf2 dc 0 ac 0
 Ic2 0 co2 dc 0 ac 0
 
-* ---- DC loops, integrator 1 (C_A from v1p to g1n and from v1n to g1p) ----
-Rd1p v1p ld1p 1e15 ac=1e15 noisy=0
-Vdl1p ld1p ed1p dc -0.3
+* dc-only paths: 1 ohm in the frozen solves, 1e15 in the transient, open and silent in ac and noise
+.subckt dcpath a b
+R a b 1e15 ac=1e15 noisy=0
+.ends dcpath
+
+* integrating capacitors held at their clocked voltage (vdl), plus an output offset (vsw)
+Xd1p v1p ld1p dcpath
+Vdl1p ld1p ed1p dc 0
 Vsw1p ed1p g1n dc 0
-Rd1n v1n ld1n 1e15 ac=1e15 noisy=0
-Vdl1n ld1n ed1n dc -0.3
+Xd1n v1n ld1n dcpath
+Vdl1n ld1n ed1n dc 0
 Vsw1n ed1n g1p dc 0
-Rc1 co1 lc1 1e15 ac=1e15 noisy=0
-Vcmc1 lc1 0 dc 0.5
-* ---- DC loops, integrator 2 (C_B from voutp to g2n and from voutn to g2p) ----
-Rd2p voutp ld2p 1e15 ac=1e15 noisy=0
-Vdl2p ld2p ed2p dc -0.3
+Xd2p voutp ld2p dcpath
+Vdl2p ld2p ed2p dc 0
 Vsw2p ed2p g2n dc 0
-Rd2n voutn ld2n 1e15 ac=1e15 noisy=0
-Vdl2n ld2n ed2n dc -0.3
+Xd2n voutn ld2n dcpath
+Vdl2n ld2n ed2n dc 0
 Vsw2n ed2n g2p dc 0
-Rc2 co2 lc2 1e15 ac=1e15 noisy=0
-Vcmc2 lc2 0 dc 0.5
+
+* cmc servo: cmc = vcok + 10 x (output cm - vcmk), within the rails; vcok and vcmk are the
+* clocked cmc and output cm
+Xc1 co1 lc1 dcpath
+Vco1 k1 0 dc 0.3
+Vcmt1 t1 0 dc 0.6
+Bc1 lc1 0 V = min(max(v(k1) + 10*((v(v1p) + v(v1n))/2 - v(t1)), 0), v(vdd))
+Xc2 co2 lc2 dcpath
+Vco2 k2 0 dc 0.3
+Vcmt2 t2 0 dc 0.6
+Bc2 lc2 0 V = min(max(v(k2) + 10*((v(voutp) + v(voutn))/2 - v(t2)), 0), v(vdd))
+
+* bootstrapped gates held at their clocked level (a dc solve holds no bootstrap charge)
+.subckt bghold g
+R g h 1e15 ac=1e15 noisy=0
+V h 0 dc 0
+.ends bghold
+* the references too: the switches' charge moves vcmi, vcmo and vcmc in the clocked filter
+Xrf1 vcmi bghold
+Xrf2 vcm bghold
+Xrf3 xdut.vcmc bghold
+.save v(vcmi) v(vcm) v(xdut.vcmc)
+Xbg1 xdut.xi1.xs1p.g bghold
+Xbg2 xdut.xi1.xs1n.g bghold
+Xbg3 xdut.xi1.xs1cp.g bghold
+Xbg4 xdut.xi1.xs1cn.g bghold
+Xbg5 xdut.xi1.xs4p.g bghold
+Xbg6 xdut.xi1.xs4n.g bghold
+Xbg7 xdut.xi1.xs4cp.g bghold
+Xbg8 xdut.xi1.xs4cn.g bghold
+Xbg9 xdut.xi1.xsdp.g bghold
+Xbg10 xdut.xi1.xsdn.g bghold
+Xbg11 xdut.xi1.xsop1.g bghold
+Xbg12 xdut.xi1.xsop2.g bghold
+Xbg13 xdut.xi1.xson1.g bghold
+Xbg14 xdut.xi1.xson2.g bghold
+Xbg15 xdut.xi1.xcmfb.xs1p.g bghold
+Xbg16 xdut.xi1.xcmfb.xs1n.g bghold
+Xbg17 xdut.xi1.xcmfb.xs3p.g bghold
+Xbg18 xdut.xi1.xcmfb.xs3n.g bghold
+Xbg19 xdut.xi2.xs5p.g bghold
+Xbg20 xdut.xi2.xs5n.g bghold
+Xbg21 xdut.xi2.xs5cp.g bghold
+Xbg22 xdut.xi2.xs5cn.g bghold
+Xbg23 xdut.xi2.xs6p.g bghold
+Xbg24 xdut.xi2.xs6n.g bghold
+Xbg25 xdut.xi2.xs6cp.g bghold
+Xbg26 xdut.xi2.xs6cn.g bghold
+Xbg27 xdut.xi2.xsdp.g bghold
+Xbg28 xdut.xi2.xsdn.g bghold
+Xbg29 xdut.xi2.xsop1.g bghold
+Xbg30 xdut.xi2.xsop2.g bghold
+Xbg31 xdut.xi2.xson1.g bghold
+Xbg32 xdut.xi2.xson2.g bghold
+Xbg33 xdut.xi2.xcmfb.xs1p.g bghold
+Xbg34 xdut.xi2.xcmfb.xs1n.g bghold
+Xbg35 xdut.xi2.xcmfb.xs3p.g bghold
+Xbg36 xdut.xi2.xcmfb.xs3n.g bghold
+.save v(xdut.xi1.xs1p.g) @n.xdut.xi1.xs1p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs1p.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xs1n.g) @n.xdut.xi1.xs1n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs1n.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xs1cp.g) @n.xdut.xi1.xs1cp.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs1cp.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xs1cn.g) @n.xdut.xi1.xs1cn.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs1cn.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xs4p.g) @n.xdut.xi1.xs4p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs4p.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xs4n.g) @n.xdut.xi1.xs4n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs4n.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xs4cp.g) @n.xdut.xi1.xs4cp.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs4cp.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xs4cn.g) @n.xdut.xi1.xs4cn.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs4cn.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xsdp.g) @n.xdut.xi1.xsdp.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xsdp.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xsdn.g) @n.xdut.xi1.xsdn.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xsdn.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xsop1.g) @n.xdut.xi1.xsop1.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xsop1.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xsop2.g) @n.xdut.xi1.xsop2.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xsop2.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xson1.g) @n.xdut.xi1.xson1.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xson1.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xson2.g) @n.xdut.xi1.xson2.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xson2.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xcmfb.xs1p.g) @n.xdut.xi1.xcmfb.xs1p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xcmfb.xs1p.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xcmfb.xs1n.g) @n.xdut.xi1.xcmfb.xs1n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xcmfb.xs1n.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xcmfb.xs3p.g) @n.xdut.xi1.xcmfb.xs3p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xcmfb.xs3p.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xcmfb.xs3n.g) @n.xdut.xi1.xcmfb.xs3n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xcmfb.xs3n.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xs5p.g) @n.xdut.xi2.xs5p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs5p.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xs5n.g) @n.xdut.xi2.xs5n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs5n.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xs5cp.g) @n.xdut.xi2.xs5cp.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs5cp.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xs5cn.g) @n.xdut.xi2.xs5cn.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs5cn.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xs6p.g) @n.xdut.xi2.xs6p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs6p.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xs6n.g) @n.xdut.xi2.xs6n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs6n.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xs6cp.g) @n.xdut.xi2.xs6cp.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs6cp.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xs6cn.g) @n.xdut.xi2.xs6cn.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs6cn.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xsdp.g) @n.xdut.xi2.xsdp.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xsdp.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xsdn.g) @n.xdut.xi2.xsdn.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xsdn.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xsop1.g) @n.xdut.xi2.xsop1.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xsop1.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xsop2.g) @n.xdut.xi2.xsop2.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xsop2.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xson1.g) @n.xdut.xi2.xson1.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xson1.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xson2.g) @n.xdut.xi2.xson2.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xson2.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xcmfb.xs1p.g) @n.xdut.xi2.xcmfb.xs1p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xcmfb.xs1p.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xcmfb.xs1n.g) @n.xdut.xi2.xcmfb.xs1n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xcmfb.xs1n.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xcmfb.xs3p.g) @n.xdut.xi2.xcmfb.xs3p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xcmfb.xs3p.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xcmfb.xs3n.g) @n.xdut.xi2.xcmfb.xs3n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xcmfb.xs3n.xmp.nsg13_lv_pmos[gds]

@@ -196,6 +196,32 @@ def peak_loop_gain(f, T):
     return float(np.max(np.abs(T)))
 
 
+def crossing_margins(f, T):
+    """Phase margin (deg) at every frequency where |T| passes through 1, lowest first.
+
+    For a loop whose |T| is below 1 at DC and rises above it in a band (a common-mode loop held
+    by a switch), so that loop_margin's single crossover does not apply. At each crossing the
+    margin is the distance of T from the critical point -1: 180 - |angle(T)|, angle in
+    (-180, 180]. Returns (margins, frequencies), both empty when |T| never reaches 1.
+    """
+    f, T = _loop_record(f, T)
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ValueError("f must hold positive, increasing frequencies")
+    mag = np.abs(T)
+    if np.any(mag <= 0):
+        raise ValueError("magnitude must be positive")
+    lm = np.log(mag)
+    margins, freqs = [], []
+    for i in np.flatnonzero(np.sign(lm[:-1]) * np.sign(lm[1:]) < 0):
+        x = lm[i] / (lm[i] - lm[i + 1])
+        fc = float(np.exp(np.log(f[i]) + x * (np.log(f[i + 1]) - np.log(f[i]))))
+        dph = np.angle(T[i + 1] / T[i])
+        ang = np.degrees(np.angle(T[i] * np.exp(1j * x * dph)))
+        margins.append(180.0 - abs(float(ang)))
+        freqs.append(fc)
+    return margins, freqs
+
+
 def worst(values, kind):
     """The least ('min') or largest ('max') of values; raises on an empty list or a NaN."""
     if kind not in ("min", "max"):

@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 REPO = Path(__file__).resolve().parent.parent
@@ -116,3 +117,25 @@ def test_missing_and_garbled_files_fail(tmp_path, script, args, garbled):
     assert proc.returncode != 0 and not proc.stdout.strip()
     if garbled:
         assert run(script, CASES / garbled, args).returncode != 0
+
+
+def write_loop(path, f, T):
+    rows = [f"{x:.9e} {t.real:.9e} {x:.9e} {t.imag:.9e}" for x, t in zip(f, T)]
+    path.write_text("\n".join(rows) + "\n", encoding="utf-8")
+
+
+def test_loop_fit_band_joins_its_group(tmp_path):
+    f = np.logspace(1, 9, 2001)
+    s = 1j * f
+    band = 10 * s / (s + 1e3) * 1e6 / (s + 1e6) * np.exp(-1j * np.radians(150))
+    write_loop(tmp_path / "band.txt", f, band)
+    write_loop(tmp_path / "low.txt", f, 0.05 * band)
+    (tmp_path / "cm.txt").write_text((CASES / "loop_fit" / "loop_cm.txt").read_text())
+    args = ["--pair", "cm_a", "cm.txt", "--band", "cm_b", "band.txt", "--band", "cm_c", "low.txt",
+            "--group", "cm=pm_cm_deg"]
+    got = figures(run("loop_fit.py", tmp_path, args))
+    # crossings at 114.26 and 54.26 deg: the least joins the group
+    assert got["pm_cm_b_deg"] == pytest.approx(54.26, abs=0.2)
+    assert got["pm_cm_deg"] == pytest.approx(min(54.26, got["pm_cm_a_deg"]), abs=0.2)
+    assert got["tpeak_cm_c"] == pytest.approx(0.05 * 10 * 0.999, rel=0.01)
+    assert "pm_cm_c_deg" not in got

@@ -230,3 +230,54 @@ def test_worst_failures():
         ms.worst([1.0, float("nan"), 0.5], "min")
     with pytest.raises(ValueError):
         ms.worst([1.0, 2.0], "least")
+
+
+# ---- crossing_margins ----
+
+def band_loop(f, k, phase_deg):
+    """|T| = k * s/(s + p1) * p2/(s + p2), a band above 1 between about p1 k and p2, times a
+    fixed extra phase."""
+    s = 1j * f
+    return k * s / (s + 1e3) * 1e6 / (s + 1e6) * np.exp(1j * np.radians(phase_deg))
+
+
+def test_crossing_margins_band_known_answer():
+    f = np.logspace(1, 9, 2001)
+    T = band_loop(f, 10.0, -150.0)
+    pm, fc = ms.crossing_margins(f, T)
+    assert len(pm) == 2
+    # lower crossing near 1e3/sqrt(99): phase -150 + 90 - atan(0.1005); upper near 1e7:
+    # -150 - atan(9.95), wrapped to +125.7
+    lo = T[np.argmin(abs(f - fc[0]))]
+    hi = T[np.argmin(abs(f - fc[1]))]
+    assert fc[0] == pytest.approx(1e3 / math.sqrt(99), rel=0.01)
+    assert fc[1] == pytest.approx(math.sqrt(99) * 1e6, rel=0.01)
+    assert pm[0] == pytest.approx(180 - abs(np.degrees(np.angle(lo))), abs=0.5)
+    assert pm[1] == pytest.approx(180 - abs(np.degrees(np.angle(hi))), abs=0.5)
+    assert pm[0] == pytest.approx(180 - abs(-150 + 90 - 5.74), abs=0.2)
+    assert pm[1] == pytest.approx(180 - abs(-150 - 84.26 + 360), abs=0.2)
+
+
+def test_crossing_margins_unequal_in_both_orders():
+    f = np.logspace(1, 9, 2001)
+    a, _ = ms.crossing_margins(f, band_loop(f, 10.0, -150.0))
+    b, _ = ms.crossing_margins(f, band_loop(f, 10.0, 150.0))
+    # the same band mirrored in phase: the small margin moves from one crossing to the other
+    assert a[0] > a[1] and b[0] < b[1]
+    assert min(a) == pytest.approx(min(b), abs=0.5)
+
+
+def test_crossing_margins_below_one_is_empty():
+    f = np.logspace(1, 9, 201)
+    assert ms.crossing_margins(f, band_loop(f, 0.5, 0.0)) == ([], [])
+
+
+@pytest.mark.parametrize("f, T", [
+    ([1, 2], [2, 0.5]),                         # too short
+    ([1, 2, 3], [2, np.nan, 0.5]),              # NaN
+    ([1, 3, 2], [2, 1.5, 0.5]),                 # not increasing
+    ([1, 2, 3], [2, 0, 0.5]),                   # zero magnitude
+])
+def test_crossing_margins_garbled_raises(f, T):
+    with pytest.raises(ValueError):
+        ms.crossing_margins(f, T)
