@@ -1,0 +1,19 @@
+# make -C layout: the core's GDS in ../build/layout, its rule figures and its picture
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON ?= python3
+B := ../build/layout
+
+.PHONY: all gds rules png
+all: gds rules
+
+gds: $(B)/ota.gds
+$(B)/ota.gds: ota.tcl
+	mkdir -p $(B)
+	cd .. && OTA_GDS=build/layout/ota_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/layout/ota.log 2>&1 </dev/null
+	$(PYTHON) fix_gds.py $(B)/ota_magic.gds $@
+
+rules: $(B)/ota.gds
+	$(PYTHON) rules.py $<
+
+png: $(B)/ota.gds
+	$(PYTHON) png.py $< ota.png 1000 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
