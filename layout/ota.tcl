@@ -51,7 +51,11 @@ proc make {gen params names} {
     pushstack $def
     select top cell
     lassign [box values] cx1 cy1 cx2 cy2
-    set info [dict create def $def w [expr {$cx2-$cx1}] h [expr {$cy2-$cy1}]]
+    # a generated cell is placed by its fixed box, which may lie inside its shapes
+    set fb [property FIXED_BBOX]
+    if {$fb eq {}} { set fb [list $cx1 $cy1] }
+    set info [dict create def $def w [expr {$cx2-$cx1}] h [expr {$cy2-$cy1}] \
+        dx [expr {[lindex $fb 0]-$cx1}] dy [expr {[lindex $fb 1]-$cy1}]]
     foreach n $names {
         set p {}
         foreach alt [split $n |] {
@@ -85,7 +89,9 @@ set drops {}
 set m4x {}
 proc place {name info x y} {
     set ::el($name) [dict merge $info [dict create x $x y $y]]
-    bx $x $y $x $y
+    set px [expr {$x + [dict get $info dx]}]
+    set py [expr {$y + [dict get $info dy]}]
+    bx $px $py $px $py
     getcell [dict get $info def]
     identify $name
 }
