@@ -26,7 +26,8 @@ proc pt {layer x1 y1 x2 y2} {
     bx $x1 $y1 $x2 $y2
     paint $layer
 }
-proc via {type x y {h 0.15}} { pt $type [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+# a via pad long enough for the metals' least area (0.144 um2)
+proc via {type x y {h 0.15} {v 0.25}} { pt $type [expr {$x-$h}] [expr {$y-$v}] [expr {$x+$h}] [expr {$y+$v}] }
 proc vline {layer x y1 y2} { pt $layer [expr {$x-$::vw/2}] $y1 [expr {$x+$::vw/2}] $y2 }
 proc hline {layer y x1 x2 {w 0.3}} { pt $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
 
@@ -119,6 +120,14 @@ proc mos {name nets {style auto}} {
     set right [expr {[dict get $e x] + [dict get $e w]}]
     set ybot [expr {$yc - $fw/2 + 0.15}]
     set ytop [expr {$yc + $fw/2 - 0.15}]
+    # the generator's pads on a narrow finger are under metal1's least area
+    if {$fw < 0.6} {
+        for {set k 0} {$k <= $nf} {incr k} {
+            set cx [expr {$x0 + $k*$pitch}]
+            if {$type eq "n"} { pt metal1 [expr {$cx-0.15}] [expr {$yc-0.5}] [expr {$cx+0.15}] [expr {$yc+0.1}] } \
+            else { pt metal1 [expr {$cx-0.15}] [expr {$yc-0.1}] [expr {$cx+0.15}] [expr {$yc+0.5}] }
+        }
+    }
     foreach {term parity} {d 0 s 1} {
         set net [dict get $nets $term]
         set cols {}
@@ -156,7 +165,9 @@ proc mos {name nets {style auto}} {
     if {$style eq "m4"} {
         while {![m4free $gxr]} { set gxr [expr {$gxr + 0.75}] }
     }
-    hline metal1 $gy [expr {$x0 + $pitch/2 - 0.15}] [expr {$gxr + 0.15}] 0.21
+    # a narrow bar set off from the contacts, clear of the source and drain pads
+    set off [expr {$type eq "n" ? 0.05 : -0.05}]
+    hline metal1 [expr {$gy + $off}] [expr {$x0 + $pitch/2 - 0.15}] [expr {$gxr + 0.15}] 0.16
     via via1 $gxr $gy
     if {$net eq "vss"} {
         vline metal2 $gxr $vssy $gy
@@ -171,15 +182,13 @@ proc mos {name nets {style auto}} {
     }
 }
 
-# poly resistor: both heads rise on metal2, the lower one beside the body
+# poly resistor: both heads (metal2 already) rise on metal2, the lower one beside the body
 proc res {name a b} {
     lassign [pos $name R1] x1 y1
     lassign [pos $name R2] x2 y2
-    via via1 $x1 $y1
     drop $a m2 $x1 $y1
     set xs [expr {$x2 + 0.6}]
-    via via1 $x2 $y2
-    hline metal2 $y2 $x2 [expr {$xs + 0.15}]
+    hline metal2 $y2 $x2 [expr {$xs + 0.1}]
     drop $b m2 $xs $y2
 }
 
@@ -322,7 +331,7 @@ proc rowwidth {row} {
 }
 # pair block: upper units [xm1a xm2a] rise on metal2, lower [xm2b xm1b] rise on metal4;
 # one dummy finger at each end of each row
-set pw [expr {2*[dict get $dum w] + 2*[dict get $pair w] + 3*$gap}]
+set pw [expr {2*[dict get $dum w] + 2*[dict get $pair w] + 4*$gap}]
 set half_n [expr {[rowwidth $nl] + $gap}]
 set half_p [rowwidth $pl]
 set xc [expr {max($half_n + $pw/2.0, $half_p + $gap)}]
@@ -448,10 +457,10 @@ foreach d $drops {
     set ty $ty_($net)
     if {$layer eq "m2"} {
         vline metal2 $x $y $ty
-        via via2 $x $ty
+        via via2 $x $ty 0.15 0.15
     } else {
         vline metal4 $x $ty $y
-        via via3 $x $ty
+        via via3 $x $ty 0.15 0.15
     }
 }
 
@@ -466,7 +475,7 @@ set xmin [expr {$xmin - 5.0}]
 set xmax [expr {$xmax + 1.5}]
 pt psc $xmin [expr {$vssy - 0.2}] $xmax [expr {$vssy + 0.2}]
 pt metal1 $xmin [expr {$vssy - 0.3}] $xmax [expr {$vssy + 0.3}]
-pt nwell $xmin [expr {$ypb - 0.8}] $xmax [expr {$vddy + 1.0}]
+pt nwell [expr {$xmin - 0.6}] [expr {$ypb - 0.8}] [expr {$xmax + 0.6}] [expr {$vddy + 1.0}]
 pt nsc $xmin [expr {$vddy - 0.2}] $xmax [expr {$vddy + 0.2}]
 pt metal1 $xmin [expr {$vddy - 0.3}] $xmax [expr {$vddy + 0.3}]
 
