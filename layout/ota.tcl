@@ -315,8 +315,8 @@ proc half {s} {
               [list xmns$i $sink m [list d ncs$s g cmc s vss]] \
               [list xmt$i $tail m [list d tail g vbn s vss]]]]
     set prow [concat \
-        [group xbp$bpi [dict get $bp $s] [bp_p]] \
         [group xbn$bpi [dict get $bn $s] [bn_p]] \
+        [group xbp$bpi [dict get $bp $s] [bp_p]] \
         [list [list xmpc$i $pcas m [list d out$s g pcg_$s s fold$s]] \
               [list xmps$i $psrc m [list d fold$s g vbp s vdd]]]]
     return [list $nrow $prow]
@@ -366,13 +366,16 @@ foreach {n x} [concat [rowx $nl $nx0l -1] [rowx $nr $nx0r 1]] {
     place $n [lindex $item($n) 1] $x 0
 }
 set yl 0
-set yu [expr {[dict get $pair h] + 1.6}]
+set yu [expr {[dict get $pair h] + 2.6}]
 set x [expr {$nx0l + $gap/2}]
 foreach {lo up info} [list xdl1 xdu1 $dum xm2b xm1a $pair xm1b xm2a $pair xdr1 xdu2 $dum] {
     place $lo $info $x $yl
     place $up $info $x $yu
     set x [expr {$x + [dict get $info w] + $gap}]
 }
+# substrate tie between the pair's rows: the upper row's far edge would lie 19.3 um from the vss tie
+set ytie [expr {[dict get $pair h] + 1.3}]
+pt psc [expr {$nx0l + $gap/2}] [expr {$ytie - 0.2}] [expr {$nx0r - $gap/2}] [expr {$ytie + 0.2}]
 set ntop 0
 foreach n [array names el] { set ntop [expr {max($ntop, [dict get $el($n) y] + [dict get $el($n) h])}] }
 
