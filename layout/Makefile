@@ -16,4 +16,4 @@ rules: $(B)/ota.gds
 	$(PYTHON) rules.py $<
 
 png: $(B)/ota.gds
-	$(PYTHON) png.py $< ota.png 1000 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+	$(PYTHON) png.py $< ota.png 1600 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp

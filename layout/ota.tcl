@@ -1,8 +1,4 @@
-# ota core with its four boosters, from the kit's device generators
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota.tcl
-# nmos row at the bottom over a vss tie, pmos row on top under a vdd tie, one wiring channel
-# between them: nmos terminals rise on metal2, pmos terminals fall on metal4, each net one
-# metal3 track. sizes as in cells/ota.spice, cells/booster_n.spice, cells/booster_p.spice
+# ota core with its four boosters, from the kit's device generators (make -C layout)
 
 set out [expr {[info exists env(OTA_GDS)] ? $env(OTA_GDS) : "build/layout/ota.gds"}]
 file mkdir [file dirname $out]
@@ -223,7 +219,7 @@ proc cap {name top bot} {
     }
 }
 
-# ---- sizes (per finger), read from the cells by hand ----
+# ---- sizes per finger, read by hand from cells/ota.spice, booster_n.spice, booster_p.spice ----
 # core
 set pair  [mosinfo n 8 1 6]     ;# xm1, xm2: 96u/1u ng=12, four units of six fingers
 set dum   [mosinfo n 8 1 1]
@@ -273,6 +269,8 @@ proc bp_p {} {
 }
 
 # ---- rows: left half from the outside in; the right half is its mirror image ----
+# nmos row over a vss tie, pmos row under a vdd tie, one wiring channel between them: nmos
+# terminals rise on metal2, pmos terminals fall on metal4, each net has one metal3 track
 # booster ports: in, out, vbcn/vbcp from the core; other nets are the booster's own
 proc bnets {prefix ports nets} {
     set m {}
@@ -289,14 +287,8 @@ proc bnets {prefix ports nets} {
 proc group {prefix ports items} {
     set g {}
     foreach {n info nets} $items {
-        set flat {}
         if {[dict exists $nets c]} { set kind c } elseif {[dict exists $nets r]} { set kind r } else { set kind m }
-        if {$kind eq "m"} {
-            set flat [bnets $prefix $ports $nets]
-        } else {
-            set flat [bnets $prefix $ports $nets]
-        }
-        lappend g [list ${prefix}_$n $info $kind $flat]
+        lappend g [list ${prefix}_$n $info $kind [bnets $prefix $ports $nets]]
     }
     return $g
 }
@@ -360,7 +352,6 @@ proc rowx {row x0 dir} {
 # nmos row
 set nx0l [expr {$xc - $pw/2.0}]
 set nx0r [expr {$xc + $pw/2.0}]
-set items {}
 foreach it [concat $nl $nr] { set item([lindex $it 0]) $it }
 foreach {n x} [concat [rowx $nl $nx0l -1] [rowx $nr $nx0r 1]] {
     place $n [lindex $item($n) 1] $x 0
