@@ -1,6 +1,6 @@
 * ota core alone, dc gain loaded as integrator 1 loads it
-* the integrating capacitors (2 pF) and the input side (0.86 pF) give a feedback factor of 0.7;
-* the dc loops are closed through 1 TH inductors, open at 10 hz
+* 2 pF integrating capacitors over 0.86 pF on the input side: a feedback factor of 0.7 less the
+* pair's own gate capacitance; the dc loops close through 1 TH inductors, open at 10 hz
 Vsup vdd 0 {vdd}
 Iref vdd iref 10u
 Xbias vdd 0 iref vbn vbp vbcn vbcp vcmo vcmi vcmc bias
