@@ -1,40 +1,46 @@
-* benches/startup.sp - start-up from a supply ramp, clocks and reference running
-* The supply ramps from 0 to vdd in 1 us; the clocks, en and iref follow it (benches/drive.spice
-* scales them by the supply). en stays low (the integrators in reset) until 1.5 us: the supply
-* is valid and phase 1 has run four periods. Every signal is sampled once a period late in phase
-* 2 (95 ns) over 8 us; benches/startup_fit.py prints each one's start-up time (the time after
-* which it stays within its band of its final value: 1 mV for the bias lines, 2 mV for the
-* booster outputs and the output common modes) and t_ready_us, the largest.
-* DR-12, the levels when reset lets go: lv_* are integrator 1's output common mode and
-* differential, and its boosters' outputs, one period after en rises.
-.param t_en=1.5u
-Vsup vdd 0 pwl(0 0 1u {vdd})
-Vsig vd 0 0
+* start-up from a supply ramp, clocks and reference running, an input offset held through a long
+* reset: en low until t_en (vdd valid, four periods, then sixteen held in reset)
+.param t_en=3u t_ramp=1u t_stop=9u vin_dc=0.1
+.csparam t_en={t_en}
+.csparam t_stop={t_stop}
+Vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
+Vsig vd 0 {vin_dc}
 .include clock10m.spice
 .include drive.spice
 .include ../cells/ariboost.spice
 Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ready ariboost
-.save v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbcn) v(xdut.xcore.vbcp) v(vcm)
+.save v(vdd) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbcn) v(xdut.xcore.vbcp) v(vcm)
 + v(xdut.vcmi) v(xdut.xcore.vcmc) v(xdut.nb1p) v(xdut.nb1n) v(xdut.pb1p) v(xdut.pb1n)
 + v(xdut.nb2p) v(xdut.nb2n) v(xdut.pb2p) v(xdut.pb2n) v(xdut.v1p) v(xdut.v1n) v(voutp) v(voutn)
++ v(xdut.xcore.xi1.xota.ncsp) v(xdut.xcore.xi1.xota.ncsn) v(xdut.xcore.xi1.xota.foldp)
++ v(xdut.xcore.xi1.xota.foldn) v(xdut.xcore.xi2.xota.ncsp) v(xdut.xcore.xi2.xota.ncsn)
++ v(xdut.xcore.xi2.xota.foldp) v(xdut.xcore.xi2.xota.foldn) v(vinp) v(vinn)
 .control
 set num_threads = 1
-* start-up is judged to 1 mV bands: reltol 1e-3 is enough, and twice as fast as the 1e-4 of the response benches
+* bands of 1 mv: reltol 1e-3 is enough
 option reltol=1e-3
-tran 0.5n 8u
+let tstop = t_stop
+tran 0.5n $&tstop
 let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2
 let cm2 = (v(voutp) + v(voutn))/2
-linearize v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbcn) v(xdut.xcore.vbcp) v(vcm) v(xdut.vcmi) v(xdut.xcore.vcmc) v(xdut.nb1p) v(xdut.nb1n) v(xdut.pb1p) v(xdut.pb1n) v(xdut.nb2p) v(xdut.nb2n) v(xdut.pb2p) v(xdut.pb2n) cm1 cm2
-wrdata startup.txt v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbcn) v(xdut.xcore.vbcp) v(vcm) v(xdut.vcmi) v(xdut.xcore.vcmc) v(xdut.nb1p) v(xdut.nb1n) v(xdut.pb1p) v(xdut.pb1n) v(xdut.nb2p) v(xdut.nb2n) v(xdut.pb2p) v(xdut.pb2n) cm1 cm2
-.endc
-.control
-setplot tran1
-meas tran lv_cm1 find cm1 at=1.695u
-meas tran lv_d1p find v(xdut.v1p) at=1.695u
-meas tran lv_d1n find v(xdut.v1n) at=1.695u
-let lv_diff1_mv = (lv_d1p - lv_d1n)*1000
-meas tran lv_nb1p find v(xdut.nb1p) at=1.695u
-meas tran lv_pb1p find v(xdut.pb1p) at=1.695u
-print lv_cm1 lv_diff1_mv lv_nb1p lv_pb1p
+let d1 = v(xdut.v1p) - v(xdut.v1n)
+let vod = v(voutp) - v(voutn)
+let vid = v(vinp) - v(vinn)
+set sig = ( v(vdd) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbcn) v(xdut.xcore.vbcp) v(vcm) v(xdut.vcmi) v(xdut.xcore.vcmc) v(xdut.nb1p) v(xdut.nb1n) v(xdut.pb1p) v(xdut.pb1n) v(xdut.nb2p) v(xdut.nb2n) v(xdut.pb2p) v(xdut.pb2n) cm1 cm2 v(xdut.xcore.xi1.xota.ncsp) v(xdut.xcore.xi1.xota.ncsn) v(xdut.xcore.xi1.xota.foldp) v(xdut.xcore.xi1.xota.foldn) v(xdut.xcore.xi2.xota.ncsp) v(xdut.xcore.xi2.xota.ncsn) v(xdut.xcore.xi2.xota.foldp) v(xdut.xcore.xi2.xota.foldn) )
+wrdata startup.txt $sig
+* leaving reset: output common mode against vcm and differential, one period after en rises
+let tl = t_en + 195n
+meas tran lv_cm1 find cm1 at=$&tl
+meas tran lv_vcm find v(vcm) at=$&tl
+meas tran lv_d1 find d1 at=$&tl
+let lv_cm1_mv = (lv_cm1 - lv_vcm)*1000
+let lv_diff1_mv = lv_d1*1000
+print lv_cm1_mv lv_diff1_mv
+* the filter works after the long reset: unity dc gain on the held offset, last microsecond
+let t1 = t_stop - 1u
+meas tran vo_dc avg vod from=$&t1 to=$&tstop
+meas tran vi_dc avg vid from=$&t1 to=$&tstop
+let dc_err_pct = (vo_dc/vi_dc - 1)*100
+print dc_err_pct
 .endc
 .end

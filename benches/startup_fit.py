@@ -11,6 +11,12 @@ or --band NAME=MV for that signal); a signal within its band from the first samp
 Prints t_<NAME>_us for each signal, then t_ready_us, the largest.  Exits non-zero on any
 failure, and when a signal is still outside its band one period before --t-end.
 
+--off-rails NAME ... are signals that must stay off both rails once the supply is valid (booster
+outputs, and the nodes the boosters hold: a booster that sits railed or dead shows there): every
+point of the record from --t-valid to --t-end lies at least --rail-mv from 0 and from --vdd.
+Prints rail_margin_mv, the least distance to a rail over those signals; below --rail-mv it
+fails and names the distance.
+
     startup_fit.py --names vbn vboost_p vboost_n vcmo --t-phase 95e-9 --band-mv 2 \\
                    --band vboost_p=5 --band vboost_n=5
 """
@@ -65,6 +71,15 @@ def bands(names, default_mv, overrides):
     return out
 
 
+def rail_margin(y, vdd):
+    """Least distance of y to 0 or to vdd (a value, or a record beside y), V; negative once y
+    passes a rail."""
+    y = np.asarray(y, dtype=float)
+    if y.size == 0 or not np.all(np.isfinite(y)):
+        raise ValueError("empty record or NaN")
+    return float(min(y.min(), np.min(vdd - y)))
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     p.add_argument("--file", default="startup.txt")
@@ -75,7 +90,17 @@ def main(argv=None):
     p.add_argument("--band", action="append", default=[], metavar="NAME=MV",
                    help="settling band of one signal, mV")
     p.add_argument("--t-end", type=float, help="last sample time, s (default: the record's end)")
+    p.add_argument("--off-rails", nargs="+", default=[], metavar="NAME",
+                   help="signals that must stay off both rails from --t-valid on")
+    p.add_argument("--t-valid", type=float, help="time the supply is valid, s")
+    p.add_argument("--vdd", help="supply: a value in V, or the name of its signal in --names")
+    p.add_argument("--rail-mv", type=float, default=50.0, help="least distance to a rail, mV")
     a = p.parse_args(argv)
+    if a.off_rails and (a.t_valid is None or a.vdd is None):
+        raise ValueError("--off-rails needs --t-valid and --vdd")
+    unknown = [n for n in a.off_rails if n not in a.names]
+    if unknown:
+        raise ValueError(f"--off-rails {', '.join(unknown)}: not in --names")
     for name in a.names:
         if not NAME.fullmatch(name) or name == "ready":
             raise ValueError(f"--names {name!r}: letters, digits and '_' only, not 'ready'")
@@ -104,9 +129,28 @@ def main(argv=None):
             settled[name] = settled_from(times, y, band[name])
         except ValueError as exc:
             raise ValueError(f"{name}: {exc}") from None
+    margin = None
+    if a.off_rails:
+        keep = (t >= a.t_valid) & (t <= t_end)
+        if keep.sum() < MIN_SAMPLES:
+            raise ValueError(f"--t-valid {a.t_valid:.6g}: under {MIN_SAMPLES} points after it")
+        if a.vdd in a.names:
+            vdd = d[keep, 2 * a.names.index(a.vdd) + 1]
+        else:
+            vdd = float(a.vdd)
+        if np.any(np.asarray(vdd) <= 0):
+            raise ValueError("--vdd must be positive")
+        worst_at = {n: rail_margin(d[keep, 2 * a.names.index(n) + 1], vdd) for n in a.off_rails}
+        margin = measure.worst(worst_at.values(), "min")
+        if margin * 1e3 < a.rail_mv:
+            low = sorted(n for n, m in worst_at.items() if m * 1e3 < a.rail_mv)
+            raise ValueError(f"{', '.join(low)} come within {margin * 1e3:.4g} mV of a rail after "
+                             f"--t-valid (least allowed {a.rail_mv:g} mV)")
     for name, ts in settled.items():
         print(f"t_{name}_us = {ts * 1e6:.6g}")
     print(f"t_ready_us = {measure.worst(settled.values(), 'max') * 1e6:.6g}")
+    if margin is not None:
+        print(f"rail_margin_mv = {margin * 1e3:.6g}")
     return 0
 
 

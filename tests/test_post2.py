@@ -262,3 +262,32 @@ def test_loop_ratio_fixed_value_and_existing_figures_kept():
 ])
 def test_loop_ratio_bad_inputs_fail(extra):
     fails("loop_fit.py", LOOP, BOOST + extra)
+
+
+def test_startup_off_rails_least_margin_both_orders():
+    # vdd 1 V from 1 us on: rise ends at 0.6 V (0.4 V below vdd), fall sits at 0.9 then 0.3 V
+    # (0.1 V below vdd), glitch at 0.45 to 0.453 V
+    rails = ["--t-valid", "1e-6", "--vdd", "1.0", "--rail-mv", "50"]
+    for cols in (COLS, SWAPPED):
+        got = figures(run("startup_fit.py", STARTUP, cols + ST_ARGS + rails
+                          + ["--off-rails", "rise", "glitch"]))
+        assert got["rail_margin_mv"] == pytest.approx(400.0, abs=0.5)
+        got = figures(run("startup_fit.py", STARTUP, cols + ST_ARGS + rails
+                          + ["--off-rails", "glitch", "fall", "rise"]))
+        assert got["rail_margin_mv"] == pytest.approx(100.0, abs=0.5)
+
+
+@pytest.mark.parametrize("extra", [
+    ["--t-valid", "1e-6", "--vdd", "1.0", "--rail-mv", "150", "--off-rails", "fall"],  # 100 mV
+    ["--t-valid", "1e-6", "--vdd", "1.0", "--off-rails", "nosuch"],
+    ["--vdd", "1.0", "--off-rails", "rise"],                                           # no t-valid
+])
+def test_startup_off_rails_fails(extra):
+    fails("startup_fit.py", STARTUP, COLS + ST_ARGS + extra)
+
+
+def test_startup_off_rails_supply_from_a_signal():
+    # the rise signal (0.59997 V from 5 us) as the supply: glitch sits 0.15 V below it
+    got = figures(run("startup_fit.py", STARTUP, COLS + ST_ARGS + [
+        "--t-valid", "5e-6", "--vdd", "rise", "--off-rails", "glitch"]))
+    assert got["rail_margin_mv"] == pytest.approx(150.0, abs=0.1)
