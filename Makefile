@@ -4,7 +4,7 @@ CONFIG := signoff/ariboost.toml
 NPROC := $(shell nproc)
 TT_BENCHES := filter_ac settle power startup ota_dc ota_noise ota_loop
 
-.PHONY: all coefficients test unit layout signoff pending sweeps clean
+.PHONY: all coefficients test unit layout signoff pending sweeps crossings slowramp clean
 
 # main job: every bench at tt side by side, every figure with met or missed; fails only when a
 # bench cannot run
@@ -41,6 +41,20 @@ pending:
 sweeps:
 	signoff sim $(CONFIG) switch_ron --corner ss_cold --samples 0
 	signoff sim $(CONFIG) switch_ron --corner tt --samples 0
+
+# outside ci: each block's shortest bench at the crossings of the ranges (scratch corners), and a
+# 100 us supply ramp at ss_hot; figures land in build/crossings.log and build/slowramp.log
+CROSSINGS := ss_cold_hv ff_hot_lv tt_cap_slow tt_cap_fast
+crossings:
+	@mkdir -p build; echo "# written by make crossings from signoff/crossings.toml.in" > build/crossings.toml; \
+	cat signoff/crossings.toml.in >> build/crossings.toml; \
+	for c in $(CROSSINGS); do \
+	  signoff sim build/crossings.toml ota_dc switch_ron power --corner $$c --samples 0 -j $(NPROC) \
+	    --out build/crossings/$$c; done 2>&1 | tee build/crossings.log
+
+slowramp:
+	signoff sim $(CONFIG) startup --corner ss_hot --samples 0 --at t_ramp=100u --at t_en=102u \
+	  --at t_stop=110u --out build/slowramp 2>&1 | tee build/slowramp.log
 
 clean:
 	rm -rf build
