@@ -1,7 +1,5 @@
-* benches/power.sp - power of the whole filter from its supply, clocks running
-* Mean supply current over 20 clock periods (1-3 us, after reset ends at 300 ns) at zero
-* differential input, times vdd; the 10 uA reference, which the system draws from the same
-* supply, is added at vdd. The clocks' own sources (the bench's 50 Ohm drivers) are not counted.
+* filter power from its supply, clocks running: mean over 20 periods, zero input; the 10 ua
+* reference is counted, the clock sources are not
 .param t_en=300n
 Vsup vdd 0 {vdd}
 Vsig vd 0 0
@@ -12,7 +10,7 @@ Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ready ariboost
 .save i(vsup) v(vdd)
 .control
 set num_threads = 1
-* a mean current: reltol 1e-3 is enough, and twice as fast as the 1e-4 of the response benches
+* a mean current: reltol 1e-3 is enough
 option reltol=1e-3
 tran 0.5n 3u
 meas tran isup avg i(vsup) from=1u to=3u

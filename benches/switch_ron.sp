@@ -1,11 +1,4 @@
-* benches/switch_ron.sp - on-resistance of tgate and tgate_bs from 0.3 to 0.8 V (DR-1)
-* Both terminals sit at the level; 10 uA is drawn out of b from 150 ns while the switch is on
-* (its clock rises at 60 ns, 0.5 ns edges from 50 Ohm), and Ron = dV(b)/dI. tgate_bs is
-* clocked, since its bootstrap charges only while off. One copy of each cell a level, 50 mV
-* apart. Prints each level's pair of values, and:
-*   ron_bs_max_ohm     tgate_bs's largest Ron from 0.3 to 0.8 V   (plan: <= 1 kOhm at ss_cold)
-*   ron_tg_vcmi_ohm    tgate's Ron at 0.85 V, the vcmi level       (plan: Ron * 0.5 pF <= 0.5 ns)
-*   ron_tg_mid_ohm     tgate's largest Ron from 0.3 to 0.8 V (why the signal switches are tgate_bs)
+* on-resistance of tgate and tgate_bs from 0.3 to 0.85 v: 10 ua drawn out of b while on
 Vdd vdd 0 {vdd}
 Vck  ck0  0 pwl(0 0 60n 0 60.5n {vdd})
 Vckb ckb0 0 pwl(0 {vdd} 60n {vdd} 60.5n 0)
@@ -13,7 +6,7 @@ Rck  ck0  ck  50
 Rckb ckb0 ckb 50
 .include ../cells/tgate.spice
 .include ../cells/tgate_bs.spice
-* one level: a source on a, b held by 10 MOhm and 50 fF, the step drawn out of b
+* one level
 .subckt ronfix ck ckb vdd vss bbs btg lvl=0.5
 Va  a   vss {lvl}
 Rbs bbs a 10meg
