@@ -32,7 +32,9 @@ signoff:
 	  start=$$(date +%s); \
 	  /usr/bin/time -f "cpu time of signoff run $$c: %U s user, %S s system" signoff run $$c || status=1; \
 	  echo "wall time of signoff run $$c: $$(( $$(date +%s) - start )) s on $(NPROC) cores"; \
-	done; exit $$status
+	done; \
+	$(PYTHON) benches/run_times.py build/signoff/ota/spec build/signoff/ariboost/spec || status=1; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
