@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Post script of filter_ac: DC gain, gain at the two tones relative to DC, offset, response error.
+"""Post script of filter_ac: offset, DC gain, gain at the two tones relative to DC, response error.
 
 Reads filter_ac.txt from $SIGNOFF_DIR (or the current folder), written by
     wrdata filter_ac.txt v(voutp)-v(voutn) v(vinp)-v(vinn)
 so its columns are t, vout, t, vin.  Output and input are sampled once a clock period (at
---t-out and --t-in within the period), the sequence the next stage sees.  In the tone window a
-sine fit of both gives each tone's amplitude and the output's DC term, the offset; in the DC
-window the DC gain is (mean vout - offset) / (mean vin - the input's fitted DC term).
+--t-out and --t-in within the period), the sequence the next stage sees.  The offset is the
+output's mean in the offset window, where the input must be absent.  In the fit window, where the
+input is a DC level and the tones together, a sine fit of both gives each tone's amplitude and
+the DC terms; the DC gain is (output DC term - offset) / (input DC term - input mean in the
+offset window).
 
 Prints dc_gain_db, gain_<f>k_db for each tone (output over input amplitude, minus dc_gain_db),
 offset_mv and response_err_db = max(|dc_gain_db|, |gain - target| for each tone).  Exits
@@ -25,7 +27,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import measure  # noqa: E402
 
 FIT_RESIDUAL_MAX = 0.1   # rms residual of the output fit over the smallest tone: a steady two-tone
-MIN_TONE_V = 1e-3        # an input tone below this is not in the tone window
+MIN_TONE_V = 1e-3        # an input tone below this is absent; so is input below it
 
 
 def period_times(fclk, t_phase, t0, t1):
@@ -50,8 +52,8 @@ def main(argv=None):
     p.add_argument("--fclk", type=float, default=10e6)
     p.add_argument("--t-out", type=float, required=True, help="output sample time in a period, s")
     p.add_argument("--t-in", type=float, required=True, help="input sample time in a period, s")
-    p.add_argument("--dc-window", type=float, nargs=2, required=True, metavar=("T0", "T1"))
-    p.add_argument("--tone-window", type=float, nargs=2, required=True, metavar=("T2", "T3"))
+    p.add_argument("--offset-window", type=float, nargs=2, required=True, metavar=("T0", "T1"))
+    p.add_argument("--fit-window", type=float, nargs=2, required=True, metavar=("T2", "T3"))
     p.add_argument("--freqs", type=float, nargs="+", default=[250e3, 500e3])
     p.add_argument("--targets", type=float, nargs="+", default=[-0.263, -3.0],
                    help="gain relative to DC expected at each of --freqs, dB")
@@ -65,29 +67,36 @@ def main(argv=None):
             raise ValueError(f"{name} {tp:.6g} lies outside one clock period")
     if a.vdc == 0:
         raise ValueError("--vdc must be non-zero")
+    if not a.offset_window[0] < a.offset_window[1] <= a.fit_window[0] < a.fit_window[1]:
+        raise ValueError("need the offset window before the fit window, each of positive length")
 
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / a.file
     d = measure.read_wrdata(path, 4)
     t, vout, vin = d[:, 0], d[:, 1], d[:, 3]
 
-    t_out = period_times(a.fclk, a.t_out, *a.tone_window)
-    t_in = period_times(a.fclk, a.t_in, *a.tone_window)
-    y_tone = measure.sample(t, vout, t_out)
-    offset, amp_out, _ = measure.sine_fit(t_out, y_tone, a.freqs)
+    x_off = measure.sample(t, vin, period_times(a.fclk, a.t_in, *a.offset_window))
+    if np.max(np.abs(x_off)) > MIN_TONE_V:
+        raise ValueError(f"input up to {np.max(np.abs(x_off)):.3g} V in the offset window: "
+                         "the offset window must hold no input")
+    offset = measure.sample(t, vout, period_times(a.fclk, a.t_out, *a.offset_window)).mean()
+
+    t_out = period_times(a.fclk, a.t_out, *a.fit_window)
+    t_in = period_times(a.fclk, a.t_in, *a.fit_window)
+    y_fit = measure.sample(t, vout, t_out)
+    dc_out, amp_out, _ = measure.sine_fit(t_out, y_fit, a.freqs)
     dc_in, amp_in, _ = measure.sine_fit(t_in, measure.sample(t, vin, t_in), a.freqs)
     if np.any(amp_in < MIN_TONE_V):
-        raise ValueError(f"input tones {amp_in} V: a tone is missing from the tone window")
-    resid = fit_residual_rms(t_out, y_tone, a.freqs)
+        raise ValueError(f"input tones {amp_in} V: a tone is missing from the fit window")
+    resid = fit_residual_rms(t_out, y_fit, a.freqs)
     if resid > FIT_RESIDUAL_MAX * amp_out.min():
-        raise ValueError(f"output fit residual {resid:.3g} V: the tone window holds no steady "
-                         f"two-tone response")
+        raise ValueError(f"output fit residual {resid:.3g} V: the fit window holds no steady "
+                         f"response to the tones")
 
-    y_dc = measure.sample(t, vout, period_times(a.fclk, a.t_out, *a.dc_window)).mean()
-    x_dc = measure.sample(t, vin, period_times(a.fclk, a.t_in, *a.dc_window)).mean()
-    step_in = x_dc - dc_in
+    step_in = dc_in - x_off.mean()
     if abs(step_in - a.vdc) > 0.05 * abs(a.vdc):
-        raise ValueError(f"input in the DC window is {step_in:.4g} V, not --vdc {a.vdc:.4g} V")
-    dc_gain = (y_dc - offset) / step_in
+        raise ValueError(f"input DC level in the fit window is {step_in:.4g} V, not --vdc "
+                         f"{a.vdc:.4g} V")
+    dc_gain = (dc_out - offset) / step_in
     if not dc_gain > 0:
         raise ValueError(f"DC gain {dc_gain:.4g} is not positive")
     dc_gain_db = 20 * math.log10(dc_gain)

@@ -1,15 +1,27 @@
 #!/usr/bin/env python3
-"""Post script of settle: first integrator's settling time to 0.1 % and 0.01 % after the edge.
+"""Post script of settle: integrator 1's settling in every judged period, the worst printed.
 
 Reads settle.txt from $SIGNOFF_DIR (or the current folder), written by
-    wrdata settle.txt v(v1p)-v(v1n)
-so its columns are t, y.  The initial value is y at --t-initial (just before the edge), the
-final value y at --t-final (the end of the stretched charge-transfer phase); only the record up
-to --t-final is judged, and a step below --min-step fails.  Prints t_0p1_ns and t_0p01_ns, in ns
-after --t-edge.  Exits non-zero on any failure.
+    wrdata settle.txt v1d <fold nodes> <booster outputs>
+so its columns are t, v1, then t, v for each of --folds and --boosters in that order.  The
+judged periods are those whose charge-transfer edge (--t-edge within the period) lies in
+--window.  In each, v1 must stay within tol times --step-fs (v1's full-scale step in one period)
+of its final value: 0.1 % for t_0p1_ns, 0.01 % for t_0p01_ns, in ns after the edge.
+
+The final value of a period is v1 at --t-final, the end of the phase before the early phase
+opens, not the asymptote: a settling tail of time constant tau leaves its residual
+e^(-(t_final - t_edge)/tau) of the edge's disturbance out of it.  With tau = (t_0p01 - t_0p1) /
+ln 10 (3.6 ns at tt, 4.9 at ss_hot for the first cut) and 45 ns, that is 4e-6 and 1e-4 of the
+disturbance: negligible in the 0.1 % band, about a tenth of the 0.01 % band at ss_hot.
+
+Also prints worst_edge_us (the worst period's edge), fold_min_v (the least voltage of the fold
+nodes from the first judged edge to the last final) and exc_<name>_mv for each booster output
+(its largest excursion in a judged phase from its level at that phase's edge).  Exits non-zero
+on any failure, and when no judged period steps by half of --step-fs.
 """
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -19,30 +31,62 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import measure  # noqa: E402
 
+TOLS = (("t_0p1_ns", 1e-3), ("t_0p01_ns", 1e-4))
+
 
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     p.add_argument("--file", default="settle.txt")
-    p.add_argument("--t-edge", type=float, required=True, help="charge-transfer edge, s")
-    p.add_argument("--t-final", type=float, required=True, help="end of the stretched phase, s")
-    p.add_argument("--t-initial", type=float, required=True, help="just before the edge, s")
-    p.add_argument("--min-step", type=float, default=0.01,
-                   help="least |final - initial| that counts as a step, V (full scale: 0.8 V)")
+    p.add_argument("--fclk", type=float, default=10e6)
+    p.add_argument("--t-edge", type=float, required=True, help="charge-transfer edge in a period, s")
+    p.add_argument("--t-final", type=float, required=True, help="final-value time in a period, s")
+    p.add_argument("--window", type=float, nargs=2, required=True, metavar=("T0", "T1"),
+                   help="judged periods: those whose edge lies in it, s")
+    p.add_argument("--step-fs", type=float, required=True, help="v1's full-scale step, V")
+    p.add_argument("--folds", nargs="*", default=[], help="names of the fold-node columns")
+    p.add_argument("--boosters", nargs="*", default=[], help="names of the booster columns")
     a = p.parse_args(argv)
-    if not a.t_initial <= a.t_edge < a.t_final:
-        raise ValueError("need --t-initial <= --t-edge < --t-final")
+    period = 1 / a.fclk
+    if not 0 <= a.t_edge < a.t_final < period:
+        raise ValueError("need 0 <= --t-edge < --t-final < one clock period")
+    if not a.step_fs > 0:
+        raise ValueError("--step-fs must be positive")
 
-    d = measure.read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / a.file, 2)
+    ncols = 2 * (1 + len(a.folds) + len(a.boosters))
+    d = measure.read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / a.file, ncols)
     t, y = d[:, 0], d[:, 1]
-    initial, final = measure.sample(t, y, [a.t_initial, a.t_final])
-    if abs(final - initial) < a.min_step:
-        raise ValueError(f"step {final - initial:.3g} V at the edge is below --min-step")
-    # judged up to --t-final, where y equals final by definition
-    keep = t < a.t_final
-    t, y = np.append(t[keep], a.t_final), np.append(y[keep], final)
-    for name, tol in (("t_0p1_ns", 1e-3), ("t_0p01_ns", 1e-4)):
-        ts = measure.settling_time(t, y, a.t_edge, final, initial, tol)
-        print(f"{name} = {ts * 1e9:.6g}")
+    k0 = math.ceil((a.window[0] - a.t_edge) * a.fclk - 1e-9)
+    k1 = math.floor((a.window[1] - a.t_edge) * a.fclk + 1e-9)
+    if k1 < k0:
+        raise ValueError("the window holds no charge-transfer edge")
+    base = np.arange(k0, k1 + 1) / a.fclk
+    edges, finals = base + a.t_edge, base + a.t_final
+
+    steps = measure.sample(t, y, finals) - measure.sample(t, y, edges)
+    if np.max(np.abs(steps)) < 0.5 * a.step_fs:
+        raise ValueError(f"largest step of v1 in the judged periods {np.max(np.abs(steps)):.3g} V: "
+                         "no full-scale step in the record")
+    figures = {}
+    for name, tol in TOLS:
+        ts = measure.period_settling(t, y, edges, finals, tol * a.step_fs)
+        figures[name] = measure.worst(ts, "max") * 1e9
+        if name == "t_0p1_ns":
+            worst_edge = edges[int(np.argmax(ts))]
+    figures["worst_edge_us"] = worst_edge * 1e6
+
+    span = (t >= edges[0]) & (t <= finals[-1])
+    col = 3
+    if a.folds:
+        lows = [d[span, col + 2 * i].min() for i in range(len(a.folds))]
+        figures["fold_min_v"] = measure.worst(lows, "min")
+    col += 2 * len(a.folds)
+    for i, name in enumerate(a.boosters):
+        v = d[:, col + 2 * i]
+        ref = measure.sample(t, v, edges)
+        exc = [np.max(np.abs(v[(t >= e) & (t <= f)] - r)) for e, f, r in zip(edges, finals, ref)]
+        figures[f"exc_{name}_mv"] = measure.worst(exc, "max") * 1e3
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

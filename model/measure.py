@@ -232,3 +232,43 @@ def worst(values, kind):
     if not np.all(np.isfinite(v)):
         raise ValueError("NaN or infinite value")
     return float(v.min() if kind == "min" else v.max())
+
+
+def period_settling(t, y, edges, finals, band):
+    """Settling time of y in each period [edge, final] to within band of its value at final.
+
+    For each period the final value is y at final (interpolated); the answer is the time after
+    edge at which y last enters the band, linearly interpolated, or 0 where y never leaves it.
+    Raises on a NaN, unequal or empty edges and finals, a final not after its edge, a period
+    outside the record or holding fewer than 10 points of it, or a band that is not positive.
+    """
+    t, y = _vectors(t, y)
+    edges, finals = _vectors(edges, finals)
+    if edges.size == 0:
+        raise ValueError("no periods")
+    if not (math.isfinite(band) and band > 0):
+        raise ValueError(f"band {band!r} is not positive")
+    if len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("t must hold at least 2 points in increasing order")
+    out = []
+    for edge, final in zip(edges, finals):
+        if not final > edge:
+            raise ValueError(f"final {final:.6g} is not after its edge {edge:.6g}")
+        if edge < t[0] or final > t[-1]:
+            raise ValueError(f"period {edge:.6g} .. {final:.6g} outside the record "
+                             f"{t[0]:.6g} .. {t[-1]:.6g}")
+        inside = (t > edge) & (t < final)
+        if inside.sum() < 10:
+            raise ValueError(f"period {edge:.6g} .. {final:.6g} holds {inside.sum()} points")
+        ts = np.concatenate(([edge], t[inside], [final]))
+        ys = np.concatenate((np.interp([edge], t, y), y[inside], np.interp([final], t, y)))
+        err = ys - ys[-1]
+        outside = np.flatnonzero(np.abs(err) > band)
+        if outside.size == 0:
+            out.append(0.0)
+            continue
+        last = outside[-1]                                   # err[-1] = 0: never the last point
+        level = math.copysign(band, err[last])
+        frac = (level - err[last]) / (err[last + 1] - err[last])
+        out.append(float(ts[last] + frac * (ts[last + 1] - ts[last]) - edge))
+    return np.array(out)

@@ -15,9 +15,11 @@ sys.path.insert(0, str(CASES))
 sys.dont_write_bytecode = True      # no __pycache__ among the cases
 import make_cases  # noqa: E402
 
-FILTER_ARGS = ["--t-out", "95e-9", "--t-in", "45e-9", "--dc-window", "1e-6", "4.5e-6",
-               "--tone-window", "6e-6", "14e-6", "--vdc", "0.2"]
-SETTLE_ARGS = ["--t-edge", "100e-9", "--t-final", "500e-9", "--t-initial", "99e-9"]
+FILTER_ARGS = ["--t-out", "95e-9", "--t-in", "45e-9", "--offset-window", "1e-6", "4.5e-6",
+               "--fit-window", "6e-6", "14e-6", "--vdc", "0.2"]
+SETTLE_ARGS = ["--t-edge", "50e-9", "--t-final", "95e-9", "--window", "0.2e-6", "0.68e-6",
+               "--step-fs", "0.16", "--folds", "foldp", "foldn",
+               "--boosters", "nb1p", "nb1n", "pb1p", "pb1n"]
 LOOP_ARGS = ["--pair", "main_t1", "loop_main_t1.txt", "--pair", "main_t2", "loop_main_t2.txt",
              "--pair", "cm_t1", "loop_cm.txt", "--group", "main=pm_main_deg",
              "--group", "cm=pm_cm_deg"]
@@ -63,21 +65,48 @@ def test_filter_fit_wrong_vdc_fails():
 
 def test_filter_fit_window_without_tones_fails():
     args = FILTER_ARGS.copy()
-    args[args.index("--tone-window") + 1:args.index("--tone-window") + 3] = ["1e-6", "4.5e-6"]
+    i, j = args.index("--offset-window"), args.index("--fit-window")
+    args[i + 1:i + 3], args[j + 1:j + 3] = ["0.2e-6", "0.9e-6"], ["1e-6", "4.5e-6"]
     assert run("filter_fit.py", CASES / "filter_fit", args).returncode != 0
 
 
-def test_settle_fit_known_answer():
-    got = figures(run("settle_fit.py", CASES / "settle_fit", SETTLE_ARGS))
-    want = make_cases.KNOWN["settle_fit"]                        # tau ln 1000, tau ln 10000
+def test_filter_fit_offset_window_with_input_fails():
+    args = FILTER_ARGS.copy()
+    i = args.index("--offset-window")
+    args[i + 1:i + 3] = ["1e-6", "6e-6"]             # the stimulus starts at 5 us
+    assert run("filter_fit.py", CASES / "filter_fit", args).returncode != 0
+
+
+def test_filter_fit_windows_out_of_order_fail():
+    args = FILTER_ARGS.copy()
+    i, j = args.index("--offset-window"), args.index("--fit-window")
+    args[i + 1:i + 3], args[j + 1:j + 3] = args[j + 1:j + 3], args[i + 1:i + 3]
+    assert run("filter_fit.py", CASES / "filter_fit", args).returncode != 0
+
+
+@pytest.mark.parametrize("case", ["settle_fit", "settle_fit_reordered"])
+def test_settle_fit_known_answer(case):
+    got = figures(run("settle_fit.py", CASES / case, SETTLE_ARGS))
+    want = dict(make_cases.KNOWN["settle_fit"])
+    if case == "settle_fit_reordered":              # the worst period moved to the first edge
+        want["worst_edge_us"] = 0.25
     assert set(got) == set(want)
     for name, value in want.items():
-        assert got[name] == pytest.approx(value, rel=1e-3), name
+        assert got[name] == pytest.approx(value, rel=1e-3, abs=1e-6), name
 
 
-def test_settle_fit_edge_after_the_step_fails():
+@pytest.mark.parametrize("change", [
+    ("--window", ["0.7e-6", "0.88e-6"]),            # periods 7 and 8: no full-scale step
+    ("--window", ["0.06e-6", "0.14e-6"]),           # no edge in the window
+    ("--window", ["0.2e-6", "1.2e-6"]),             # periods past the record's end
+    ("--t-edge", ["95e-9"]),                        # edge and final swapped
+    ("--t-final", ["50e-9"]),
+])
+def test_settle_fit_wrong_input_fails(change):
     args = SETTLE_ARGS.copy()
-    args[1], args[5] = "200e-9", "199e-9"        # no step after this edge
+    flag, values = change
+    i = args.index(flag)
+    args[i + 1:i + 1 + len(values)] = values
     assert run("settle_fit.py", CASES / "settle_fit", args).returncode != 0
 
 
