@@ -1,7 +1,7 @@
 * filter_ac: whole filter, offset, dc gain and gain at 250 and 500 khz
-* reset until t_en, no input until t_on, then a dc level and two tones together; the tones'
-* start phases put the ideal filter's steady state at rest at t_on (the first input sample after
-* it, y and v1 of the period before), so it starts without a free response of its own
+* reset until t_en, no input until t_on, then a dc level and two tones together
+* start phases: at t_on the ideal filter's steady-state response to them is zero (y at the first
+* input sample, v1 a period before), so it starts without a free response of its own
 .param t_en=300n t_on=1.76u
 .param vdc=0.1 a1=0.1 f1=250k ph1=13.234 a2=0.1 f2=500k ph2=317.231
 Vsup vdd 0 {vdd}

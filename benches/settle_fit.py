@@ -9,10 +9,9 @@ judged periods are those whose charge-transfer edge (--t-edge within the period)
 of its final value: 0.1 % for t_0p1_ns, 0.01 % for t_0p01_ns, in ns after the edge.
 
 The final value of a period is v1 at --t-final, the end of the phase before the early phase
-opens, not the asymptote: a settling tail of time constant tau leaves its residual
-e^(-(t_final - t_edge)/tau) of the edge's disturbance out of it.  With tau = (t_0p01 - t_0p1) /
-ln 10 (3.6 ns at tt, 4.9 at ss_hot for the first cut) and 45 ns, that is 4e-6 and 1e-4 of the
-disturbance: negligible in the 0.1 % band, about a tenth of the 0.01 % band at ss_hot.
+opens, not the asymptote: what the tail has still to move is left out of it.  For the worst
+period the script estimates it as the largest distance from the final value in the phase times
+e^(-(t_final - t_edge)/tau), tau = (t_0p01 - t_0p1) / ln 10, and prints tau_ns and resid_uv.
 
 Also prints worst_edge_us (the worst period's edge), fold_min_v (the least voltage of the fold
 nodes from the first judged edge to the last final) and exc_<name>_mv for each booster output
@@ -66,13 +65,16 @@ def main(argv=None):
     if np.max(np.abs(steps)) < 0.5 * a.step_fs:
         raise ValueError(f"largest step of v1 in the judged periods {np.max(np.abs(steps)):.3g} V: "
                          "no full-scale step in the record")
-    figures = {}
-    for name, tol in TOLS:
-        ts = measure.period_settling(t, y, edges, finals, tol * a.step_fs)
-        figures[name] = measure.worst(ts, "max") * 1e9
-        if name == "t_0p1_ns":
-            worst_edge = edges[int(np.argmax(ts))]
-    figures["worst_edge_us"] = worst_edge * 1e6
+    ts = {name: measure.period_settling(t, y, edges, finals, tol * a.step_fs)
+          for name, tol in TOLS}
+    figures = {name: measure.worst(v, "max") * 1e9 for name, v in ts.items()}
+    i = int(np.argmax(ts["t_0p1_ns"]))
+    figures["worst_edge_us"] = edges[i] * 1e6
+    tau = (ts["t_0p01_ns"][i] - ts["t_0p1_ns"][i]) / math.log(10)
+    phase = (t > edges[i]) & (t <= finals[i])
+    dist = np.max(np.abs(y[phase] - measure.sample(t, y, [finals[i]])[0]))
+    figures["tau_ns"] = tau * 1e9
+    figures["resid_uv"] = dist * math.exp(-(finals[i] - edges[i]) / tau) * 1e6 if tau > 0 else 0.0
 
     span = (t >= edges[0]) & (t <= finals[-1])
     col = 3

@@ -162,9 +162,10 @@ def write_ideal(path, K, p, t_in, t_out, stop):
                     encoding="utf-8")
 
 
-def ideal_record(folder):
+def ideal_record(folder, K=None):
     """filter_ac.txt of the ideal filter, sampled as the bench samples; the ideal figures."""
-    K, p, args = netlist_K(), deck_params("filter_ac.sp"), post_args("filter_ac")
+    K = K or netlist_K()
+    p, args = deck_params("filter_ac.sp"), post_args("filter_ac")
     t_in, t_out = option(args, "--t-in"), option(args, "--t-out")
     stop, _ = deck_tran("filter_ac.sp")
     assert stop >= option(args, "--fit-window", 2)[1] - 1e-12, "tran ends before the fit window"
@@ -193,6 +194,18 @@ def test_filter_ac_windows_give_back_the_ideal_figures(tmp_path):
     args, want = ideal_record(tmp_path)
     got = figures(run_post("filter_fit.py", tmp_path, args))
     assert set(got) == set(want)
+    for name, value in want.items():
+        tol = OFFSET_TOL_MV if name == "offset_mv" else FILTER_TOL_DB
+        assert got[name] == pytest.approx(value, abs=tol), name
+
+
+def test_filter_ac_windows_hold_for_a_circuit_off_the_ideal(tmp_path):
+    """Coefficients 0.05 to 0.2 % off those the start phases were solved for (a circuit's finite
+    gain and parasitics): the free response they leave has decayed by the fit window."""
+    K = netlist_K()
+    K = dict(K, K1=K["K1"] * 1.0005, K5=K["K5"] * 1.002, K6=K["K6"] * 0.998)
+    args, want = ideal_record(tmp_path, K)
+    got = figures(run_post("filter_fit.py", tmp_path, args))
     for name, value in want.items():
         tol = OFFSET_TOL_MV if name == "offset_mv" else FILTER_TOL_DB
         assert got[name] == pytest.approx(value, abs=tol), name

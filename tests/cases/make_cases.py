@@ -94,6 +94,15 @@ def settle_answer(k, tol):
     return -tau * math.log(band / abs(e0) + rest)
 
 
+def settle_resid(k, dt):
+    """resid_uv of judged period k: its largest distance from the final value (at the first fine
+    sample, 0.2 ns after the edge) times e^(-T/tau), tau = dt / ln 10."""
+    _, e0, tau = SETTLE_PERIODS[k]
+    T = SETTLE_FINAL - SETTLE_EDGE
+    dist = abs(e0) * (math.exp(-0.2e-9 / tau) - math.exp(-T / tau))
+    return 1e6 * dist * math.exp(-T * math.log(10) / dt)
+
+
 def loop_answer(a0, poles):
     """(pm_deg, fu_hz) of T = a0 / prod(1 + j f / p), exact."""
     if len(poles) == 1:
@@ -114,6 +123,8 @@ KNOWN = {
                                                                          SETTLE_JUDGED[1] + 1))
                       for name, tol in (("t_0p1_ns", 1e-3), ("t_0p01_ns", 1e-4))},
                    "worst_edge_us": 0.45, "fold_min_v": 0.70,
+                   "tau_ns": 1e9 * (settle_answer(4, 1e-4) - settle_answer(4, 1e-3)) / math.log(10),
+                   "resid_uv": settle_resid(4, settle_answer(4, 1e-4) - settle_answer(4, 1e-3)),
                    "exc_nb1p_mv": 20.0, "exc_nb1n_mv": 10.0, "exc_pb1p_mv": 0.0,
                    "exc_pb1n_mv": 5.0},
     "loop_fit": {name: loop_answer(*spec) for name, spec in LOOPS.items()},
