@@ -2,7 +2,8 @@
 * the input holds -0.4 v from reset; v1 reaches its negative peak (-0.39 v, ideal) in period 13,
 * where the input steps to +0.4 v (phase 2, sampled in period 14): the full-scale step, then v1
 * overshoots to its positive peak (+0.42 v, periods 23 to 25) while integrator 2 samples it.
-* benches/settle_fit.py judges periods 8 to 27 and prints the worst.
+* benches/settle_fit.py judges periods 8 to 27 and prints the worst; its band is relative to
+* v1's full-scale step in one period, k1 x 0.8 v = 0.16 v
 .param t_en=300n t_step=1360n
 Vsup vdd 0 {vdd}
 Vsig vd 0 pwl(0 -0.4 {t_step} -0.4 {t_step+1n} 0.4)

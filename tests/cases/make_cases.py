@@ -26,7 +26,7 @@ G_DC = 0.99
 TONES = ((250e3, 0.10, 0.3, -0.30, -1.1),             # f, input amplitude, input phase,
          (500e3, 0.08, -2.0, -3.20, 0.7))              # gain relative to DC (dB), output phase
 
-# settle_fit: v1 held in phase 1 and settling exponentially from each edge (ST_EDGE in the period)
+# settle_fit: v1 held in phase 1 and settling exponentially from each edge (SETTLE_EDGE in the period)
 # towards its next value; each judged period (edge, in us): next value, disturbance at the edge
 # (from the next value), tau; answers read at ST_FINAL in the period, band tol x SETTLE_STEP_FS
 SETTLE_EDGE, SETTLE_FINAL, SETTLE_STEP_FS = 50e-9, 95e-9, 0.16
