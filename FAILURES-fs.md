@@ -20,7 +20,8 @@
    the window is 0.8 to 1.4 us after reset, where it reads 99 %.
 5. **settle's single step was not the worst period.** The full-scale step's own period settles
    in 24.1 ns at tt; a period with v1 near its peak, pulled by integrator 2's sampling
-   capacitor (about 0.2 V of disturbance against 0.16 V), takes 28.7 ns. Fix: every period of
+   capacitor (about 0.2 V of disturbance against 0.16 V), takes 28.7 ns (36.8 at ss_hot,
+   where the old bench read 32.0). Fix: every period of
    a step sequence that reaches both of v1's peaks (-0.39 and +0.42 V) is judged, against an
    absolute band (0.1 % of v1's full-scale step, 0.16 V) and the end-of-phase value.
 6. **A relative band cannot judge a period with no step.** Near v1's peak the per-period step
