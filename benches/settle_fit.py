@@ -15,8 +15,10 @@ e^(-(t_final - t_edge)/tau), tau = (t_0p01 - t_0p1) / ln 10, and prints tau_ns a
 
 Also prints worst_edge_us (the worst period's edge), fold_min_v (the least voltage of the fold
 nodes from the first judged edge to the last final) and exc_<name>_mv for each booster output
-(its largest excursion in a judged phase from its level at that phase's edge).  Exits non-zero
-on any failure, and when no judged period steps by half of --step-fs.
+(its largest excursion in a judged phase from its level at that phase's edge).  With --folds,
+fold_drop_mv is the largest fall of a fold node below its level at the first judged edge; above
+--fold-drop-max-mv a folding node is running dry, and the script fails.  Exits non-zero on any
+failure, and when no judged period steps by half of --step-fs.
 """
 
 import argparse
@@ -44,6 +46,8 @@ def main(argv=None):
     p.add_argument("--step-fs", type=float, required=True, help="v1's full-scale step, V")
     p.add_argument("--folds", nargs="*", default=[], help="names of the fold-node columns")
     p.add_argument("--boosters", nargs="*", default=[], help="names of the booster columns")
+    p.add_argument("--fold-drop-max-mv", type=float,
+                   help="largest fall of a fold node allowed, mV: more fails the bench")
     a = p.parse_args(argv)
     period = 1 / a.fclk
     if not 0 <= a.t_edge < a.t_final < period:
@@ -81,6 +85,12 @@ def main(argv=None):
     if a.folds:
         lows = [d[span, col + 2 * i].min() for i in range(len(a.folds))]
         figures["fold_min_v"] = measure.worst(lows, "min")
+        rest = [measure.sample(t, d[:, col + 2 * i], [edges[0]])[0] for i in range(len(a.folds))]
+        drop = measure.worst([r - lo for r, lo in zip(rest, lows)], "max") * 1e3
+        figures["fold_drop_mv"] = drop
+        if a.fold_drop_max_mv is not None and drop > a.fold_drop_max_mv:
+            raise ValueError(f"a fold node falls {drop:.4g} mV below its level at the first "
+                             f"judged edge (--fold-drop-max-mv {a.fold_drop_max_mv:g}): it runs dry")
     col += 2 * len(a.folds)
     for i, name in enumerate(a.boosters):
         v = d[:, col + 2 * i]

@@ -95,6 +95,14 @@ def test_settle_fit_known_answer(case):
         assert got[name] == pytest.approx(value, rel=1e-3, abs=1e-6), name
 
 
+def test_settle_fit_fold_drop_bound():
+    # the judged dip: 0.90 to 0.70 V, a 200 mV fall
+    ok = figures(run("settle_fit.py", CASES / "settle_fit", SETTLE_ARGS + ["--fold-drop-max-mv", "250"]))
+    assert ok["fold_drop_mv"] == pytest.approx(200.0, abs=0.01)
+    bad = run("settle_fit.py", CASES / "settle_fit", SETTLE_ARGS + ["--fold-drop-max-mv", "150"])
+    assert bad.returncode != 0 and not bad.stdout.strip() and "runs dry" in bad.stderr
+
+
 @pytest.mark.parametrize("change", [
     ("--window", ["0.7e-6", "0.88e-6"]),            # periods 7 and 8: no full-scale step
     ("--window", ["0.06e-6", "0.14e-6"]),           # no edge in the window

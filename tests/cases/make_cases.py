@@ -122,7 +122,7 @@ KNOWN = {
     "settle_fit": {**{name: 1e9 * max(settle_answer(k, tol) for k in range(SETTLE_JUDGED[0],
                                                                          SETTLE_JUDGED[1] + 1))
                       for name, tol in (("t_0p1_ns", 1e-3), ("t_0p01_ns", 1e-4))},
-                   "worst_edge_us": 0.45, "fold_min_v": 0.70,
+                   "worst_edge_us": 0.45, "fold_min_v": 0.70, "fold_drop_mv": 200.0,
                    "tau_ns": 1e9 * (settle_answer(4, 1e-4) - settle_answer(4, 1e-3)) / math.log(10),
                    "resid_uv": settle_resid(4, settle_answer(4, 1e-4) - settle_answer(4, 1e-3)),
                    "exc_nb1p_mv": 20.0, "exc_nb1n_mv": 10.0, "exc_pb1p_mv": 0.0,
