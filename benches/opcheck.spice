@@ -4,7 +4,7 @@
 set num_threads = 1
 * operating points judged to 5 mv: 0.6 mv of reltol 1e-3 is enough
 option reltol=1e-3
-set bsw = ( xi1.xs1p xi1.xs1n xi1.xs1cp xi1.xs1cn xi1.xs4p xi1.xs4n xi1.xs4cp xi1.xs4cn xi1.xsdp xi1.xsdn xi1.xsop1 xi1.xsop2 xi1.xson1 xi1.xson2 xi1.xcmfb.xs1p xi1.xcmfb.xs1n xi1.xcmfb.xs3p xi1.xcmfb.xs3n xi2.xs5p xi2.xs5n xi2.xs5cp xi2.xs5cn xi2.xs6p xi2.xs6n xi2.xs6cp xi2.xs6cn xi2.xsdp xi2.xsdn xi2.xsop1 xi2.xsop2 xi2.xson1 xi2.xson2 xi2.xcmfb.xs1p xi2.xcmfb.xs1n xi2.xcmfb.xs3p xi2.xcmfb.xs3n )
+set bsw = ( xi1.xs1p xi1.xs1n xi1.xs1cp xi1.xs1cn xi1.xs4p xi1.xs4n xi1.xs4cp xi1.xs4cn xi1.xsdp xi1.xsdn xi1.xso1 xi1.xso2 xi1.xcmfb.xs1p xi1.xcmfb.xs1n xi1.xcmfb.xs3p xi1.xcmfb.xs3n xi2.xs5p xi2.xs5n xi2.xs5cp xi2.xs5cn xi2.xs6p xi2.xs6n xi2.xs6cp xi2.xs6cn xi2.xsdp xi2.xsdn xi2.xso1 xi2.xso2 xi2.xcmfb.xs1p xi2.xcmfb.xs1n xi2.xcmfb.xs3p xi2.xcmfb.xs3n )
 set pins = ( o1p o1n v1p v1n co1 o2p o2n voutp voutn co2 )
 if $?trplot
 else
@@ -27,7 +27,7 @@ if $st = 0
   alter @vu1[dc] = 1
   alter @vu2[dc] = 0
   alter @vue[dc] = 0
-* in reset the switches pin outputs, virtual grounds and cmc: dc loops and servo stay open
+* in reset the switches short the outputs and pin the virtual grounds: the dc loops stay open
   set rdc = 1e15
 end
 if $st = 1
@@ -64,8 +64,11 @@ foreach s $bsw
   set rok = ( $rok $&q )
 end
 
-foreach x xd1p xd1n xd2p xd2n xc1 xc2
+foreach x xd1p xd1n xd2p xd2n
   alter r.{$x}.r = $rdc
+end
+foreach x xc1 xc2
+  alter r.{$x}.r = 1
 end
 let d1p = $trk[3] - $trk[2]
 let d1n = $trk[4] - $trk[1]

@@ -83,32 +83,28 @@ Xbg7 xdut.xi1.xs4cp.g bghold
 Xbg8 xdut.xi1.xs4cn.g bghold
 Xbg9 xdut.xi1.xsdp.g bghold
 Xbg10 xdut.xi1.xsdn.g bghold
-Xbg11 xdut.xi1.xsop1.g bghold
-Xbg12 xdut.xi1.xsop2.g bghold
-Xbg13 xdut.xi1.xson1.g bghold
-Xbg14 xdut.xi1.xson2.g bghold
-Xbg15 xdut.xi1.xcmfb.xs1p.g bghold
-Xbg16 xdut.xi1.xcmfb.xs1n.g bghold
-Xbg17 xdut.xi1.xcmfb.xs3p.g bghold
-Xbg18 xdut.xi1.xcmfb.xs3n.g bghold
-Xbg19 xdut.xi2.xs5p.g bghold
-Xbg20 xdut.xi2.xs5n.g bghold
-Xbg21 xdut.xi2.xs5cp.g bghold
-Xbg22 xdut.xi2.xs5cn.g bghold
-Xbg23 xdut.xi2.xs6p.g bghold
-Xbg24 xdut.xi2.xs6n.g bghold
-Xbg25 xdut.xi2.xs6cp.g bghold
-Xbg26 xdut.xi2.xs6cn.g bghold
-Xbg27 xdut.xi2.xsdp.g bghold
-Xbg28 xdut.xi2.xsdn.g bghold
-Xbg29 xdut.xi2.xsop1.g bghold
-Xbg30 xdut.xi2.xsop2.g bghold
-Xbg31 xdut.xi2.xson1.g bghold
-Xbg32 xdut.xi2.xson2.g bghold
-Xbg33 xdut.xi2.xcmfb.xs1p.g bghold
-Xbg34 xdut.xi2.xcmfb.xs1n.g bghold
-Xbg35 xdut.xi2.xcmfb.xs3p.g bghold
-Xbg36 xdut.xi2.xcmfb.xs3n.g bghold
+Xbg11 xdut.xi1.xso1.g bghold
+Xbg12 xdut.xi1.xso2.g bghold
+Xbg13 xdut.xi1.xcmfb.xs1p.g bghold
+Xbg14 xdut.xi1.xcmfb.xs1n.g bghold
+Xbg15 xdut.xi1.xcmfb.xs3p.g bghold
+Xbg16 xdut.xi1.xcmfb.xs3n.g bghold
+Xbg17 xdut.xi2.xs5p.g bghold
+Xbg18 xdut.xi2.xs5n.g bghold
+Xbg19 xdut.xi2.xs5cp.g bghold
+Xbg20 xdut.xi2.xs5cn.g bghold
+Xbg21 xdut.xi2.xs6p.g bghold
+Xbg22 xdut.xi2.xs6n.g bghold
+Xbg23 xdut.xi2.xs6cp.g bghold
+Xbg24 xdut.xi2.xs6cn.g bghold
+Xbg25 xdut.xi2.xsdp.g bghold
+Xbg26 xdut.xi2.xsdn.g bghold
+Xbg27 xdut.xi2.xso1.g bghold
+Xbg28 xdut.xi2.xso2.g bghold
+Xbg29 xdut.xi2.xcmfb.xs1p.g bghold
+Xbg30 xdut.xi2.xcmfb.xs1n.g bghold
+Xbg31 xdut.xi2.xcmfb.xs3p.g bghold
+Xbg32 xdut.xi2.xcmfb.xs3n.g bghold
 .save v(xdut.xi1.xs1p.g) @n.xdut.xi1.xs1p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs1p.xmp.nsg13_lv_pmos[gds]
 .save v(xdut.xi1.xs1n.g) @n.xdut.xi1.xs1n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs1n.xmp.nsg13_lv_pmos[gds]
 .save v(xdut.xi1.xs1cp.g) @n.xdut.xi1.xs1cp.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs1cp.xmp.nsg13_lv_pmos[gds]
@@ -119,10 +115,8 @@ Xbg36 xdut.xi2.xcmfb.xs3n.g bghold
 .save v(xdut.xi1.xs4cn.g) @n.xdut.xi1.xs4cn.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs4cn.xmp.nsg13_lv_pmos[gds]
 .save v(xdut.xi1.xsdp.g) @n.xdut.xi1.xsdp.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xsdp.xmp.nsg13_lv_pmos[gds]
 .save v(xdut.xi1.xsdn.g) @n.xdut.xi1.xsdn.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xsdn.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xsop1.g) @n.xdut.xi1.xsop1.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xsop1.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xsop2.g) @n.xdut.xi1.xsop2.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xsop2.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xson1.g) @n.xdut.xi1.xson1.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xson1.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xson2.g) @n.xdut.xi1.xson2.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xson2.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xso1.g) @n.xdut.xi1.xso1.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xso1.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi1.xso2.g) @n.xdut.xi1.xso2.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xso2.xmp.nsg13_lv_pmos[gds]
 .save v(xdut.xi1.xcmfb.xs1p.g) @n.xdut.xi1.xcmfb.xs1p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xcmfb.xs1p.xmp.nsg13_lv_pmos[gds]
 .save v(xdut.xi1.xcmfb.xs1n.g) @n.xdut.xi1.xcmfb.xs1n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xcmfb.xs1n.xmp.nsg13_lv_pmos[gds]
 .save v(xdut.xi1.xcmfb.xs3p.g) @n.xdut.xi1.xcmfb.xs3p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xcmfb.xs3p.xmp.nsg13_lv_pmos[gds]
@@ -137,10 +131,8 @@ Xbg36 xdut.xi2.xcmfb.xs3n.g bghold
 .save v(xdut.xi2.xs6cn.g) @n.xdut.xi2.xs6cn.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs6cn.xmp.nsg13_lv_pmos[gds]
 .save v(xdut.xi2.xsdp.g) @n.xdut.xi2.xsdp.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xsdp.xmp.nsg13_lv_pmos[gds]
 .save v(xdut.xi2.xsdn.g) @n.xdut.xi2.xsdn.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xsdn.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xsop1.g) @n.xdut.xi2.xsop1.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xsop1.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xsop2.g) @n.xdut.xi2.xsop2.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xsop2.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xson1.g) @n.xdut.xi2.xson1.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xson1.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xson2.g) @n.xdut.xi2.xson2.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xson2.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xso1.g) @n.xdut.xi2.xso1.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xso1.xmp.nsg13_lv_pmos[gds]
+.save v(xdut.xi2.xso2.g) @n.xdut.xi2.xso2.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xso2.xmp.nsg13_lv_pmos[gds]
 .save v(xdut.xi2.xcmfb.xs1p.g) @n.xdut.xi2.xcmfb.xs1p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xcmfb.xs1p.xmp.nsg13_lv_pmos[gds]
 .save v(xdut.xi2.xcmfb.xs1n.g) @n.xdut.xi2.xcmfb.xs1n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xcmfb.xs1n.xmp.nsg13_lv_pmos[gds]
 .save v(xdut.xi2.xcmfb.xs3p.g) @n.xdut.xi2.xcmfb.xs3p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xcmfb.xs3p.xmp.nsg13_lv_pmos[gds]

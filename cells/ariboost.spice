@@ -148,15 +148,14 @@ XCDp d1p v1p arr_d
 XCDn d1n v1n arr_d
 XSDp vcmo d1p p1 p1b vdd vss tgate_bs
 XSDn vcmo d1n p1 p1b vdd vss tgate_bs
-* reset: outputs to vcmo on alternate phases (each bootstrap recharges), virtual grounds to vcmi
-* (shorting c_a would put the inputs at vcmo, under vgs plus the tail's vdsat), cmc preset to vcmc
-XSOp1 vcmo v1p r1 r1b vdd vss tgate_bs
-XSOp2 vcmo v1p r2 r2b vdd vss tgate_bs
-XSOn1 vcmo v1n r1 r1b vdd vss tgate_bs
-XSOn2 vcmo v1n r2 r2b vdd vss tgate_bs
+* reset: outputs shorted on alternate phases (each bootstrap recharges), the cmfb holding their
+* common mode at vcmo; virtual grounds to vcmi (shorting c_a would put the inputs at vcmo, under
+* vgs plus the tail's vdsat). outputs tied to vcmo instead drew the otas' common-mode current
+* error through vcmo's divider and moved it 0.16 to 0.31 v
+XSO1 v1p v1n r1 r1b vdd vss tgate_bs
+XSO2 v1p v1n r2 r2b vdd vss tgate_bs
 XSGp vcmi g1p rst rstb vdd vss tgate
 XSGn vcmi g1n rst rstb vdd vss tgate
-XSCf vcmc cf rst rstb vdd vss tgate wp=2u wn=0.5u
 * wire estimates
 XWgp g1p vss cparasitic c=5f
 XWgn g1n vss cparasitic c=5f
@@ -197,15 +196,14 @@ XCDp d2p voutp arr_d
 XCDn d2n voutn arr_d
 XSDp vcmo d2p p2 p2b vdd vss tgate_bs
 XSDn vcmo d2n p2 p2b vdd vss tgate_bs
-* reset: outputs to vcmo on alternate phases (each bootstrap recharges), virtual grounds to vcmi
-* (shorting c_a would put the inputs at vcmo, under vgs plus the tail's vdsat), cmc preset to vcmc
-XSOp1 vcmo voutp r1 r1b vdd vss tgate_bs
-XSOp2 vcmo voutp r2 r2b vdd vss tgate_bs
-XSOn1 vcmo voutn r1 r1b vdd vss tgate_bs
-XSOn2 vcmo voutn r2 r2b vdd vss tgate_bs
+* reset: outputs shorted on alternate phases (each bootstrap recharges), the cmfb holding their
+* common mode at vcmo; virtual grounds to vcmi (shorting c_a would put the inputs at vcmo, under
+* vgs plus the tail's vdsat). outputs tied to vcmo instead drew the otas' common-mode current
+* error through vcmo's divider and moved it 0.16 to 0.31 v
+XSO1 voutp voutn r1 r1b vdd vss tgate_bs
+XSO2 voutp voutn r2 r2b vdd vss tgate_bs
 XSGp vcmi g2p rst rstb vdd vss tgate
 XSGn vcmi g2n rst rstb vdd vss tgate
-XSCf vcmc cf rst rstb vdd vss tgate wp=2u wn=0.5u
 * wire estimates
 XWgp g2p vss cparasitic c=5f
 XWgn g2n vss cparasitic c=5f
