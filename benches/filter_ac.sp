@@ -14,6 +14,7 @@ Bvd  vd 0 V = v(von)*({vdc} + {a1}*sin({2*pi*f1}*(time-{t_on}) + {ph1*pi/180})
 .include clock10m.spice
 .include drive.spice
 .include ../cells/ariboost.spice
+.include start.spice
 Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ready ariboost
 .save v(voutp) v(voutn) v(vinp) v(vinn)
 .control

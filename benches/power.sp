@@ -6,6 +6,7 @@ Vsig vd 0 0
 .include clock10m.spice
 .include drive.spice
 .include ../cells/ariboost.spice
+.include start.spice
 Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ready ariboost
 .save i(vsup) v(vdd)
 .control

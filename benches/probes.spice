@@ -63,6 +63,13 @@ Vco2 k2 0 dc 0.3
 Vcmt2 t2 0 dc 0.6
 Bc2 lc2 0 V = min(max(v(k2) + 10*((v(voutp) + v(voutn))/2 - v(t2)), 0), v(vdd))
 
+* start in a settled reset: with the outputs shorted their common mode has no dc path, so for the
+* transient's first solve and its first 100 ns a current into cmc holds it at vcm; dc value 0,
+* so it is gone from the frozen solves, ac and noise
+Vst st 0 dc 0 pwl(0 1 100n 1 110n 0)
+Bst1 0 co1 I = v(st)*1m*((v(v1p) + v(v1n))/2 - v(vcm))
+Bst2 0 co2 I = v(st)*1m*((v(voutp) + v(voutn))/2 - v(vcm))
+
 * bootstrapped gates held at their clocked level (a dc solve holds no bootstrap charge)
 .subckt bghold g
 R g h 1e15 ac=1e15 noisy=0

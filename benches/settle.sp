@@ -10,6 +10,7 @@ Vsig vd 0 pwl(0 -0.4 {t_step} -0.4 {t_step+1n} 0.4)
 .include clock10m.spice
 .include drive.spice
 .include ../cells/ariboost.spice
+.include start.spice
 Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ready ariboost
 .save v(xdut.v1p) v(xdut.v1n) v(xdut.xcore.xi1.xota.foldp) v(xdut.xcore.xi1.xota.foldn)
 + v(xdut.nb1p) v(xdut.nb1n) v(xdut.pb1p) v(xdut.pb1n)
