@@ -38,14 +38,10 @@ foreach id $ids
   ac dec 20 1k 20g
   set pa = $curplot
   let tv = -v($y)/v($x)
-* in reset the outputs are shorted and only the cmfb holds their common mode: the cascode's
-* drain is not held, its source does not follow its gate, and it has no pole to measure
-  if $st > 0
-    let hs = mag(v($s)/v($x))
-    let hn = hs/hs[0]
-    meas ac fp when hn=0.7071 fall=1
-    echo "pole_s{$st}-{$id} = $&fp" >> poles.txt
-  end
+  let hs = mag(v($s)/v($x))
+  let hn = hs/hs[0]
+  meas ac fp when hn=0.7071 fall=1
+  echo "pole_s{$st}-{$id} = $&fp" >> poles.txt
   alter @v{$id}[acmag] = 0
   alter @i{$id}[acmag] = 1
   ac dec 20 1k 20g

@@ -7,11 +7,9 @@
 # state) and pole_ugf_ratio (each cascode's pole over its booster's unity-gain frequency).
 # In reset the switches break each main loop (the outputs on vcmo, the virtual grounds on vcmi):
 # it never reaches |T| = 1, so it has no margin and no bandwidth; loop_fit prints its largest |T|
-# (tpeak_*) and fails should it reach 1. The CM loop in reset (the CMFB holding the shorted outputs) can
+# (tpeak_*) and fails should it reach 1. The CM loop in reset (cmc on vcmc through a switch) can
 # rise above |T| = 1 in a band: its margin is the least over its crossings (--band), and joins
-# pm_cm_deg. In reset the outputs are shorted and only the CMFB holds their common mode, so a
-# cascode's drain is not held and its source does not follow its gate: there the boost loops are
-# judged by their margins alone, with no cascode pole or main-loop bandwidth to set them against.
+# pm_cm_deg.
 set -euo pipefail
 here=$(dirname "$0")
 args=()
@@ -26,8 +24,8 @@ for st in 0 1 2; do
       for side in p n; do
         id="$t$k$side"
         args+=(--pair "boost_${id}_s$st" "loop_s$st-$id.txt")
-        [ "$st" = 0 ] || args+=(--ratio boost_ugf_ratio "boost_${id}_s$st" "main${k}_s$st"
-                                --ratio pole_ugf_ratio "pole_s$st-$id" "boost_${id}_s$st")
+        [ "$st" = 0 ] || args+=(--ratio boost_ugf_ratio "boost_${id}_s$st" "main${k}_s$st")
+        args+=(--ratio pole_ugf_ratio "pole_s$st-$id" "boost_${id}_s$st")
       done
     done
   done
