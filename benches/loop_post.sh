@@ -5,11 +5,10 @@
 # Figures: pm_main_deg, pm_boost_deg, pm_cm_deg (least margins), boost_ugf_ratio (each booster's
 # unity-gain frequency over its OTA's main-loop crossover, the closed-loop bandwidth, in the same
 # state) and pole_ugf_ratio (each cascode's pole over its booster's unity-gain frequency).
-# In reset the switches break each main loop (the outputs on vcmo, the virtual grounds on vcmi):
+# In reset the switches break each main loop (the outputs shorted, the virtual grounds on vcmi):
 # it never reaches |T| = 1, so it has no margin and no bandwidth; loop_fit prints its largest |T|
-# (tpeak_*) and fails should it reach 1. The CM loop in reset (cmc on vcmc through a switch) can
-# rise above |T| = 1 in a band: its margin is the least over its crossings (--band), and joins
-# pm_cm_deg.
+# (tpeak_*) and fails should it reach 1. The CM loop in reset may stay under |T| = 1 at low
+# frequency: its margin is the least over its crossings (--band), and joins pm_cm_deg.
 set -euo pipefail
 here=$(dirname "$0")
 args=()
