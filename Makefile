@@ -4,7 +4,7 @@ CONFIG := signoff/ariboost.toml
 NPROC := $(shell nproc)
 TT_BENCHES := filter_ac settle power startup ota_dc ota_noise ota_loop
 
-.PHONY: all coefficients test unit layout signoff pending sweeps crossings slowramp clean
+.PHONY: all coefficients test unit layout signoff pending sweeps crossings slowramp noise-shares clean
 
 # main job: every bench at tt side by side, every figure with met or missed; fails only when a
 # bench cannot run
@@ -57,6 +57,18 @@ crossings:
 slowramp:
 	signoff sim $(CONFIG) startup --corner ss_hot --samples 0 --at t_ramp=100u --at t_en=102u \
 	  --at t_stop=110u --out build/slowramp 2>&1 | tee build/slowramp.log
+
+# ota_noise's share of each device group at 1 mhz, on the schematic, at tt and ss_hot
+NOISE_GROUPS := --group 'pair=xi1.xota.xm[12][.]' --group 'tail=xi1.xota.xmt[.]' \
+  --group 'psource=xi1.xota.xmps' --group 'pcascode=xi1.xota.xmpc' \
+  --group 'ncascode=xi1.xota.xmnc' --group 'sink=xi1.xota.xmns' \
+  --group 'boost_n=xi1.xota.xbn' --group 'boost_p=xi1.xota.xbp' --vn 'vn_1mhz_nv=xi1.xota.'
+noise-shares:
+	@for c in tt ss_hot; do \
+	  signoff sim $(CONFIG) ota_noise --corner $$c --samples 0 --schematic --out build/noise >/dev/null; \
+	  echo "== ota_noise shares at $$c (schematic)"; \
+	  SIGNOFF_DIR=build/noise/spec/ota_noise/$$c $(PYTHON) benches/noise_share.py --file noise.raw \
+	    --freq 1e6 $(NOISE_GROUPS) || exit 1; done 2>&1 | tee build/noise-shares.log
 
 clean:
 	rm -rf build
