@@ -135,3 +135,47 @@ best figure; a row is called out of reach only after three recorded attempts, li
     frozen solves (1 Ohm), open in AC and noise (ngspice's ac= value) and noiseless.
 27. **The settle bench stopped the clock before the sample it was to settle.** Cause: phase 1 was
     gated off at 3.000 us, before the phase-1 pulse of the step's period. Fix: gated at 3.049 us.
+
+## Second round: the benches on the clocked circuit
+
+28. **The OTA benches judged a circuit whose switches were off.** A DC solve holds no bootstrap
+    charge, so every tgate_bs sat unboosted in the frozen states (12.5 to 28 kOhm). Fix: each
+    bootstrapped gate, and vcmi, vcmo and vcmc, is held at its clocked level through a path open
+    in the transient, in AC and in noise (benches/probes.spice); opcheck prints each conducting
+    switch's frozen against clocked on-resistance (579 against 559 Ohm at tt in the first run,
+    ron_frozen_err_pct 3.5; then under 0.2 % once the references were held too). With the old
+    boosters the main loop's crossover fell to 67 MHz (phase 2) and 125 MHz (phase 1) at tt and
+    booster_above_loop rose from 0.74 to 1.27.
+29. **The first cmc servo of the frozen states ran away** (outputs 523 mV off, cmc at 43 V).
+    Cause: a linear servo of gain 100 on the output common mode found a second solution with
+    the outputs high. Fix: gain 10, clamped to the rails, centred on the clocked cmc; the frozen
+    state then lies 0.08 mV from the clocked one at tt (it replaces a 20-step bisection: 1 solve).
+30. **Three of 30 mismatch samples at ss_cold gave no figure with the first cut's boosters**
+    (servo method, 27 samples from 70.2 to 84.4 dB). Samples 3 and 29 solved to a state 31.8 and
+    5.2 mV from the clocked one, a 62 mV differential shift of integrator 1 (a dead-booster
+    solution of the old booster_n, whose bias came from its own input); sample 28's first solve
+    stopped on 'timestep too small'. Answered by the rebuilt boosters (see the runs in the README).
+31. **ota_noise lost its nodes.** The probes' .save lines for the bootstrapped gates left the
+    noise run with only those vectors. Fix: `.save all` in that deck.
+32. **Reset dragged vcmo by 0.16 to 0.31 V** (vcm 0.83 V at tt, 0.82 at ss_cold, 0.97 at ff_cold
+    in a held reset; 0.92 V during the ss_cold start-up, where booster_p's outputs fell to 43 mV).
+    Cause: the outputs were tied to vcmo, and the OTAs' common-mode current error (the sinks'
+    replica against the PMOS sources, 4 to 8 % of the branch current over the corners) flowed
+    through vcmo's 6.75 kOhm divider; a 7 % larger vcmc replica swung it to -0.03 to -0.12 V
+    (about 36 mV for each % of error). Fix: in reset each OTA's outputs are shorted together on
+    alternate phases and the CMFB, no longer preset, holds their common mode at vcmo: 4.1 mV
+    (ss_cold) and 2.8 mV (ss_hot) from vcm one period after release (startup's lv_cm1_mv).
+33. **The clocked transient then started from a meaningless reset.** With the outputs shorted
+    their common mode has no DC path, and the first solve put them at 1.09 V at tt; the CMFB
+    had not pulled them down 2.5 periods later, where the reset state is read, and the boost
+    loops of booster_p read |T| = 1e-5. Fix: for the first solve and 100 ns a bench current into
+    cmc holds that common mode at vcm (benches/start.spice and probes.spice); its source's DC
+    value is 0, so it is absent from the frozen solves, AC and noise.
+34. **vcmi settled at 8.9 us at ss_hot** (t_ready 8.9 us of 10). Cause: the switched
+    capacitors draw their charge from vcmi every period, a large share of its 9.5 uA bias. Fix:
+    three times the current in the vcmi replica at the same density and drop (28.5 uA, rhigh
+    1.5 um wide): 4.1 us at ss_cold and 4.3 us at ss_hot with the reset of 32.
+35. **The rail check of the start-up bench caught the first cut's booster_n dead** (sink drains
+    at -5.8 mV from ground after the supply was valid at ss_hot). The rebuilt booster_n holds them
+    up 0.2 us after the ramp ends (14 mV at 1.0 us, 174 mV at 1.2 us), so the check starts at
+    1.4 us, four periods after the supply is valid, the earliest that en may rise.
