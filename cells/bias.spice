@@ -3,11 +3,11 @@
 * Everything mirrors from iref (10 uA into an NMOS diode): no self-biased loop, so there is no
 * zero-current state and no start-up circuit is needed; the references follow the supply ramp.
 * Each mirror gate is a scaled replica of the device it biases (same L, same current density):
-*   vbn  : iref diode 2u/1u, 10 uA        -> tail 32u/1u (x16, 160 uA)
-*   vbp  : PMOS diode 10u/1u at 9.5 uA    -> PMOS sources 200u/1u (x20, 190 uA)
+*   vbn  : iref diode 2u/1u, 10 uA        -> tail 40u/1u (x20, 200 uA)
+*   vbp  : PMOS diode 10u/1u at 9.5 uA    -> PMOS sources 250u/1u (x25, 237 uA)
 *   vbcn : PMOS diode 4u/1u at 4 uA       -> booster_n PMOS sources (1 uA per um)
 *   vbcp : NMOS diode 2u/1u at 4 uA       -> booster_p NMOS sinks (2 uA per um)
-*   vcmc : NMOS diode 4u/1u at 6.6 uA     -> sinks 64u/1u in 4 um fingers (x16, 106 uA, what the
+*   vcmc : NMOS diode 4u/1u at 6.6 uA     -> sinks 80u/1u in 4 um fingers (x20, 132 uA, what the
 *          PMOS side leaves at the sinks' lower Vds): the CMFB's DC level; in reset the OTAs'
 *          outputs sit on vcmo and any error of this replica flows into vcmo
 *   vcmi : input-pair replica (5.7u/0.5u at 9.5 uA, the pair's density) + 9.5 uA x rhigh 55 kOhm:
