@@ -5,7 +5,7 @@
 * Each mirror gate is a scaled replica of the device it biases (same L, same current density):
 *   vbn  : iref diode 2u/1u, 10 uA        -> tail 40u/1u (x20, 200 uA)
 *   vbp  : PMOS diode 10u/1u at 9.5 uA    -> PMOS sources 250u/1u (x25, 237 uA)
-*   vbcn : PMOS diode 4u/1u at 4 uA       -> booster_n PMOS sources (1 uA per um)
+*   vbcn : booster_n set point, gate-only (see below)
 *   vbcp : NMOS diode 2u/1u at 4 uA       -> booster_p NMOS sinks (2 uA per um)
 *   vcmc : NMOS diode 4u/1u at 6.6 uA     -> sinks 80u/1u in 4 um fingers (x20, 132 uA, what the
 *          PMOS side leaves at the sinks' lower Vds): the CMFB's DC level; in reset the OTAs'
@@ -25,8 +25,12 @@ XMN0  iref iref vss vss sg13_lv_nmos w=2u   l=1u ng=1
 XR0   iref vbn  vss rppd w=0.5u l=2u
 XMN1  vbp  iref vss vss sg13_lv_nmos w=1.9u l=1u ng=1
 XMP1  vbp  vbp  vdd vdd sg13_lv_pmos w=10u  l=1u ng=1
-XMN2  vbcn iref vss vss sg13_lv_nmos w=0.8u l=1u ng=1
-XMP2  vbcn vbcn vdd vdd sg13_lv_pmos w=4u   l=1u ng=1
+* booster_n set point: a sink finger (4u/1u at 6.6 ua) in triode under a 50x wider device on
+* the same gate; its vds is the sink's knee plus about 40 mv and tracks temperature as the knee
+* does (measured: gds twice its saturated value)
+XMP2  vbck vbp  vdd vdd sg13_lv_pmos w=6.95u l=1u ng=1
+XMK2  vbck vbck vbcn vss sg13_lv_nmos w=200u l=1u ng=20
+XMK1  vbcn vbck vss vss sg13_lv_nmos w=4u  l=1u ng=1
 XMP3  vbcp vbp  vdd vdd sg13_lv_pmos w=4.2u l=1u ng=1
 XMN3  vbcp vbcp vss vss sg13_lv_nmos w=2u   l=1u ng=1
 XMP4  vcmc vbp  vdd vdd sg13_lv_pmos w=6.95u l=1u ng=1
@@ -40,7 +44,7 @@ XR3   vcmo vss  vss rhigh w=1u l=9u
 XC1   iref vss cap_cmim w=20u l=20u
 XC1b  vbn  vss cap_cmim w=20u l=20u
 XC2   vbp  vdd cap_cmim w=20u l=20u
-XC3   vbcn vdd cap_cmim w=20u l=20u
+XC3   vbcn vss cap_cmim w=20u l=20u
 XC4   vbcp vss cap_cmim w=20u l=20u
 XC5   vcmc vss cap_cmim w=20u l=20u
 XC6   vcmi vss cap_cmim w=80u l=80u
