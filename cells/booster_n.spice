@@ -1,17 +1,17 @@
-* booster for the ota's nmos cascodes, about 12 ua
+* booster for the ota's nmos cascodes, about 16 ua
 .subckt booster_n vdd vss in out vbcn vbp
 * mirrors from vbp (bias diode 10u/1u at 9.5 ua, 0.95 ua/um)
 XMt   s    vbp  vdd  vdd sg13_lv_pmos w=10.5u l=1u ng=1   ; tail 10 ua, twice the input's share
 XMl   out  vbp  vdd  vdd sg13_lv_pmos w=7.35u l=2u ng=1   ; load 3.5 ua at 2 um for ro
-XMb   cg   vbp  vdd  vdd sg13_lv_pmos w=1.05u l=1u ng=1   ; 1 ua into the local nmos diodes
+XMb   cg   vbp  vdd  vdd sg13_lv_pmos w=4.2u l=4u ng=1    ; 1 ua into the local nmos diodes; area for flicker
 * local nmos diodes: fold-sink gate and the common gate's bias
 XMcd  cg   cg   e    vss sg13_lv_nmos w=4.6u l=1u ng=1    ; a quarter of the common gate's density: d below e
-XMnd  e    e    vss  vss sg13_lv_nmos w=2u   l=2u ng=1    ; weak inversion; l = 2 um against dibl
+XMnd  e    e    vss  vss sg13_lv_nmos w=4u   l=4u ng=1    ; weak inversion; area for flicker (the fold copies it 9x)
 * input: its gate on the sink drain; replica: gate on the set point, same density
 XM1   d    in   s    s   sg13_lv_pmos w=24u  l=0.5u ng=4
 XMr   vss  vbcn s    s   sg13_lv_pmos w=24u  l=0.5u ng=4
-* fold: 7 ua sink (the input's 4 ua plus the load's 3 ua), common gate at the load's 3 ua
-XMf   d    e    vss  vss sg13_lv_nmos w=15.4u l=2u ng=7
+* fold: about 9.5 ua sink (the input's half of the tail plus the load), common gate at the load's 3.5 ua
+XMf   d    e    vss  vss sg13_lv_nmos w=22.7u l=2u ng=7
 XMcg  out  cg   d    vss sg13_lv_nmos w=4u   l=1u ng=1
 * upper range limit: conducts once out rises about |vth| above the common gate's bias
 XMcl  vss  cg   out  out sg13_lv_pmos w=0.3u l=0.3u ng=1
