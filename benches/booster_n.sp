@@ -5,11 +5,12 @@ Iref 0 iref 10u
 Rirf iref 0 10Meg
 Cirf iref 0 1p
 Xbias vdd 0 iref vbn vbp vbcn vbcp vcmo vcmi vcmc bias
-* ota half: sink and cascode, output held at vdd/2
+* ota half: sink and cascode, output held at vdd/2 through a noiseless 1 kohm
 XMns ncs vcmc 0 0 sg13_lv_nmos w=80u l=1u ng=20
 XMnc o ncg ncs 0 sg13_lv_nmos w=40u l=0.3u ng=5
-Vo o 0 {vdd/2}
-Xbn vddb 0 ncs nbo vbcn vbp booster_n
+Vo oo 0 {vdd/2}
+Ro o oo 1k noisy=0
+Xbn vddb 0 ncs nbo vbcn vbp vbn booster_n
 * tian probe: x the cascode gate, y the booster output
 Vx ncg nbo dc 0 ac 0
 Ix 0 ncg dc 0 ac 0
@@ -78,5 +79,18 @@ let ugf_mhz = ugf/1e6
 let pm_deg = 180 + ph
 let pole_ugf_ratio = $pl/ugf
 print t0_db ugf_mhz pm_deg pole_ugf_ratio
+* output current noise at 1 mhz: the booster's own devices against the sink's
+alter @ix[acmag] = 0
+noise v(o) vx lin 1 1meg 1meg 1
+let bsq = 0
+foreach dv xmt xml xmb xm1 xmr xmcl
+  let bsq = bsq + onoise_n.xbn.{$dv}.nsg13_lv_pmos^2
+end
+foreach dv xmcd xmnd xmf xmcg
+  let bsq = bsq + onoise_n.xbn.{$dv}.nsg13_lv_nmos^2
+end
+let boost_noise_pa = sqrt(bsq)/1k*1e12
+let sink_noise_pa = onoise_n.xmns.nsg13_lv_nmos/1k*1e12
+print boost_noise_pa sink_noise_pa
 .endc
 .end

@@ -25,11 +25,11 @@ XMN0  iref iref vss vss sg13_lv_nmos w=2u   l=1u ng=1
 XR0   iref vbn  vss rppd w=0.5u l=2u
 XMN1  vbp  iref vss vss sg13_lv_nmos w=1.9u l=1u ng=1
 XMP1  vbp  vbp  vdd vdd sg13_lv_pmos w=10u  l=1u ng=1
-* booster_n set point: a sink finger (4u/1u at 6.6 ua) in triode under a 50x wider device on
+* booster_n set point: a sink finger (4u/1u at 6.6 ua) in triode under a 70x wider device on
 * the same gate; its vds is the sink's knee plus about 40 mv and tracks temperature as the knee
 * does (measured: gds twice its saturated value)
 XMP2  vbck vbp  vdd vdd sg13_lv_pmos w=6.95u l=1u ng=1
-XMK2  vbck vbck vbcn vss sg13_lv_nmos w=200u l=1u ng=20
+XMK2  vbck vbck vbcn vss sg13_lv_nmos w=280u l=1u ng=28
 XMK1  vbcn vbck vss vss sg13_lv_nmos w=4u  l=1u ng=1
 XMP3  vbcp vbp  vdd vdd sg13_lv_pmos w=4.2u l=1u ng=1
 XMN3  vbcp vbcp vss vss sg13_lv_nmos w=2u   l=1u ng=1

@@ -38,8 +38,8 @@ XMNC2 outp  ncg_p ncsp vss sg13_lv_nmos w=40u l=0.3u ng=5
 XMNS1 ncsn  cmc  vss  vss sg13_lv_nmos w=80u l=1u ng=20
 XMNS2 ncsp  cmc  vss  vss sg13_lv_nmos w=80u l=1u ng=20
 * boosters: one per cascode; each loop comes out as a pin pair (booster output, cascode gate)
-XBN1  vdd vss ncsp nbo_p vbcn vbp booster_n
-XBN2  vdd vss ncsn nbo_n vbcn vbp booster_n
+XBN1  vdd vss ncsp nbo_p vbcn vbp vbn booster_n
+XBN2  vdd vss ncsn nbo_n vbcn vbp vbn booster_n
 XBP1  vdd vss foldp pbo_p vbcp booster_p
 XBP2  vdd vss foldn pbo_n vbcp booster_p
 * estimated wire loads (removed once the core is drawn)
