@@ -25,34 +25,19 @@ let r = gds/gds[96]
 meas dc knee when r=2 fall=1
 let target = knee + 0.04
 set tg = "$&target"
+* set point: the sink's drain against its knee (gds twice its value at 0.5 v) plus 40 mv
 op
+let knee_mv = $tg*1000 - 40
 let vset_mv = v(ncs)*1000
 let setpoint_err_mv = (v(ncs) - $tg)*1000
 let idd_ua = i(vbd)*1e6
 let vbcn_mv = v(vbcn)*1000
 let nbo_mv = v(nbo)*1000
-print vset_mv setpoint_err_mv idd_ua vbcn_mv nbo_mv
-print v(xbn.s) v(xbn.d) v(xbn.e) v(xbn.cg) v(vbp) v(vcmc) v(xbias.vbck)
-let i1 = @n.xbn.xm1.nsg13_lv_pmos[ids]
-let ir = @n.xbn.xmr.nsg13_lv_pmos[ids]
-let icg = @n.xbn.xmcg.nsg13_lv_nmos[ids]
-let icl = @n.xbn.xmcl.nsg13_lv_pmos[ids]
-let isk = @n.xmns.nsg13_lv_nmos[ids]
-print i1 ir icg icl isk
-foreach dv xml xm1 xmr xmt
-  let gg = @n.xbn.{$dv}.nsg13_lv_pmos[gds]
-  let gm = @n.xbn.{$dv}.nsg13_lv_pmos[gm]
-  let vv = @n.xbn.{$dv}.nsg13_lv_pmos[vds]
-  let vs = @n.xbn.{$dv}.nsg13_lv_pmos[vdss]
-  echo $dv $&gg $&gm $&vv $&vs
-end
-foreach dv xmcg xmf
-  let gg = @n.xbn.{$dv}.nsg13_lv_nmos[gds]
-  let gm = @n.xbn.{$dv}.nsg13_lv_nmos[gm]
-  let vv = @n.xbn.{$dv}.nsg13_lv_nmos[vds]
-  let vs = @n.xbn.{$dv}.nsg13_lv_nmos[vdss]
-  echo $dv $&gg $&gm $&vv $&vs
-end
+print knee_mv vset_mv setpoint_err_mv idd_ua vbcn_mv nbo_mv
+let i_in_ua = @n.xbn.xm1.nsg13_lv_pmos[ids]*1e6
+let i_rep_ua = @n.xbn.xmr.nsg13_lv_pmos[ids]*1e6
+print i_in_ua i_rep_ua
+* boost loop, broken at the cascode's gate by tian's double injection
 alter @vx[acmag] = 1
 ac dec 40 10 20g
 set pa = $curplot
@@ -83,10 +68,10 @@ print t0_db ugf_mhz pm_deg pole_ugf_ratio
 alter @ix[acmag] = 0
 noise v(o) vx lin 1 1meg 1meg 1
 let bsq = 0
-foreach dv xmt xml xmb xm1 xmr xmcl
+foreach dv xmt xml xmb xm1 xmr
   let bsq = bsq + onoise_n.xbn.{$dv}.nsg13_lv_pmos^2
 end
-foreach dv xmcd xmnd xmf xmcg
+foreach dv xmcd xmnd xmf xmcg xmrd xmcn
   let bsq = bsq + onoise_n.xbn.{$dv}.nsg13_lv_nmos^2
 end
 let boost_noise_pa = sqrt(bsq)/1k*1e12

@@ -1,4 +1,4 @@
-* booster for the ota's nmos cascodes, about 18 ua
+* booster for the ota's nmos cascodes, about 16 ua
 .subckt booster_n vdd vss in out vbcn vbp vbn
 * mirrors from vbp (bias diode 10u/1u at 9.5 ua, 0.95 ua/um) and vbn (iref diode 2u/1u at 10 ua)
 XMt   s    vbp  vdd  vdd sg13_lv_pmos w=10.5u l=1u ng=1   ; tail 10 ua, twice the input's share
@@ -15,8 +15,9 @@ XMrd  rd   rd   vss  vss sg13_lv_nmos w=10u  l=1u ng=2    ; the replica's drain 
 * the sink on vbn, a line shared by both sides, so that its gate noise is common mode
 XMf   d    vbn  vss  vss sg13_lv_nmos w=2.95u l=2u ng=1    ; l = 2 um for ro
 XMcg  out  cg   d    vss sg13_lv_nmos w=4u   l=0.5u ng=1
-* upper range limit: conducts once out rises about |vth| above the common gate's bias
-XMcl  vss  cg   out  out sg13_lv_pmos w=0.3u l=0.3u ng=1
+* lower range limit: a follower from the common gate's bias holds out near the fold node's level
+* (0.2 to 0.25 v), so the cascode's gate recovers within a few ns; at rest its vgs is 0.2 v at most
+XMcn  vdd  cg   out  vss sg13_lv_nmos w=1u   l=0.5u ng=1
 * local compensation, with the cascode's gate (about 40 fF)
 XCc   out  vss  cap_cmim w=2u l=2u
 * source bypass: full input gm above about 60 mhz (a doublet there settles in about 3 ns)
