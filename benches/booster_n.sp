@@ -71,7 +71,7 @@ let bsq = 0
 foreach dv xmt xml xmb xm1 xmr
   let bsq = bsq + onoise_n.xbn.{$dv}.nsg13_lv_pmos^2
 end
-foreach dv xmcd xmnd xmf xmcg xmrd xmcn
+foreach dv xmcd xmnd xmf xmf2 xmcg xmrd xmcn
   let bsq = bsq + onoise_n.xbn.{$dv}.nsg13_lv_nmos^2
 end
 let boost_noise_pa = sqrt(bsq)/1k*1e12

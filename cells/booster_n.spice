@@ -13,7 +13,8 @@ XMr   rd   vbcn s    s   sg13_lv_pmos w=16u  l=0.5u ng=4
 XMrd  rd   rd   vss  vss sg13_lv_nmos w=10u  l=1u ng=2    ; the replica's drain near the fold node, for equal dibl
 * fold: about 9.5 ua sink (the input's half of the tail plus the load), common gate at the load's 3.5 ua;
 * the sink on vbn, a line shared by both sides, so that its gate noise is common mode
-XMf   d    vbn  vss  vss sg13_lv_nmos w=2.95u l=2u ng=1    ; l = 2 um for ro
+XMf   d    vbn  f1   vss sg13_lv_nmos w=3.65u l=1u ng=1   ; two in series for ro, each at the iref diode's l
+XMf2  f1   vbn  vss  vss sg13_lv_nmos w=3.65u l=1u ng=1   ; so that the fold tracks vbn over corners
 XMcg  out  cg   d    vss sg13_lv_nmos w=4u   l=0.5u ng=1
 * lower range limit: a follower from the common gate's bias holds out near the fold node's level
 * (0.2 to 0.25 v), so the cascode's gate recovers within a few ns; at rest its vgs is 0.2 v at most
