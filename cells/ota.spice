@@ -1,9 +1,9 @@
-* cells/ota.spice - fully differential gain-boosted folded-cascode OTA, NMOS input (about 0.53 mA at tt with its boosters)
+* cells/ota.spice - fully differential gain-boosted folded-cascode OTA, NMOS input (about 0.54 mA at tt with its boosters)
 *
 * Currents (tt): tail 200 uA (100 uA a side), each PMOS source 237 uA, each output branch 137 uA
 * at rest. Each PMOS source carries the whole tail plus 37 uA, so on a full-scale step the folding
 * node that loses the tail still feeds 37 uA to its cascode: the folding nodes cannot collapse and
-* no clamp is needed (the review's folding-node case; see the step transient in the notes).
+* no clamp is needed.
 * gm1 = gm/Id (about 19 at 0.8 uA/um, L = 1 um) * 100 uA = 1.9 mS at tt. Currents are 25 % above
 * the first cut for noise (weak inversion: noise power goes as 1/I), at the same densities.
 * Stack at 1.08 V (ss_hot): sink + NMOS cascode below the output, PMOS source + PMOS cascode above,
