@@ -2,7 +2,7 @@
 .subckt booster_n vdd vss in out vbcn vbp vbn
 * mirrors from vbp (bias diode 10u/1u at 9.5 ua, 0.95 ua/um) and vbn (iref diode 2u/1u at 10 ua)
 XMt   s    vbp  vdd  vdd sg13_lv_pmos w=10.5u l=1u ng=1   ; tail 10 ua, twice the input's share
-XMl   out  vbp  vdd  vdd sg13_lv_pmos w=7.35u l=2u ng=1   ; load 3.5 ua at 2 um for ro
+XMl   out  vbp  vdd  vdd sg13_lv_pmos w=14.7u l=4u ng=1   ; load 3.5 ua, l = 4 um for ro
 XMb   cg   vbp  vdd  vdd sg13_lv_pmos w=4.2u l=4u ng=1    ; 1 ua into the common gate's bias
 * common gate's bias: its source, the fold node, one weak-inversion vgs up
 XMcd  cg   cg   e    vss sg13_lv_nmos w=1.2u l=0.5u ng=1  ; the common gate's density
