@@ -7,9 +7,9 @@
 *   vbp  : PMOS diode 10u/1u at 9.5 uA    -> PMOS sources 250u/1u (x25, 237 uA)
 *   vbcn : booster_n set point, gate-only (see below)
 *   vbcp : NMOS diode 2u/1u at 4 uA       -> booster_p NMOS sinks (2 uA per um)
-*   vcmc : NMOS diode 4u/1u at 6.6 uA     -> sinks 80u/1u in 4 um fingers (x20, 132 uA, what the
-*          PMOS side leaves at the sinks' lower Vds): the CMFB's DC level; in reset the OTAs'
-*          outputs sit on vcmo and any error of this replica flows into vcmo
+*   vcmc : a sink finger 4u/1u at 6.2 uA, its drain at vbcn (see below) -> sinks 80u/1u in 4 um
+*          fingers (x20, 132 uA, what the PMOS side leaves): the CMFB's DC level; in reset the
+*          OTAs' outputs sit on vcmo and any error of this replica flows into vcmo
 *   vcmi : input-pair replica (5.7u/0.5u at 9.5 uA, the pair's density) + 9.5 uA x rhigh 55 kOhm:
 *          Vgs_in + 0.52 V, about 0.85 V; rises with the input threshold at ss_cold
 *   vcmo : vdd/2 from two equal rhigh resistors (the output stack is near-symmetric about it),
@@ -25,16 +25,15 @@ XMN0  iref iref vss vss sg13_lv_nmos w=2u   l=1u ng=1
 XR0   iref vbn  vss rppd w=0.5u l=2u
 XMN1  vbp  iref vss vss sg13_lv_nmos w=1.9u l=1u ng=1
 XMP1  vbp  vbp  vdd vdd sg13_lv_pmos w=10u  l=1u ng=1
-* booster_n set point: a sink finger (4u/1u at 6.6 ua) in triode under a 70x wider device on
-* the same gate; its vds is the sink's knee plus about 40 mv and tracks temperature as the knee
-* does (measured: gds twice its saturated value)
-XMP2  vbck vbp  vdd vdd sg13_lv_pmos w=6.95u l=1u ng=1
-XMK2  vbck vbck vbcn vss sg13_lv_nmos w=280u l=1u ng=28
-XMK1  vbcn vbck vss vss sg13_lv_nmos w=4u  l=1u ng=1
+* booster_n set point and vcmc: a sink finger (4u/1u at 6.2 ua) in triode under a 70x wider
+* device on the same gate; its vds (vbcn) is the sink's knee plus about 40 mv and tracks
+* temperature as the knee does (measured: gds twice its saturated value), and its gate (vcmc) is
+* what a sink finger needs at the drain voltage the boosters hold
+XMP2  vcmc vbp  vdd vdd sg13_lv_pmos w=6.53u l=1u ng=1   ; 6.2 ua: what the pmos side leaves a sink finger at 1.08 v
+XMK2  vcmc vcmc vbcn vss sg13_lv_nmos w=280u l=1u ng=28
+XMK1  vbcn vcmc vss vss sg13_lv_nmos w=4u  l=1u ng=1
 XMP3  vbcp vbp  vdd vdd sg13_lv_pmos w=4.2u l=1u ng=1
 XMN3  vbcp vbcp vss vss sg13_lv_nmos w=2u   l=1u ng=1
-XMP4  vcmc vbp  vdd vdd sg13_lv_pmos w=6.95u l=1u ng=1
-XMN4  vcmc vcmc vss vss sg13_lv_nmos w=4u   l=1u ng=1
 XMP5  vcmi vbp  vdd vdd sg13_lv_pmos w=10u  l=1u ng=1
 XR1   vcmi xi   vss rhigh w=0.5u l=16u
 XMN5  xi   xi   vss vss sg13_lv_nmos w=5.7u l=0.5u ng=1

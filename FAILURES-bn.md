@@ -71,3 +71,11 @@ its value at 0.5 V: 138 mV at tt, 159 at ss_hot, 107 at ss_cold, 114 at ff_cold.
    side near 10 MOhm. Fix so far: booster_n's load at L = 4 um (+1.8 dB of booster gain):
    81.4 dB at ss_hot. Where it stands: the rest is likely on the PMOS side (booster_p's gain);
    no run shows the split.
+10. **ota_dc stopped at ss_cold: the frozen operating point 10 mV from the clocked one** (2.3 mV
+    with the first cut's boosters). Cause: the clocked CMFB leaves an output common-mode offset
+    of about 1.4 times the difference between the cmc that the sinks need and vcmc, and with the
+    sink drains now held at the knee (0.14 V at ss_cold against about 0.2 V before) the sinks
+    need 8 mV more gate than the vcmc diode (a finger at Vds = Vgs) gives. Attempts: vcmc taken
+    from the set point's own sink finger (its gate at the drain voltage the boosters hold) at
+    6.6 uA: 7.3 mV (ss_cold), 6.3 mV (tt 1.08 V), vcmc now 4 to 5 mV high; at 5.8 uA: 5.9 and
+    6.0 mV, 4 to 6 mV low. Fix: 6.2 uA in that finger (figures below in the report).
