@@ -6,7 +6,9 @@
 *   vbn  : iref diode 2u/1u, 10 uA        -> tail 32u/1u (x16, 160 uA)
 *   vbp  : PMOS diode 10u/1u at 9.5 uA    -> PMOS sources 200u/1u (x20, 190 uA)
 *   vbcn : PMOS diode 4u/1u at 4 uA       -> booster_n PMOS sources (1 uA per um)
-*   vbcp : NMOS diode 2u/1u at 4 uA       -> booster_p NMOS sinks (2 uA per um)
+*   vbcp : booster_p's set point, vdd - (knee of the PMOS sources + 40 mV), gate-only: a replica
+*          source (5u/1u on vbp) whose drain is held by a cascode; the cascode's gate one low-density
+*          diode Vgs below vdd, so the replica's Vds is that Vgs less the cascode's
 *   vcmc : NMOS diode 4u/1u at 6.6 uA     -> sinks 64u/1u in 4 um fingers (x16, 106 uA, what the
 *          PMOS side leaves at the sinks' lower Vds): the CMFB's DC level; in reset the OTAs'
 *          outputs sit on vcmo and any error of this replica flows into vcmo
@@ -27,8 +29,10 @@ XMN1  vbp  iref vss vss sg13_lv_nmos w=1.9u l=1u ng=1
 XMP1  vbp  vbp  vdd vdd sg13_lv_pmos w=10u  l=1u ng=1
 XMN2  vbcn iref vss vss sg13_lv_nmos w=0.8u l=1u ng=1
 XMP2  vbcn vbcn vdd vdd sg13_lv_pmos w=4u   l=1u ng=1
-XMP3  vbcp vbp  vdd vdd sg13_lv_pmos w=4.2u l=1u ng=1
-XMN3  vbcp vbcp vss vss sg13_lv_nmos w=2u   l=1u ng=1
+XMP3  vbcp vbp  vdd vdd sg13_lv_pmos w=5u   l=1u ng=1   ; pmos source density, 4.75 ua
+XMP3c vss  vbcpc vbcp vdd sg13_lv_pmos w=5u  l=1u ng=1
+XMP3d vbcpc vbcpc vdd vdd sg13_lv_pmos w=1.52u l=4u ng=1 ; width sets vdd - vbcp
+XMN3  vbcpc iref vss vss sg13_lv_nmos w=0.5u l=1u ng=1   ; 2.5 ua
 XMP4  vcmc vbp  vdd vdd sg13_lv_pmos w=6.95u l=1u ng=1
 XMN4  vcmc vcmc vss vss sg13_lv_nmos w=4u   l=1u ng=1
 XMP5  vcmi vbp  vdd vdd sg13_lv_pmos w=10u  l=1u ng=1
@@ -41,7 +45,7 @@ XC1   iref vss cap_cmim w=20u l=20u
 XC1b  vbn  vss cap_cmim w=20u l=20u
 XC2   vbp  vdd cap_cmim w=20u l=20u
 XC3   vbcn vdd cap_cmim w=20u l=20u
-XC4   vbcp vss cap_cmim w=20u l=20u
+XC4   vbcp vdd cap_cmim w=20u l=20u
 XC5   vcmc vss cap_cmim w=20u l=20u
 XC6   vcmi vss cap_cmim w=80u l=80u
 XC7   vcmo vss cap_cmim w=80u l=80u

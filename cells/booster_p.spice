@@ -1,32 +1,24 @@
-* cells/booster_p.spice - gain booster for the PMOS cascodes of the ota (about 15 uA at tt)
-*
-* Form: the mirror image of booster_n (level-shifted common source, cascoded output). The poly
-* resistor XRls carries I1 from the folding node "in" down to "g"; the PMOS common-source device
-* XMcs (source at vdd) conducts I2 when vdd - V(g) = |Vgs_cs(I2)|, so the loop holds
-*     vdd - V(in) = |Vgs_cs(I2)| - I1 * Rls     (about 0.2 V: PMOS-source Vdsat plus margin)
-* With a resistor shift the common source runs in weak inversion (see booster_n); XCls bypasses it.
-* The set point follows vdd and the PMOS threshold.
-* I1, I2 come from NMOS sinks on vbcp (bias: 2 uA per um of width at L = 1 um).
-* Output (the PMOS cascode gate) rests at 0.49 V (tt) and 0.2 to 0.3 V at 1.08 V; XMcl limits it downward so that the
-* booster cannot rail low and push the main cascode into triode.
-.subckt booster_p vdd vss in out vbcp
-* I1 = 2 uA level shift, I2 about 12 uA gain stage, 1 uA in the cascode-bias branch
-XMb1  g    vbcp vss vss sg13_lv_nmos w=1u   l=1u ng=1
-XMb3  pb   vbcp vss vss sg13_lv_nmos w=0.5u l=1u ng=1
-* level shift: 2 uA x 70 kOhm = 0.14 V; bypass about 100 fF
-XRls  in   g    vss rhigh w=0.5u l=24u
-XCls  in   g    cap_cmim w=8u l=8u
-* common source, PMOS, weak inversion at about 0.5 uA/um (gm/Id about 18), L = 0.3 um
-XMcs  a    g    vdd vdd sg13_lv_pmos w=24u  l=0.3u ng=4
-* its cascode: gate pb from a narrow long PMOS diode (|Vgs| about 0.75 V at 1 uA)
-XMca  out  pb   a   vdd sg13_lv_pmos w=16u  l=0.5u ng=2
-XMpd  pb   pb   vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
-* NMOS load, not cascoded: the output (PMOS cascode gate) rests as low as 0.2 V at ss_hot 1.08 V,
-* room for one device only; L = 8 um for output resistance (gain about 40 dB) at the vbcp gate
-* voltage (about 12 uA in 20u/8u); its drain capacitance is part of the compensation
-XMl   out  vbcp vss vss sg13_lv_nmos w=20u  l=8u ng=2
-* lower range limit: conducts from g into out once out falls about |Vth| below g
-XMcl  out  out  g   vdd sg13_lv_pmos w=0.3u l=2u ng=1
-* local compensation
-XCc   out  vss  cap_cmim w=3.6u l=3.6u
+* gain booster for the ota's pmos cascodes
+.subckt booster_p vdd vss in out vbcp vbn vbp
+* mirrors: vbp 0.95 ua/um, vbn 5 ua/um, l = 1 um as in bias
+XMt   x    vbp  vdd  vdd sg13_lv_pmos w=14u l=1u ng=4     ; 14.8 ua
+XMb   ls   vbn  vss  vss sg13_lv_nmos w=2.95u l=1u ng=1   ; 16.8 ua
+XMl   out  vbn  vss  vss sg13_lv_nmos w=1.22u l=4u ng=1   ; 2.2 ua, long for gain
+* input and its level-shift replica, 2 um fingers at one density
+XMin  x    in   ls   vss sg13_lv_nmos w=12u   l=0.5u ng=6 ; 14.8 - 2.2 = 12.6 ua
+XMr   dr   vbcp ls   vss sg13_lv_nmos w=4u    l=0.5u ng=2 ; 16.8 - 12.6 = 4.2 ua, a third
+XMdr  dr   dr   vdd  vdd sg13_lv_pmos w=20u   l=0.3u ng=2 ; drops Mr's vds to about Min's (dibl)
+* range: a source follower each way
+XMcll vdd  ls   out  vss sg13_lv_nmos w=4u   l=0.13u ng=1
+XMclh vss  vch  out  vdd sg13_lv_pmos w=8u   l=0.2u  ng=2
+* level-shift bypass: without it Mr degenerates Min's source
+XMcls vdd  ls   vdd  vdd sg13_lv_pmos w=10u  l=8u  ng=1
+* fold
+XMcg  out  vcg  x    vdd sg13_lv_pmos w=4u   l=0.3u ng=1
+XMdc  vcg  vcg  vdd  vdd sg13_lv_pmos w=0.3u l=4u  ng=1
+XMnc  vcg  vbn  vss  vss sg13_lv_nmos w=0.3u l=5u  ng=1   ; 0.3 ua
+* upper limit's gate, two diodes below vdd
+XMdh1 vhm  vhm  vdd  vdd sg13_lv_pmos w=1u   l=2u  ng=1
+XMdh2 vch  vch  vhm  vdd sg13_lv_pmos w=4u   l=0.5u ng=1
+XMnh  vch  vbn  vss  vss sg13_lv_nmos w=0.3u l=5u  ng=1   ; 0.3 ua
 .ends booster_p
