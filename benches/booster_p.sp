@@ -5,9 +5,12 @@
 *                    booster's output and the cascode's gate, as in ota_loop)
 *   pm_boost_deg     its phase margin
 *   pole_mhz         the cascode's pole: -3 dB of its source following its gate, from 1 khz
+*   pole_ugf_ratio   that pole over the boost loop's unity-gain frequency
 *   knee_mv          the pmos source's knee, measured here: the |Vds| where its gds is 8 times
 *                    its value at |Vds| = 0.4 V
+*   spt_v            the folding node (the set point the booster holds)
 *   spt_err_mv       the folding node against vdd - knee - 40 mV
+*   out_rest_v       the booster's output at rest
 *   rout_mohm        the pmos side's output resistance at the ota's output
 *   boost_i_ua       the booster's supply current
 *   out_lo_v, out_hi_v  the booster's output range, its input swept 0.25 V either side of
@@ -48,11 +51,10 @@ op
 set opp = $curplot
 let vdd0 = v(vdd)
 let vfold = v(fold)
+let spt_v = v(fold)
+let out_rest_v = v(pbo)
 let boost_i_ua = -i(vsb)*1e6
-let vpbo = v(pbo)
-print vfold vpbo v(vbcp)
-print boost_i_ua
-print @n.xbp.xmin.nsg13_lv_nmos[gm] @n.xbp.xmr.nsg13_lv_nmos[gm] @n.xbp.xmcg.nsg13_lv_pmos[gm] @n.xbp.xml.nsg13_lv_nmos[ids] @n.xbp.xml.nsg13_lv_nmos[gds] @n.xbp.xmcg.nsg13_lv_pmos[ids] @n.xbp.xmin.nsg13_lv_nmos[ids] @n.xbp.xmr.nsg13_lv_nmos[ids] @n.xbp.xmt.nsg13_lv_pmos[vds] @n.xbp.xmin.nsg13_lv_nmos[vds] @n.xbp.xmcg.nsg13_lv_pmos[vds] v(xbp.x) v(xbp.ls) v(xbp.vcg) v(xbp.vch)
+print spt_v out_rest_v boost_i_ua
 
 * knee
 dc vk 0.02 0.6 0.001
@@ -83,11 +85,6 @@ let pole_mhz = fp/1e6
 let ga = mag(v(pbo)/v(fold))
 let boost_a_db = db(ga[0])
 print boost_a_db pole_mhz
-let hh = mag(v(fold)/v(pcg))
-meas ac ga20 find ga at=20e6
-meas ac ga100 find ga at=100e6
-meas ac ga200 find ga at=200e6
-meas ac hh200 find hh at=200e6
 alter @vp[acmag] = 0
 * current run
 alter @ip[acmag] = 1
@@ -96,14 +93,13 @@ alter @ip[acmag] = 0
 let ti = i(vp)/(1 - i(vp))
 let t = ({$pa}.tv*ti - 1)/({$pa}.tv + ti + 2)
 let tm = mag(t)
-let tdb = db(t)
 meas ac fu when tm=1 fall=1
 let boost_ugf_mhz = fu/1e6
 let tph = 180/pi*cph(t)
 meas ac phu find tph at=fu
 let pm_boost_deg = 180 + phu
-let t0 = tdb[0]
-print t0 boost_ugf_mhz pm_boost_deg
+let pole_ugf_ratio = {$pa}.pole_mhz/boost_ugf_mhz
+print boost_ugf_mhz pm_boost_deg pole_ugf_ratio
 
 * pmos side's output resistance
 alter @vout[acmag] = 1
