@@ -10,7 +10,9 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
    lead near the crossover. At DC the degeneration stays (gain gm_in / (1 + I_in/I_rep) x r_out).
 2. **Booster gain 31.5 dB** (row of the plan >= 36). Cause: an NMOS load at 4 uA and L = 1 um
    (ro 0.75 MOhm at out = 0.5 V) and the DC degeneration of 1. Fix: load 2.2 uA at L = 4 um,
-   replica current a third of the input's: 40.2 dB at tt, 38.0 dB at ss_hot.
+   replica current a third of the input's: 40.2 dB at tt, 38.0 dB at ss_hot; then, for the OTA's
+   81.6 dB at ss_hot 1.08 V (aim 82), 1.6 uA at L = 6 um: 42.9 and 40.6 dB, UGF 186 to 176 MHz
+   at tt.
 3. **Set point 36 mV high at ss_hot** (tt -9 mV). Cause: the fold-side PMOS source shortened to
    L = 0.5 um for a lighter fold node; against the bias diode at L = 1 um its current moved with
    the corner, and the replica's current (the difference of the mirrors) moved three times as much.
