@@ -1,12 +1,12 @@
 * gain booster for the ota's pmos cascodes, about 20 ua
 .subckt booster_p vdd vss in out vbcp vbn vbp
 * mirrors: vbp 0.95 ua/um, vbn 5 ua/um, l = 1 um as in bias
-XMt   x    vbp  vdd  vdd sg13_lv_pmos w=14u   l=1u ng=4   ; 14.8 ua: 3.5 um fingers run 7 % above the 10 um diode
-XMb   ls   vbn  vss  vss sg13_lv_nmos w=3.05u l=1u ng=1   ; 17.4 ua
+XMt   x    vbp  vdd  vdd sg13_lv_pmos w=9.6u  l=1u ng=3   ; 10.1 ua: 3.2 um fingers run 7 % above the 10 um diode
+XMb   ls   vbn  vss  vss sg13_lv_nmos w=2.98u l=1u ng=1   ; 17 ua
 XMl   out  vbn  vss  vss sg13_lv_nmos w=1.33u l=6u ng=1   ; 1.6 ua at l = 6 um: r_out sets the gain
 * input on the folding node, and its level-shift replica on the set point: one density
-XMin  x    in   ls   vss sg13_lv_nmos w=12u   l=0.5u ng=6 ; 14.8 - 1.6 = 13.2 ua
-XMr   dr   vbcp ls   vss sg13_lv_nmos w=4u    l=0.5u ng=2 ; 17.4 - 13.2 = 4.2 ua, a third
+XMin  x    in   ls   vss sg13_lv_nmos w=8u    l=0.5u ng=4 ; 10.1 - 1.6 = 8.5 ua
+XMr   dr   vbcp ls   vss sg13_lv_nmos w=8u    l=0.5u ng=4 ; 17 - 8.5 = 8.5 ua, as the input
 XMdr  dr   dr   vdd  vdd sg13_lv_pmos w=20u   l=0.3u ng=2 ; replica vds near the input's (dibl)
 * level-shift bypass: the replica alone would leave the input a quarter of its gm
 XMcls vdd  ls   vdd  vdd sg13_lv_pmos w=10u   l=8u  ng=1  ; about 0.8 pf
@@ -14,6 +14,7 @@ XMcls vdd  ls   vdd  vdd sg13_lv_pmos w=10u   l=8u  ng=1  ; about 0.8 pf
 XMcg  out  vcg  x    vdd sg13_lv_pmos w=4u    l=0.3u ng=1
 XMdc  vcg  vcg  vdd  vdd sg13_lv_pmos w=0.3u  l=4u  ng=1  ; x about 0.3 v below vdd
 XMnc  vcg  vbn  vss  vss sg13_lv_nmos w=0.3u  l=5u  ng=1  ; 0.3 ua
+XMccg vdd  vcg  vdd  vdd sg13_lv_pmos w=10u   l=8u  ng=1  ; filters the diode's noise above 0.5 mhz
 * range: a follower each way, about 0.23 v below and 0.3 v above the rest level
 XMcll vdd  ls   out  vss sg13_lv_nmos w=4u    l=0.13u ng=1
 XMclh vss  vch  out  vdd sg13_lv_pmos w=8u    l=0.2u ng=2
