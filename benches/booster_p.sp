@@ -15,6 +15,10 @@
 *   boost_i_ua       the booster's supply current
 *   out_lo_v, out_hi_v  the booster's output range, its input swept 0.25 V either side of
 *                    the set point with no loop around it
+* The knee's factor of 8 puts the set point about 0.2 V below vdd at tt, where the swing plan
+* has it; at a factor of 2 the source would sit 0.29 V down.
+* Not a sign-off bench: run with plain ngspice from a deck that holds the corner's .lib lines,
+* .temp and .param vdd, then this deck's lines.
 Vsup vdd 0 {vdd}
 Vsb vddb 0 {vdd}
 Iref 0 iref 10u
