@@ -37,6 +37,9 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
    (8.5 uA each, same 20 uA), the common gate's bias diode filtered by a MOS capacitor: the
    booster's output noise in the block bench fell from 57 % to 36 % of one PMOS source's (power
    ratio 0.33 to 0.13). Costs UGF: 186 to 159 MHz at tt, 128 MHz at ss_hot (block bench).
+   In the filter (ota_noise, OTA 1): 17.1 nV/rtHz at tt with booster_p at 9.1 %, 20.4 nV/rtHz
+   at ss_hot with booster_p at 11.7 %. Not "almost nothing" yet: what is left is the fold-side
+   source and the sink under ls, still referred through the degenerated input.
 8. **The OTA benches' operating-point check failed at tt (5.48 mV, limit 5 mV)** with this
    booster and the booster_n branch's. The difference is common mode on every pin of both OTAs
    (4.1 mV on OTA 1, 5.5 mV on OTA 2), with cmc equal to the clocked run's within 0.06 mV; 30
