@@ -38,8 +38,11 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
    booster's output noise in the block bench fell from 57 % to 36 % of one PMOS source's (power
    ratio 0.33 to 0.13). Costs UGF: 186 to 159 MHz at tt, 128 MHz at ss_hot (block bench).
    In the filter (ota_noise, OTA 1): 17.1 nV/rtHz at tt with booster_p at 9.1 %, 20.4 nV/rtHz
-   at ss_hot with booster_p at 11.7 %. Not "almost nothing" yet: what is left is the fold-side
-   source and the sink under ls, still referred through the degenerated input.
+   at ss_hot with booster_p at 11.7 %. Then the input and replica at half the density (16u/0.5u
+   each, gm/id up): block-bench output noise of the booster 0.31 of a PMOS source's power, UGF
+   170 MHz at tt; in the filter 16.9 nV/rtHz at tt (booster_p 6.7 %), 20.1 at ss_hot (8.7 %).
+   Not "almost nothing" yet: what is left is the fold-side source and the sink under ls, still
+   referred through the degenerated input, and the fold node's conductance near the knee.
 8. **The OTA benches' operating-point check failed at tt (5.48 mV, limit 5 mV)** with this
    booster and the booster_n branch's. The difference is common mode on every pin of both OTAs
    (4.1 mV on OTA 1, 5.5 mV on OTA 2), with cmc equal to the clocked run's within 0.06 mV; 30
