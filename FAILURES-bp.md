@@ -39,7 +39,7 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
    ratio 0.33 to 0.13). Costs UGF: 186 to 159 MHz at tt, 128 MHz at ss_hot (block bench).
    In the filter (ota_noise, OTA 1): 17.1 nV/rtHz at tt with booster_p at 9.1 %, 20.4 nV/rtHz
    at ss_hot with booster_p at 11.7 %. Then the input and replica at half the density (16u/0.5u
-   each, gm/id up): block-bench output noise of the booster 0.31 of a PMOS source's power, UGF
+   each, gm/id up): block-bench output noise power of the booster 0.09 of a PMOS source's, UGF
    170 MHz at tt; in the filter 16.9 nV/rtHz at tt (booster_p 6.7 %), 20.1 at ss_hot (8.7 %).
    Not "almost nothing" yet: what is left is the fold-side source and the sink under ls, still
    referred through the degenerated input, and the fold node's conductance near the knee.
