@@ -40,8 +40,8 @@ XMNS2 ncsp  cmc  vss  vss sg13_lv_nmos w=80u l=1u ng=20
 * boosters: one per cascode; each loop comes out as a pin pair (booster output, cascode gate)
 XBN1  vdd vss ncsp nbo_p vbcn vbp vbn booster_n
 XBN2  vdd vss ncsn nbo_n vbcn vbp vbn booster_n
-XBP1  vdd vss foldp pbo_p vbcp booster_p
-XBP2  vdd vss foldn pbo_n vbcp booster_p
+XBP1  vdd vss foldp pbo_p vbcp vbn vbp booster_p
+XBP2  vdd vss foldn pbo_n vbcp vbn vbp booster_p
 * estimated wire loads (removed once the core is drawn)
 XCwfp foldp vss cparasitic c=10f
 XCwfn foldn vss cparasitic c=10f
