@@ -42,10 +42,4 @@ XBN1  vdd vss ncsp nbo_p vbcn vbp vbn booster_n
 XBN2  vdd vss ncsn nbo_n vbcn vbp vbn booster_n
 XBP1  vdd vss foldp pbo_p vbcp vbn vbp booster_p
 XBP2  vdd vss foldn pbo_n vbcp vbn vbp booster_p
-* estimated wire loads (removed once the core is drawn)
-XCwfp foldp vss cparasitic c=10f
-XCwfn foldn vss cparasitic c=10f
-XCwop outp  vss cparasitic c=10f
-XCwon outn  vss cparasitic c=10f
-XCwt  tail  vss cparasitic c=5f
 .ends ota

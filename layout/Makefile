@@ -9,8 +9,9 @@ all: gds rules
 gds: $(B)/ota.gds
 $(B)/ota.gds: ota.tcl
 	mkdir -p $(B)
-	cd .. && OTA_GDS=build/layout/ota_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/layout/ota.log 2>&1 </dev/null
-	$(PYTHON) fix_gds.py $(B)/ota_magic.gds $@
+	rm -f $@
+	cd .. && OTA_GDS=build/layout/ota.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/layout/ota.log 2>&1 </dev/null
+	@grep -q '^ota: ' $(B)/ota.log || { grep -i error $(B)/ota.log; exit 1; }
 
 rules: $(B)/ota.gds
 	$(PYTHON) rules.py $<

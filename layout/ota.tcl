@@ -11,7 +11,7 @@ tool box
 
 set gap 1.8
 set pitch 0.7
-set ntracks 14
+set ntracks 18
 set vw 0.2
 set pad 0.3
 
@@ -26,6 +26,14 @@ proc pt {layer x1 y1 x2 y2} {
 proc via {type x y {h 0.15} {v 0.25}} { pt $type [expr {$x-$h}] [expr {$y-$v}] [expr {$x+$h}] [expr {$y+$v}] }
 proc vline {layer x y1 y2} { pt $layer [expr {$x-$::vw/2}] $y1 [expr {$x+$::vw/2}] $y2 }
 proc hline {layer y x1 x2 {w 0.3}} { pt $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
+
+# a tie strip 0.4 um wide, its length cut so that Magic's centred contact row keeps 0.12 um
+# of active at each end (0.34 um contact pitch)
+proc tie {type x1 x2 y} {
+    set x1 [expr {round($x1*100)/100.0}]
+    set n [expr {int(floor(($x2 - $x1 - 0.06)/0.34))}]
+    pt $type $x1 [expr {$y - 0.2}] [expr {$x1 + 0.34*$n + 0.06}] [expr {$y + 0.2}]
+}
 
 # generator cells: made once at a scratch place, their labels read, the use removed
 set scratch 0
@@ -68,15 +76,17 @@ proc make {gen params names} {
     set ::made($key) $info
     return $info
 }
-proc mosinfo {type w l nf} {
+proc mosinfo {type w l nf {up {}}} {
     # w is the finger width; gate contacts face the channel, gates joined on metal1 only
-    if {$type eq "n"} { set gen sg13_lv_nmos; set c {topc 1 botc 0} } else { set gen sg13_lv_pmos; set c {topc 0 botc 1} }
-    set p [list w $w l $l nf $nf guard 0 conn_gates 1 viagate 0 viasrc 100 viadrn 100 {*}$c]
+    if {$up eq {}} { set up [expr {$type eq "n"}] }
+    set gen [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    set p [list w $w l $l nf $nf guard 0 conn_gates 1 viagate 0 viasrc 100 viadrn 100 topc $up botc [expr {!$up}]]
     if {$nf == 1} { set names {D0|D S1|S G} } else { set names {D0 S1 G} }
     set i [make $gen $p $names]
     dict set i type $type
+    dict set i up $up
     dict set i nf $nf
-    dict set i fw $w
+    dict set i fw [expr {double($w)}]
     dict set i pitch [expr {[lindex [dict get $i S1] 0] - [lindex [dict get $i D0] 0]}]
     return $i
 }
@@ -98,7 +108,7 @@ proc pos {name term} {
     return [list [expr {[dict get $e x]+[lindex $p 0]}] [expr {[dict get $e y]+[lindex $p 1]}]]
 }
 proc m4free {x} {
-    foreach u $::m4x { if {abs($u-$x) < 0.75} { return 0 } }
+    foreach u $::m4x { if {abs($u-$x) < 0.55} { return 0 } }
     return 1
 }
 proc drop {net layer x y} { lappend ::drops [list $net $layer $x $y] }
@@ -112,7 +122,8 @@ proc mos {name nets {style auto}} {
     set nf [dict get $e nf]
     set fw [dict get $e fw]
     set type [dict get $e type]
-    if {$style eq "auto"} { set style [expr {$type eq "n" ? "m2" : "m4"}] }
+    set up [dict get $e up]
+    if {$style eq "auto"} { set style [expr {$up ? "m2" : "m4"}] }
     set right [expr {[dict get $e x] + [dict get $e w]}]
     set ybot [expr {$yc - $fw/2 + 0.15}]
     set ytop [expr {$yc + $fw/2 - 0.15}]
@@ -120,7 +131,7 @@ proc mos {name nets {style auto}} {
     if {$fw < 0.6} {
         for {set k 0} {$k <= $nf} {incr k} {
             set cx [expr {$x0 + $k*$pitch}]
-            if {$type eq "n"} { pt metal1 [expr {$cx-0.15}] [expr {$yc-0.5}] [expr {$cx+0.15}] [expr {$yc+0.1}] } \
+            if {$up} { pt metal1 [expr {$cx-0.15}] [expr {$yc-0.5}] [expr {$cx+0.15}] [expr {$yc+0.1}] } \
             else { pt metal1 [expr {$cx-0.15}] [expr {$yc-0.1}] [expr {$cx+0.15}] [expr {$yc+0.5}] }
         }
     }
@@ -139,16 +150,21 @@ proc mos {name nets {style auto}} {
         # strap on metal3 across the columns of this terminal
         set sy [expr {$parity == 0 ? $yc + $fw/4 : $yc - $fw/4}]
         if {$fw < 1.2} { set sy $yc }
+        set y0 $ytop
         if {[llength $cols] > 1 || $style eq "m4"} {
             foreach cx $cols { via via2 $cx $sy }
             hline metal3 $sy [expr {[lindex $cols 0]-$pad/2}] [expr {[lindex $cols end]+$pad/2}]
+            # the rise starts in its pad: the label's centre can lie 5 nm off the column's, and a
+            # rise starting above the pad left a notch
+            set y0 $sy
         }
         if {$style eq "m2"} {
-            drop $net m2 [lindex $cols end] $ytop
+            set ::dropx($name,$term) [lindex $cols end]
+            drop $net m2 [lindex $cols end] $y0
         } else {
             set cx {}
             foreach c [lreverse $cols] { if {[m4free $c]} { set cx $c; break } }
-            if {$cx eq {}} { error "$name $term: no free metal4 column" }
+            if {$cx eq {}} { error "$name $term: no free metal4 column ($cols, pitch $pitch, [lsort -real $::m4x])" }
             lappend ::m4x $cx
             via via3 $cx $sy
             drop $net m4 $cx $sy
@@ -162,7 +178,7 @@ proc mos {name nets {style auto}} {
         while {![m4free $gxr]} { set gxr [expr {$gxr + 0.75}] }
     }
     # a narrow bar set off from the contacts, clear of the source and drain pads
-    set off [expr {$type eq "n" ? 0.05 : -0.05}]
+    set off [expr {$up ? 0.05 : -0.05}]
     hline metal1 [expr {$gy + $off}] [expr {$x0 + $pitch/2 - 0.15}] [expr {$gxr + 0.15}] 0.16
     via via1 $gxr $gy
     if {$net eq "vss"} {
@@ -176,16 +192,6 @@ proc mos {name nets {style auto}} {
         lappend ::m4x $gxr
         drop $net m4 $gxr $gy
     }
-}
-
-# poly resistor: both heads (metal2 already) rise on metal2, the lower one beside the body
-proc res {name a b} {
-    lassign [pos $name R1] x1 y1
-    lassign [pos $name R2] x2 y2
-    drop $a m2 $x1 $y1
-    set xs [expr {$x2 + 0.6}]
-    hline metal2 $y2 $x2 [expr {$xs + 0.1}]
-    drop $b m2 $xs $y2
 }
 
 # mim capacitor: top plate led out on TopMetal1 to the left, bottom plate taken at its right edge;
@@ -220,95 +226,102 @@ proc cap {name top bot} {
 }
 
 # ---- sizes per finger, read by hand from cells/ota.spice, booster_n.spice, booster_p.spice ----
-# core
-set pair  [mosinfo n 8 1 6]     ;# xm1, xm2: 96u/1u ng=12, four units of six fingers
+# core; the pair's 15 fingers as units of 8 and 7
+set pair8 [mosinfo n 8 1 8]     ;# xm1, xm2: 120u/1u ng=15
+set pair7 [mosinfo n 8 1 7]
 set dum   [mosinfo n 8 1 1]
-set tail  [mosinfo n 2 1 8]     ;# xmt: 32u/1u ng=16, two halves
-set psrc  [mosinfo p 10 1 20]   ;# xmps: 200u/1u ng=20
-set pcas  [mosinfo p 10 0.2 8]  ;# xmpc: 80u/0.2u ng=8
-set ncas  [mosinfo n 8 0.3 4]   ;# xmnc: 32u/0.3u ng=4
-set sink  [mosinfo n 4 1 16]    ;# xmns: 64u/1u ng=16
+set tail  [mosinfo n 2 1 10]    ;# xmt: 40u/1u ng=20, two halves
+set psrc  [mosinfo p 10 1 25]   ;# xmps: 250u/1u ng=25
+set pcas  [mosinfo p 10 0.2 10] ;# xmpc: 100u/0.2u ng=10
+set ncas  [mosinfo n 8 0.3 5]   ;# xmnc: 40u/0.3u ng=5
+set sink  [mosinfo n 4 1 20]    ;# xmns: 80u/1u ng=20
 
-# booster_n, one instance: its nmos part (with resistor and capacitors) and its pmos part
-proc bn_n {} {
-    return [list \
-        Mcs  [mosinfo n 3 0.3 1]    {d a g g s vss} \
-        Mca  [mosinfo n 2 0.5 1]    {d out g nb s a} \
-        Mnd1 [mosinfo n 1 1 1]      {d nb g nb s nm} \
-        Mnd2 [mosinfo n 1 1 1]      {d nm g nm s vss} \
-        Mpf  [mosinfo n 0.3 0.3 1]  {d pb g g s vss} \
-        Mcl  [mosinfo n 0.15 0.13 1] {d out g out s g} \
-        Rls  [make rhigh {w 0.5 l 22 bar 0} {R1 R2}] {r {g in}} \
-        Cls  [make cap_cmim {w 8 l 8} {C1 C2}] {c {g in}} \
-        Cc   [make cap_cmim {w 5 l 5} {C1 C2}] {c {out vss}}]
-}
-proc bn_p {} {
-    return [list \
-        Mb1 [mosinfo p 2 1 1]     {d g g vbcn s vdd} \
-        Ml  [mosinfo p 12 1 1]    {d pl g vbcn s vdd} \
-        Mb3 [mosinfo p 1 1 1]     {d nb g vbcn s vdd} \
-        Mpc [mosinfo p 8 0.5 2]   {d out g pb s pl} \
-        Mpd [mosinfo p 0.5 3 1]   {d pb g pb s vdd}]
+# booster_n, one instance: nmos row (with its capacitors and the input pair's own well), pmos row
+proc booster_n {} {
+    set n [list \
+        Mcd  [mosinfo n 1.2 0.5 1]  {d cg g cg s e} \
+        Mnd  [mosinfo n 4 4 1]      {d e g e s vss} \
+        Cs   [make cap_cmim {w 17 l 17} {C1 C2}] {c {s vdd}} \
+        Mrd  [mosinfo n 5 1 2]      {d rd g rd s vss} \
+        M1   [mosinfo p 4 0.5 4 1]  {d d g in s s} \
+        Mr   [mosinfo p 4 0.5 4 1]  {d rd g vbcn s s} \
+        Mf2  [mosinfo n 3.65 1 1]   {d f1 g vbn s vss} \
+        Mf   [mosinfo n 3.65 1 1]   {d d g vbn s f1} \
+        Mcg  [mosinfo n 4 0.5 1]    {d out g cg s d} \
+        Mcn  [mosinfo n 1 0.5 1]    {d vdd g cg s out} \
+        Cc   [make cap_cmim {w 2 l 2} {C1 C2}] {c {out vss}}]
+    set p [list \
+        Mb   [mosinfo p 4.2 4 1]    {d cg g vbp s vdd} \
+        Mt   [mosinfo p 10.5 1 1]   {d s g vbp s vdd} \
+        Ml   [mosinfo p 14.7 4 1]   {d out g vbp s vdd}]
+    return [list $n $p]
 }
 # booster_p, one instance
-proc bp_n {} {
-    return [list \
-        Mb1 [mosinfo n 1 1 1]     {d g g vbcp s vss} \
-        Mb3 [mosinfo n 0.5 1 1]   {d pb g vbcp s vss} \
-        Ml  [mosinfo n 10 8 2]    {d out g vbcp s vss} \
-        Rls [make rhigh {w 0.5 l 24 bar 0} {R1 R2}] {r {in g}} \
-        Cls [make cap_cmim {w 8 l 8} {C1 C2}] {c {in g}} \
-        Cc  [make cap_cmim {w 3.6 l 3.6} {C1 C2}] {c {out vss}}]
-}
-proc bp_p {} {
-    return [list \
-        Mcs [mosinfo p 6 0.3 4]   {d a g g s vdd} \
-        Mca [mosinfo p 8 0.5 2]   {d out g pb s a} \
-        Mpd [mosinfo p 0.5 2 1]   {d pb g pb s vdd} \
-        Mcl [mosinfo p 0.3 2 1]   {d out g out s g}]
+proc booster_p {} {
+    set n [list \
+        Mnh  [mosinfo n 0.3 5 1]    {d vch g vbn s vss} \
+        Mnc  [mosinfo n 0.3 5 1]    {d vcg g vbn s vss} \
+        Ml   [mosinfo n 1.33 6 1]   {d out g vbn s vss} \
+        Mb   [mosinfo n 2.98 1 1]   {d ls g vbn s vss} \
+        Mcll [mosinfo n 4 0.13 1]   {d vdd g ls s out} \
+        Mr   [mosinfo n 2 0.5 8]    {d dr g vbcp s ls} \
+        Min  [mosinfo n 2 0.5 8]    {d x g in s ls}]
+    set p [list \
+        Mdh1 [mosinfo p 1 2 1]      {d vhm g vhm s vdd} \
+        Mdh2 [mosinfo p 4 0.5 1]    {d vch g vch s vhm} \
+        Mclh [mosinfo p 4 0.2 2]    {d vss g vch s out} \
+        Mccg [mosinfo p 10 8 1]     {d vdd g vcg s vdd} \
+        Mdc  [mosinfo p 0.3 4 1]    {d vcg g vcg s vdd} \
+        Mcls [mosinfo p 10 8 1]     {d vdd g ls s vdd} \
+        Mdr  [mosinfo p 10 0.3 2]   {d dr g dr s vdd} \
+        Mt   [mosinfo p 3.2 1 3]    {d x g vbp s vdd} \
+        Mcg  [mosinfo p 4 0.3 1]    {d out g vcg s x}]
+    return [list $n $p]
 }
 
 # ---- rows: left half from the outside in; the right half is its mirror image ----
 # nmos row over a vss tie, pmos row under a vdd tie, one wiring channel between them: nmos
 # terminals rise on metal2, pmos terminals fall on metal4, each net has one metal3 track
-# booster ports: in, out, vbcn/vbcp from the core; other nets are the booster's own
+# booster ports map to the core's nets; other nets are the booster's own
 proc bnets {prefix ports nets} {
     set m {}
     foreach {k v} $nets {
-        if {$k eq "c" || $k eq "r"} { set v [list [lindex $v 0] [lindex $v 1]] }
         set o {}
         foreach n $v {
-            if {[dict exists $ports $n]} { lappend o [dict get $ports $n] } elseif {$n in {vdd vss}} { lappend o $n } else { lappend o ${prefix}_$n }
+            if {[dict exists $ports $n]} { lappend o [dict get $ports $n] } \
+            elseif {$n in {vdd vss vbn vbp vbcn vbcp}} { lappend o $n } else { lappend o ${prefix}_$n }
         }
-        if {$k in {c r}} { lappend m $k $o } else { lappend m $k [lindex $o 0] }
+        if {$k eq "c"} { lappend m $k $o } else { lappend m $k [lindex $o 0] }
     }
     return $m
 }
 proc group {prefix ports items} {
     set g {}
     foreach {n info nets} $items {
-        if {[dict exists $nets c]} { set kind c } elseif {[dict exists $nets r]} { set kind r } else { set kind m }
+        set kind [expr {[dict exists $nets c] ? "c" : "m"}]
         lappend g [list ${prefix}_$n $info $kind [bnets $prefix $ports $nets]]
     }
     return $g
 }
 
 # sides: n is the outn side (xm1 drain foldn), p the outp side
-set bp {n {in foldn out pbo_n vbcp vbcp} p {in foldp out pbo_p vbcp vbcp}}
-set bn {n {in ncsn out nbo_n vbcn vbcn} p {in ncsp out nbo_p vbcn vbcn}}
+set bp {n {in foldn out pbo_n} p {in foldp out pbo_p}}
+set bn {n {in ncsn out nbo_n} p {in ncsp out nbo_p}}
 proc half {s} {
-    global pair dum tail psrc pcas ncas sink bp bn
+    global tail psrc pcas ncas sink bp bn
     set i [expr {$s eq "n" ? 1 : 2}]
-    set bpi [expr {$s eq "n" ? 2 : 1}]
+    set bi [expr {$s eq "n" ? 2 : 1}]
+    lassign [booster_n] bnn bnp
+    lassign [booster_p] bpn bpp
     set nrow [concat \
-        [group xbp$bpi [dict get $bp $s] [bp_n]] \
-        [group xbn$bpi [dict get $bn $s] [bn_n]] \
+        [group xbp$bi [dict get $bp $s] $bpn] \
+        [group xbn$bi [dict get $bn $s] $bnn] \
         [list [list xmnc$i $ncas m [list d out$s g ncg_$s s ncs$s]] \
               [list xmns$i $sink m [list d ncs$s g cmc s vss]] \
               [list xmt$i $tail m [list d tail g vbn s vss]]]]
     set prow [concat \
-        [group xbn$bpi [dict get $bn $s] [bn_p]] \
-        [group xbp$bpi [dict get $bp $s] [bp_p]] \
+        [group xbn$bi [dict get $bn $s] $bnp] \
+        [group xbp$bi [dict get $bp $s] $bpp] \
         [list [list xmpc$i $pcas m [list d out$s g pcg_$s s fold$s]] \
               [list xmps$i $psrc m [list d fold$s g vbp s vdd]]]]
     return [list $nrow $prow]
@@ -321,9 +334,10 @@ proc rowwidth {row} {
     foreach it $row { set w [expr {$w + [dict get [lindex $it 1] w] + $::gap + ([lindex $it 2] eq "c" ? 3.0 : 0)}] }
     return $w
 }
-# pair block: upper units [xm1a xm2a] rise on metal2, lower [xm2b xm1b] rise on metal4;
-# one dummy finger at each end of each row
-set pw [expr {2*[dict get $dum w] + 2*[dict get $pair w] + 4*$gap}]
+# pair block: upper units [xm1a xm2a] rise on metal2, lower [xm2b xm1b] rise on metal4, one
+# dummy finger at each end of each row; each device has its 8 fingers in the left column and its
+# 7 in the right, so the x centroids meet and the y centroids lie 1/15 of the row pitch apart
+set pw [expr {2*[dict get $dum w] + [dict get $pair8 w] + [dict get $pair7 w] + 4*$gap}]
 set half_n [expr {[rowwidth $nl] + $gap}]
 set half_p [rowwidth $pl]
 set xc [expr {max($half_n + $pw/2.0, $half_p + $gap)}]
@@ -357,16 +371,16 @@ foreach {n x} [concat [rowx $nl $nx0l -1] [rowx $nr $nx0r 1]] {
     place $n [lindex $item($n) 1] $x 0
 }
 set yl 0
-set yu [expr {[dict get $pair h] + 2.6}]
+set yu [expr {[dict get $pair8 h] + 2.6}]
 set x [expr {$nx0l + $gap/2}]
-foreach {lo up info} [list xdl1 xdu1 $dum xm2b xm1a $pair xm1b xm2a $pair xdr1 xdu2 $dum] {
+foreach {lo up info} [list xdl1 xdu1 $dum xm2b xm1a $pair8 xm1b xm2a $pair7 xdr1 xdu2 $dum] {
     place $lo $info $x $yl
     place $up $info $x $yu
     set x [expr {$x + [dict get $info w] + $gap}]
 }
 # substrate tie between the pair's rows: the upper row's far edge would lie 19.3 um from the vss tie
-set ytie [expr {[dict get $pair h] + 1.3}]
-pt psc [expr {$nx0l + $gap/2}] [expr {$ytie - 0.2}] [expr {$nx0r - $gap/2}] [expr {$ytie + 0.2}]
+set ytie [expr {[dict get $pair8 h] + 1.3}]
+tie psc [expr {$nx0l + $gap/2}] [expr {$nx0r - $gap/2}] $ytie
 set ntop 0
 foreach n [array names el] { set ntop [expr {max($ntop, [dict get $el($n) y] + [dict get $el($n) h])}] }
 
@@ -385,12 +399,28 @@ mos xdl1 {d vss g vss s vss}
 mos xdr1 {d vss g vss s vss}
 foreach n [array names item] {
     lassign $item($n) name info kind nets
-    if {$kind eq "r"} { res $name {*}[dict get $nets r] }
     if {$kind eq "c"} { cap $name {*}[dict get $nets c] }
 }
 
+# booster_n's input and replica: pmos on their common source, in a well of their own with its
+# tie above them, joined to the source's rising metal2
+foreach b {xbn1 xbn2} {
+    set x1 1e9; set x2 -1e9; set y2 0
+    foreach m {M1 Mr} {
+        set e $el(${b}_$m)
+        set x1 [expr {min($x1, [dict get $e x])}]
+        set x2 [expr {max($x2, [dict get $e x] + [dict get $e w])}]
+        set y2 [expr {max($y2, [dict get $e y] + [dict get $e h])}]
+    }
+    set yt [expr {$y2 + 0.7}]
+    pt nwell [expr {$x1 - 0.3}] -0.3 [expr {$x2 + 0.3}] [expr {$yt + 0.6}]
+    tie nsc $x1 $x2 $yt
+    pt metal1 $x1 [expr {$yt - 0.3}] $x2 [expr {$yt + 0.3}]
+    via via1 $dropx(${b}_M1,s) $yt
+}
+
 # tracks: one a net, packed left to right; the channel sits over the tallest nmos element
-# (the resistors), the pmos row over the channel
+# (the capacitors), the pmos row over the channel
 proc tracks {} {
     set span {}
     foreach d $::drops {
@@ -436,6 +466,28 @@ foreach n $pmos_items {
     lassign $item($n) name info kind nets
     mos $name $nets
 }
+# ends of the rows, and the supplies met in the channel (an nmos drain on vdd, a pmos drain on
+# vss) taken down to their rails at the left end
+set xmin 1e9
+set xmax -1e9
+foreach n [array names el] {
+    set xmin [expr {min($xmin, [dict get $el($n) x])}]
+    set xmax [expr {max($xmax, [dict get $el($n) x] + [dict get $el($n) w])}]
+}
+set xmin [expr {$xmin - 6.0}]
+set xmax [expr {$xmax + 1.5}]
+set chnets {}
+foreach d $drops { dict set chnets [lindex $d 0] 1 }
+if {[dict exists $chnets vss]} {
+    set x [expr {$xmin + 1.0}]
+    drop vss m2 $x $vssy
+    via via1 $x $vssy
+}
+if {[dict exists $chnets vdd]} {
+    set x [expr {$xmin + 2.0}]
+    drop vdd m4 $x $vddy
+    foreach v {via1 via2 via3} { via $v $x $vddy }
+}
 lassign [tracks] ntr tr
 if {$ntr > $guess} { error "channel: $ntr tracks, room for $guess" }
 
@@ -459,18 +511,10 @@ foreach d $drops {
 }
 
 # ties and wells
-set xmin 1e9
-set xmax -1e9
-foreach n [array names el] {
-    set xmin [expr {min($xmin, [dict get $el($n) x])}]
-    set xmax [expr {max($xmax, [dict get $el($n) x] + [dict get $el($n) w])}]
-}
-set xmin [expr {$xmin - 5.0}]
-set xmax [expr {$xmax + 1.5}]
-pt psc $xmin [expr {$vssy - 0.2}] $xmax [expr {$vssy + 0.2}]
+tie psc $xmin $xmax $vssy
 pt metal1 $xmin [expr {$vssy - 0.3}] $xmax [expr {$vssy + 0.3}]
 pt nwell [expr {$xmin - 0.6}] [expr {$ypb - 0.8}] [expr {$xmax + 0.6}] [expr {$vddy + 1.0}]
-pt nsc $xmin [expr {$vddy - 0.2}] $xmax [expr {$vddy + 0.2}]
+tie nsc $xmin $xmax $vddy
 pt metal1 $xmin [expr {$vddy - 0.3}] $xmax [expr {$vddy + 0.3}]
 
 # ports: on their tracks, supplies on their ties
