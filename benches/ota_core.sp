@@ -24,6 +24,8 @@ Ldp dp inp 1e12
 Ldn dn inn 1e12
 Bcm cm 0 V = v(vcmc) + 10*(0.5*(v(outp) + v(outn)) - v(vcmo))
 Lcm cm cmc 1e12
+* outputs start at mid-supply: from zero the extracted core's first solve failed at ss_cold
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 
 .include ../cells/bias.spice
 
