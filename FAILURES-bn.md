@@ -51,7 +51,8 @@ its value at 0.5 V: 138 mV at tt, 159 at ss_hot, 107 at ss_cold, 114 at ff_cold.
    PMOS mirrors over corners (input 6.7 uA, replica 3.2 uA at ss_cold). Fix: the replica's drain
    on a diode near the fold node's level, the bias's set point device wider (280u), and the fold
    sink as two L = 1 um devices in series (the diode's length, the ro of about L = 2 um). Block
-   bench: +6.3, -2.3, -8.9, +12.1 mV at tt, ss_hot, ss_cold, ff_cold (+4.6 at ff 85 C 1.08 V).
+   bench: +2.7, -5.7, -14.6, +8.0 mV at tt, ss_hot, ss_cold, ff_cold (+2.9 at ff 85 C 1.08 V),
+   with vcmc as in 10.
 8. **Not met: upper range limit.** The output falls no lower than 0.2 to 0.25 V (a follower from
    the common gate's bias), but rises to the load's saturation (vdd - 0.1 V) when the input falls.
    Tried, in the range run (input swept 0 to 0.6 V) and the block bench:
@@ -78,4 +79,5 @@ its value at 0.5 V: 138 mV at tt, 159 at ss_hot, 107 at ss_cold, 114 at ff_cold.
     need 8 mV more gate than the vcmc diode (a finger at Vds = Vgs) gives. Attempts: vcmc taken
     from the set point's own sink finger (its gate at the drain voltage the boosters hold) at
     6.6 uA: 7.3 mV (ss_cold), 6.3 mV (tt 1.08 V), vcmc now 4 to 5 mV high; at 5.8 uA: 5.9 and
-    6.0 mV, 4 to 6 mV low. Fix: 6.2 uA in that finger (figures below in the report).
+    6.0 mV, 4 to 6 mV low. Fix: 6.2 uA in that finger: 1.8 mV at ss_cold (A0 81.5 dB), 0.9 mV at
+    tt 1.08 V (A0 84.1 dB).
