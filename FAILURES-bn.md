@@ -40,11 +40,11 @@ its value at 0.5 V: 138 mV at tt, 159 at ss_hot, 107 at ss_cold, 114 at ff_cold.
    (about 100 uS at 0.17 V; block run: 1.8 A of output per A at the fold node). Larger diode
    area changed nothing (thermal, not flicker); 3 uA in the diodes gave 16.6 % (18.4 nV/rtHz).
    Fix: the fold sink on vbn, a line shared by both sides of the OTA, so that its gate noise is
-   common mode; the local diodes now only bias the common gate. booster_n's share 5.0 % at tt
-   (17.2 nV/rtHz; booster_p 52 %) and 5.8 % at ss_hot (20.2 nV/rtHz; booster_p 45 %). The block
+   common mode; the local diodes now only bias the common gate. booster_n's share 4.8 % at tt
+   (17.4 nV/rtHz; booster_p 54 %) and 5.7 % at ss_hot (20.3 nV/rtHz; booster_p 46 %). The block
    bench prints the booster's own output current noise against the sink's (4.3 and 6.1 pA/rtHz
    at tt). Not met: the row (15 nV/rtHz) while booster_p keeps about half the noise power; the
-   core with booster_n alone is about 12 nV/rtHz at tt and 14 at ss_hot from these shares.
+   core with booster_n alone is about 11.5 nV/rtHz at tt and 13.8 at ss_hot from these shares.
 7. **Set point error -20 to -26 mV at ss_hot and ss_cold.** Cause: the replica's drain at 0 V and
    the input's at the fold node (0.28 V): at L = 0.5 um, DIBL made the replica carry more at the
    same Vsg; and a fold sink at L = 2 um on the L = 1 um iref diode's gate moved apart from the
@@ -70,7 +70,7 @@ its value at 0.5 V: 138 mV at tt, 159 at ss_hot, 107 at ss_cold, 114 at ff_cold.
    Cause: the 25 % higher currents lower every ro; the NMOS side's output resistance is about
    17 MOhm (block run, ss_hot); with gm1 taken as 1.7 mS there (not measured), A0 puts the PMOS
    side near 10 MOhm. Fix so far: booster_n's load at L = 4 um (+1.8 dB of booster gain):
-   81.4 dB at ss_hot. Where it stands: the rest is likely on the PMOS side (booster_p's gain);
+   81.3 dB at ss_hot (with vcmc as in 10). Where it stands: the rest is likely on the PMOS side (booster_p's gain);
    no run shows the split.
 10. **ota_dc stopped at ss_cold: the frozen operating point 10 mV from the clocked one** (2.3 mV
     with the first cut's boosters). Cause: the clocked CMFB leaves an output common-mode offset
