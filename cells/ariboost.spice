@@ -103,7 +103,8 @@ XU9 top bot cunit
 XU10 top bot cunit
 XU11 top bot cunit
 .ends arr_6
-* hold-phase load: 0.8 pf, about the load in transfer
+* hold-phase load: 2 pf, so that the crossover in hold stays under the boosters' (0.8 pf left
+* it 1.25 times above them on the extracted core)
 .subckt arr_d top bot
 XU1 top bot cunit
 XU2 top bot cunit
@@ -113,6 +114,18 @@ XU5 top bot cunit
 XU6 top bot cunit
 XU7 top bot cunit
 XU8 top bot cunit
+XU9 top bot cunit
+XU10 top bot cunit
+XU11 top bot cunit
+XU12 top bot cunit
+XU13 top bot cunit
+XU14 top bot cunit
+XU15 top bot cunit
+XU16 top bot cunit
+XU17 top bot cunit
+XU18 top bot cunit
+XU19 top bot cunit
+XU20 top bot cunit
 .ends arr_d
 
 * integrator 1; probe pins, which the top joins: g1 virtual grounds, o1 ota inputs (main loop),
