@@ -25,7 +25,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 layout:
-	$(MAKE) -C layout gds rules
+	$(MAKE) -C layout gds rules merged
 
 signoff:
 	@status=0; for c in signoff/ota.toml $(CONFIG); do \

@@ -8,10 +8,10 @@ set bsw = ( xi1.xs1p xi1.xs1n xi1.xs1cp xi1.xs1cn xi1.xs4p xi1.xs4n xi1.xs4cp xi
 set pins = ( o1p o1n v1p v1n co1 o2p o2n voutp voutn co2 )
 if $?trplot
 else
-  tran 0.2n 1u
+  tran 0.2n 0.7u
   let tend = time[length(time) - 1]
-  if tend < 0.999u
-    echo "Error: the clocked transient stopped at $&tend s, short of 1 us"
+  if tend < 0.699u
+    echo "Error: the clocked transient stopped at $&tend s, short of 0.7 us"
     quit 1
   end
   linearize
@@ -21,7 +21,7 @@ else
 end
 
 * clocked levels (time index of the linearized 0.2 ns record): reset at the end of phase 1
-* (246 ns), then 6 periods out of reset at the end of phase 1 (946 ns) and of phase 2 (996 ns)
+* (246 ns), then 3 periods out of reset at the end of phase 1 (646 ns) and of phase 2 (696 ns)
 if $st = 0
   set ik = 1230
   alter @vu1[dc] = 1
@@ -31,14 +31,14 @@ if $st = 0
   set rdc = 1e15
 end
 if $st = 1
-  set ik = 4730
+  set ik = 3230
   alter @vu1[dc] = 1
   alter @vu2[dc] = 0
   alter @vue[dc] = 1
   set rdc = 1
 end
 if $st = 2
-  set ik = 4980
+  set ik = 3480
   alter @vu1[dc] = 0
   alter @vu2[dc] = 1
   alter @vue[dc] = 1

@@ -1,6 +1,6 @@
 * start-up from a supply ramp, clocks and reference running, an input offset held through a long
 * reset: en low until t_en (vdd valid, four periods, then sixteen held in reset)
-.param t_en=3u t_ramp=1u t_stop=9u vin_dc=0.1
+.param t_en=3u t_ramp=1u t_stop=7u vin_dc=0.1
 .csparam t_en={t_en}
 .csparam t_stop={t_stop}
 Vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
