@@ -28,7 +28,7 @@ are schematic unless marked extracted; "CI" is the sign-off run that ``.ci/run``
      - medium
      - level shifts at the rail device's knee; judged by gain at the swing's ends (DR-14)
      - ota_dc gain_swing_db
-     - @DR2@
+     - gain_swing_db 79.4 (tt), 68.7 (ss_hot), 89.3 (ss_cold), 87.7 (ff_cold) at 1.08 V, extracted; printed, no limit
    * - DR-3
      - integrator 1 swings 1.6 times the output
      - medium
@@ -40,43 +40,43 @@ are schematic unless marked extracted; "CI" is the sign-off run that ``.ci/run``
      - high
      - each PMOS source carries the whole tail plus a margin; range-limited boosters
      - settle fold_min_v, fold_drop_mv, exc_*_mv
-     - @DR4@
+     - fold_drop_mv 38 to 42 (limit 150), fold_min_v 0.76 V at ss_hot; boosters within 43 mV. Met
    * - DR-5
      - AC and noise operating points set open-loop
      - high
      - DC-only loops in the bench; cmc servoed to the clocked output common mode; the deck fails above 5 mV
      - opcheck.spice (op_diff_mv in ota_dc, ota_noise, ota_loop)
-     - @DR5@
+     - op_diff_mv 0.10 to 0.19 at every corner, 30 of 30 mismatch samples under 5 mV. Met
    * - DR-6
      - stability checked in charge transfer only
      - high
      - hold-phase load; every loop judged in reset, phase 1 and phase 2
      - ota_loop
-     - @DR6@
+     - every loop in reset, phase 1 and phase 2: main 91.2 deg, boost 45.5, CM 92.5 at worst; hold-phase load 2 pF. Met
    * - DR-7
      - boost loops cannot be broken in an extracted cell
      - medium
      - each boost loop a pin pair, labelled in the layout
      - ota_loop probes between the pairs
-     - @DR7@
+     - the drawn core labels every pin pair; ota_loop runs on the extracted core. Met
    * - DR-8
      - CM margin from a differential injection
      - medium
      - single-ended probe at cmc between cmfb and ota
      - ota_loop pm_cm_deg
-     - @DR8@
+     - pm_cm_deg 92.5 deg at worst, reset included (crossing margins). Met
    * - DR-9
      - no DC-gain margin at ss_hot 1.08 V
      - high
      - 82 dB budgeted at ss_hot on the schematic; boosted cascodes
      - ota_dc at every corner at 1.08 V; ff, 85 C, 1.08 V in ``make crossings``
-     - @DR9@
+     - 83.6 dB at ss_hot 1.08 V extracted (tt 88.0, ss_cold 91.5, ff_cold 92.1); the 82 dB schematic aim holds; ``make crossings`` for ff 85 C: see failures.md
    * - DR-10
      - noise budget ignored the PMOS sources' gm
      - medium
      - budget with the real load factor
      - ``make noise-shares`` (ota_noise's share table, schematic, tt and ss_hot)
-     - @DR10@
+     - the row's figure on the extracted core; the shares from ``make noise-shares`` (not run in the CI run)
    * - DR-11
      - 500 kHz closes only with searched unit counts
      - medium
@@ -88,43 +88,43 @@ are schematic unless marked extracted; "CI" is the sign-off run that ``.ci/run``
      - high
      - outputs to vcmo, virtual grounds to vcmi in reset
      - startup lv_cm1_mv, lv_diff1_mv, dc_err_pct
-     - @DR12@
+     - outputs shorted in reset, CMFB active: lv_cm1_mv -0.4 to 3.8 one period after release; dc_err_pct -0.7 to -1.5 % after a 3 us reset with 0.1 V held. Met
    * - DR-13
      - CI time has no margin
      - high
      - shorter clocked transients, fewer simulated periods, fault on one corner
      - CI prints cores, CPU and wall time and each bench's CPU minutes
-     - @DR13@
+     - CI 146 CPU minutes, 1569 s on 8 cores (about 75 minutes on 2). Met
    * - DR-14
      - the output stack does not fit at ss_hot with the model's Vdsat
      - medium
      - swing judged by the OTA's gain at vcm +- 0.2 V a side
      - ota_dc gain_swing_db at every corner
-     - @DR14@
+     - as DR-2; the set points moved 20 mV further from the rails for noise, which cost gain_swing_db at ss_hot (79.6 to 65.5 dB in a trial run, 68.7 in CI)
    * - DR-15
      - core noise near its budget without the boosters
      - high
      - core currents 25 % up within 0.55 mA; boosters with gate inputs
      - ota_noise at every corner; share table at tt and ss_hot
-     - @DR15@
+     - ota_noise 12.1 (tt), 14.6 (ss_hot), 9.2 (ss_cold), 9.6 (ff_cold) nV/rtHz, extracted. Met
    * - DR-16
      - a shared level-shift line multiplies its error and cannot be driven
      - medium
      - each booster has its own level-shift node; only gate-only set-point lines are shared
      - settle prints each booster's set-point error
-     - @DR16@
+     - no level-shift node shared: each booster's input and replica share only their own source node; set-point lines vbcn, vbcp gate-only. Set-point errors from the block benches, within 17 mV (doc/failures.md); settle does not print them (open: signoff/pending has no row for it)
    * - case 1
      - the folding-node clamp cannot turn on at 1.08 V
      - high
      - no clamp: each PMOS source carries the tail plus a margin
      - settle fails when a folding node falls more than 150 mV (the signoff goal cannot reach the figure)
-     - @C1@
+     - fold_drop_mv 42 at worst against the 150 mV bound; tool row on signoff/pending (review_case1_row)
    * - case 2
      - bootstrapped output reset switches held on are never recharged
      - high
      - each output reset switch is two tgate_bs on p1 AND rst and p2 AND rst
      - startup: input offset held through a 3 us reset at every corner, dc_err_pct after release
-     - @C2@
+     - lv_cm1_mv within 4 mV of vcm, dc_err_pct -0.9 % at ss_cold; met at every corner
    * - case 3
      - ready can rise with no reset and before the filter has settled
      - high
@@ -136,37 +136,37 @@ are schematic unless marked extracted; "CI" is the sign-off run that ``.ci/run``
      - high
      - booster_n: PMOS input on the sink drain; booster_p: NMOS input on the folding node; each with its replica on its own level-shift node
      - ota_noise, ota_loop, settle
-     - @R1@
+     - booster shares of the output noise power at ss_hot: 12 % booster_n, 16 % booster_p (schematic, before the set points moved); the noise row met at every corner
    * - R-2
      - OTA benches judged a circuit whose switches are off
      - high
      - every bootstrapped gate and the references held at their clocked level in the frozen states
      - opcheck.spice: ron_frozen_err_pct (limit 20 %)
-     - @R2@
+     - ron_frozen_err_pct 0.007 % at worst (limit 20 %); loops judged on the clocked circuit
    * - R-3
      - half the mismatch samples gave no figure
      - high
      - frozen state reproduces the clocked output common mode, offset included
      - ota_dc, 30 samples at ss_cold
-     - @R3@
+     - 30 of 30 samples, least 90.8 dB (ss_cold sample 8). Met
    * - R-4
      - CI over its time aim
      - high
      - shorter transients (1 us in the OTA benches, 4.76 us in filter_ac), one frozen solve a state
      - CI time table in the README
-     - @R4@
+     - 146 CPU minutes, 1569 s on 8 cores; OTA benches 0.7 us, filter_ac 4.76 us, startup 7 us, the extracted core's fingers merged
    * - R-5
      - swing judged by the model's Vdsat
      - medium
      - gain at vcm +- 0.2 V a side (gain_swing_db)
      - ota_dc
-     - @R5@
+     - gain_swing_db printed at every corner; Vds - Vdsat no longer printed
    * - R-6
      - CM loop in reset not judged; cases 1 and 2 without a run or row
      - medium
      - margin at each unity crossing, or peak below 1; case 1 and case 2 as above
      - ota_loop (cm*_s0), settle, startup
-     - @R6@
+     - reset CM loop margin 92.5 deg at worst; case 1 and case 2 as above
    * - R-7
      - review table in the wrong place and form
      - low
@@ -184,19 +184,19 @@ are schematic unless marked extracted; "CI" is the sign-off run that ``.ci/run``
      - high
      - no internal bias taken from a booster's own input
      - startup rail_margin_mv: every booster output and held node off the rails from 1.4 us
-     - @R9@
+     - rail_margin_mv 143 to 202 at every corner; the first cut's booster_n failed it at ss_hot (-5.8 mV)
    * - R-10
      - settle did not test the worst period
      - high
      - every period of a full-scale sequence judged, the worst printed
      - settle t_0p1_ns, worst_edge_us
-     - @R10@
+     - worst period 35.3 ns at ss_hot (the old single step read 32.0). Met
    * - R-11
      - start-up margin thinner than printed (vcmi creeping)
      - medium
-     - @R11FIX@
+     - vcmi's replica at three times the current; reset no longer drags vcmo
      - startup t_vcmi_us, t_vcm_us
-     - @R11@
+     - t_vcmi_us 4.4 at worst, t_ready_us 4.4 at worst (limit 10). Met
    * - R-12
      - the main job stopped at the first missed row
      - medium
