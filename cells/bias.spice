@@ -6,18 +6,19 @@ XMN0  iref iref vss vss sg13_lv_nmos w=2u   l=1u ng=1
 XR0   iref vbn  vss rppd w=0.5u l=2u                     ; rc filter with XC1b, no dc
 XMN1  vbp  iref vss vss sg13_lv_nmos w=1.9u l=1u ng=1
 XMP1  vbp  vbp  vdd vdd sg13_lv_pmos w=10u  l=1u ng=1
-* booster_n set point and vcmc: a sink finger in triode under a 112x wider device on the same
-* gate; its vds (vbcn) tracks the sink's knee over temperature, about 20 mv further out than
-* the knee plus 40 mv of 280u (which left the boosters' noise over the row at ss_hot), and its
-* gate (vcmc) is what a sink finger needs at the drain voltage the boosters hold
+* booster_n set point and vcmc: a sink finger in triode under an 88x wider device on the same
+* gate; its vds (vbcn) tracks the sink's knee over temperature, about 10 mv further out than
+* the knee plus 40 mv of 280u, which left the boosters' noise over the row at ss_hot (20 mv
+* further cost the gain at ff 85 c 1.08 v); its gate (vcmc) is what a sink finger needs at the
+* drain voltage the boosters hold
 XMP2  vcmc vbp  vdd vdd sg13_lv_pmos w=6.53u l=1u ng=1   ; 6.2 ua: what the pmos side leaves a sink finger
-XMK2  vcmc vcmc vbcn vss sg13_lv_nmos w=450u l=1u ng=45
+XMK2  vcmc vcmc vbcn vss sg13_lv_nmos w=350u l=1u ng=35
 XMK1  vbcn vcmc vss vss sg13_lv_nmos w=4u  l=1u ng=1
-* booster_p set point, vdd - (pmos source knee + 40 mv) - about 20 mv, gate-only: a replica source whose drain
+* booster_p set point, vdd - (pmos source knee + 40 mv) - about 10 mv, gate-only: a replica source whose drain
 * a cascode holds one low-density diode below vdd
 XMP3  vbcp vbp  vdd vdd sg13_lv_pmos w=5u   l=1u ng=1    ; pmos source density, 4.75 ua
 XMP3c vss  vbcpc vbcp vdd sg13_lv_pmos w=5u  l=1u ng=1
-XMP3d vbcpc vbcpc vdd vdd sg13_lv_pmos w=0.95u l=4u ng=1 ; width sets vdd - vbcp (1.52u: knee + 40 mv)
+XMP3d vbcpc vbcpc vdd vdd sg13_lv_pmos w=1.2u l=4u ng=1 ; width sets vdd - vbcp (1.52u: knee + 40 mv)
 XMN3  vbcpc iref vss vss sg13_lv_nmos w=0.5u l=1u ng=1   ; 2.5 ua
 * vcmi: input-pair replica plus a drop, about 0.85 v; 28.5 ua so that it recovers from the
 * switched capacitors' charge within the start-up row (9.5 ua took 8.9 us at ss_hot)
