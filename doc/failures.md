@@ -180,6 +180,35 @@ best figure; a row is called out of reach only after three recorded attempts, li
     up 0.2 us after the ramp ends (14 mV at 1.0 us, 174 mV at 1.2 us), so the check starts at
     1.4 us, four periods after the supply is valid, the earliest that en may rise.
 
+36. **OTA noise at ss_hot 15.5 nV/rtHz on the extracted core** (limit 15; 15.3 on the schematic),
+    the boosters about 28 % of the output noise power there. The boosters' noise reaches the
+    output through the rail device's output conductance, which is large at its knee. Attempts,
+    each moving both set points further from their rails (ota_noise and ota_dc at ss_hot,
+    extracted unless said):
+    - 1: about 20 mV further (vbcn's wide device 280u to 450u, vbcp's diode 1.52u to 0.95u):
+      14.72 (schematic), 14.92 (extracted), gain 83.4 dB, gain_swing_db 65.5 dB; in the CI run
+      14.62 at ss_hot and met at every corner, but the crossing at ff, 85 C, 1.08 V lost its
+      gain: 72.1 dB (limit 75; 77.3 with the first setting).
+    - 2: about 40 mV further (700u, 0.6u): 14.82, but the gain at ss_hot fell to 72.8 dB
+      (gain_swing_db 31 dB): the cascodes leave saturation. Rejected.
+    - 3: about 10 mV further (350u, 1.2u): 14.78 at ss_hot, and 75.6 dB at ff, 85 C, 1.08 V:
+      kept. The row holds with 1.5 % to spare at its worst corner.
+37. **The boosters' UGF fell under integrator 1's crossover in hold on the extracted core**
+    (booster_above_loop 0.84 at tt). Cause: the drawn core's wiring on the cascode gates and the
+    booster nodes (about 120 fF on each folding node, 42 to 47 fF on the booster pins) took the
+    boosters from 157 to 186 MHz (schematic) to 105 to 125 MHz, under the 126 MHz crossover of
+    integrator 1 in hold. Fix: the hold-phase load from 0.8 pF to 1.4 pF (1.06 at ss_hot, 1.08
+    at tt), then 2 pF: 1.14 to 1.39 at the four corners.
+38. **Whole-filter transients ran about three times slower on the extracted core.** Cause: Magic
+    extracts each finger as a device: 284 MOS in the OTA against 73 in the schematic. Fix:
+    layout/merge_fingers.py merges parallel fingers (same nets, length and finger width) into one
+    device with their summed width and junctions, 280 fingers into 69 devices, every capacitor
+    kept; ota_dc at ss_cold gives 91.508 dB merged against 91.507 unmerged, in 1.0 against 1.9
+    CPU minutes.
+39. **The cascode pole could not be measured in reset** (ota_loop at tt: booster_p's 'meas fp'
+    found no fall). Cause: the reset state read from a transient whose outputs' common mode had
+    not settled (see 33), where booster_p's loop was dead. Fixed with 33.
+
 ## Second round: booster_n and the core's currents (block runs and OTA benches)
 
 Block runs are plain ngspice runs of benches/booster_n.sp (bias, booster_n, a sink and an NMOS
