@@ -2,10 +2,8 @@
 and from the configuration's post lines; model/measure.py's per-period settling."""
 
 import math
-import os
 import re
 import shlex
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -178,10 +176,7 @@ def ideal_record(folder, K=None):
     return args, want
 
 
-def run_post(script, folder, args):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(REPO / "benches" / script), *args],
-                          capture_output=True, text=True, env=env, timeout=60)
+from test_fits import run as run_post  # noqa: E402  (the post scripts' runner)
 
 
 def figures(proc):
