@@ -3,9 +3,9 @@ Design review
 
 Every finding of the plan's review (DR-1 to DR-16), the second review's cases and the findings
 on the first cut (R-1 to R-13), with the test or run that answers each and its result. Figures
-are schematic unless marked extracted; "CI" is the sign-off run that ``.ci/run`` makes
-(``signoff run signoff/ariboost.toml`` and ``signoff/ota.toml``), whose tables land in
-``build/signoff/*/spec/table.md``.
+are from the clean-clone CI run of commit 37ad017 (``.ci/run``: the sign-off runs
+of ``signoff/ariboost.toml`` and ``signoff/ota.toml``), with the OTA extracted, unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -28,31 +28,31 @@ are schematic unless marked extracted; "CI" is the sign-off run that ``.ci/run``
      - medium
      - level shifts at the rail device's knee; judged by gain at the swing's ends (DR-14)
      - ota_dc gain_swing_db
-     - gain_swing_db 79.4 (tt), 68.7 (ss_hot), 89.3 (ss_cold), 87.7 (ff_cold) at 1.08 V, extracted; printed, no limit
+     - gain_swing_db 84.0 (tt), 77.0 (ss_hot), 89.9 (ss_cold), 89.9 (ff_cold) at 1.08 V, extracted; printed, no limit
    * - DR-3
      - integrator 1 swings 1.6 times the output
      - medium
      - coefficients scaled for dynamic range
      - tests/test_coefficients.py
-     - peaks |V1/X| 0.945, |Y/X| 1.000. Met
+     - peaks of V1/X 0.945 and of Y/X 1.000. Met
    * - DR-4
      - folding nodes collapse on full-scale transfers
      - high
      - each PMOS source carries the whole tail plus a margin; range-limited boosters
      - settle fold_min_v, fold_drop_mv, exc_*_mv
-     - fold_drop_mv 38 to 42 (limit 150), fold_min_v 0.76 V at ss_hot; boosters within 43 mV. Met
+     - fold_drop_mv 39 to 43 (limit 150), fold_min_v 0.80 V at ss_hot; boosters within 43 mV. Met
    * - DR-5
      - AC and noise operating points set open-loop
      - high
      - DC-only loops in the bench; cmc servoed to the clocked output common mode; the deck fails above 5 mV
      - opcheck.spice (op_diff_mv in ota_dc, ota_noise, ota_loop)
-     - op_diff_mv 0.10 to 0.19 at every corner, 30 of 30 mismatch samples under 5 mV. Met
+     - op_diff_mv 0.10 to 0.20 at every corner, 30 of 30 mismatch samples under 5 mV. Met
    * - DR-6
      - stability checked in charge transfer only
      - high
      - hold-phase load; every loop judged in reset, phase 1 and phase 2
      - ota_loop
-     - every loop in reset, phase 1 and phase 2: main 91.2 deg, boost 45.5, CM 92.5 at worst; hold-phase load 2 pF. Met
+     - every loop in reset, phase 1 and phase 2: main 90.9 deg, boost 46.1, CM 92.5 at worst; hold-phase load 2 pF. Met
    * - DR-7
      - boost loops cannot be broken in an extracted cell
      - medium
@@ -70,7 +70,7 @@ are schematic unless marked extracted; "CI" is the sign-off run that ``.ci/run``
      - high
      - 82 dB budgeted at ss_hot on the schematic; boosted cascodes
      - ota_dc at every corner at 1.08 V; ff, 85 C, 1.08 V in ``make crossings``
-     - 83.6 dB at ss_hot 1.08 V extracted (tt 88.0, ss_cold 91.5, ff_cold 92.1); the 82 dB schematic aim holds; ``make crossings`` for ff 85 C: see failures.md
+     - 84.9 dB at ss_hot 1.08 V extracted (tt 88.5, ss_cold 91.5, ff_cold 92.3); ff, 85 C, 1.08 V in ``make crossings``: 75.6 dB (the set points' noise trim was sized to keep it; see below)
    * - DR-10
      - noise budget ignored the PMOS sources' gm
      - medium
@@ -88,43 +88,43 @@ are schematic unless marked extracted; "CI" is the sign-off run that ``.ci/run``
      - high
      - outputs to vcmo, virtual grounds to vcmi in reset
      - startup lv_cm1_mv, lv_diff1_mv, dc_err_pct
-     - outputs shorted in reset, CMFB active: lv_cm1_mv -0.4 to 3.8 one period after release; dc_err_pct -0.7 to -1.5 % after a 3 us reset with 0.1 V held. Met
+     - outputs shorted in reset, CMFB active: lv_cm1_mv -1.5 to 2.5 one period after release; dc_err_pct -0.7 to -1.5 % after a 3 us reset with 0.1 V held. Met
    * - DR-13
      - CI time has no margin
      - high
      - shorter clocked transients, fewer simulated periods, fault on one corner
      - CI prints cores, CPU and wall time and each bench's CPU minutes
-     - CI 146 CPU minutes, 1569 s on 8 cores (about 75 minutes on 2). Met
+     - CI 138 CPU minutes, 1545 s on 8 cores (about 70 minutes on 2)
    * - DR-14
      - the output stack does not fit at ss_hot with the model's Vdsat
      - medium
      - swing judged by the OTA's gain at vcm +- 0.2 V a side
      - ota_dc gain_swing_db at every corner
-     - as DR-2; the set points moved 20 mV further from the rails for noise, which cost gain_swing_db at ss_hot (79.6 to 65.5 dB in a trial run, 68.7 in CI)
+     - as DR-2; the set points moved about 10 mV further from the rails for noise, which cost gain_swing_db at ss_hot (79.6 to 77.0 dB)
    * - DR-15
      - core noise near its budget without the boosters
      - high
      - core currents 25 % up within 0.55 mA; boosters with gate inputs
      - ota_noise at every corner; share table at tt and ss_hot
-     - ota_noise 12.1 (tt), 14.6 (ss_hot), 9.2 (ss_cold), 9.6 (ff_cold) nV/rtHz, extracted. Met
+     - ota_noise 12.2 (tt), 14.8 (ss_hot), 9.3 (ss_cold), 9.5 (ff_cold) nV/rtHz, extracted. Met
    * - DR-16
      - a shared level-shift line multiplies its error and cannot be driven
      - medium
      - each booster has its own level-shift node; only gate-only set-point lines are shared
      - settle prints each booster's set-point error
-     - no level-shift node shared: each booster's input and replica share only their own source node; set-point lines vbcn, vbcp gate-only. Set-point errors from the block benches, within 17 mV (doc/failures.md); settle does not print them (open: signoff/pending has no row for it)
+     - no level-shift node shared: each booster's input and replica share only their own source node; set-point lines vbcn, vbcp gate-only. settle's spe_*_mv: booster_n -12.9 to 16.8 mV, booster_p -8.9 to -22.9 mV (ss_cold): booster_p misses the 20 mV aim at ss_cold (signoff/pending)
    * - case 1
      - the folding-node clamp cannot turn on at 1.08 V
      - high
      - no clamp: each PMOS source carries the tail plus a margin
      - settle fails when a folding node falls more than 150 mV (the signoff goal cannot reach the figure)
-     - fold_drop_mv 42 at worst against the 150 mV bound; tool row on signoff/pending (review_case1_row)
+     - fold_drop_mv 43 at worst against the 150 mV bound; tool row on signoff/pending (review_case1_row)
    * - case 2
      - bootstrapped output reset switches held on are never recharged
      - high
      - each output reset switch is two tgate_bs on p1 AND rst and p2 AND rst
      - startup: input offset held through a 3 us reset at every corner, dc_err_pct after release
-     - lv_cm1_mv within 4 mV of vcm, dc_err_pct -0.9 % at ss_cold; met at every corner
+     - lv_cm1_mv within 2.5 mV of vcm, dc_err_pct -0.9 % at ss_cold; works at every corner
    * - case 3
      - ready can rise with no reset and before the filter has settled
      - high
@@ -142,19 +142,19 @@ are schematic unless marked extracted; "CI" is the sign-off run that ``.ci/run``
      - high
      - every bootstrapped gate and the references held at their clocked level in the frozen states
      - opcheck.spice: ron_frozen_err_pct (limit 20 %)
-     - ron_frozen_err_pct 0.007 % at worst (limit 20 %); loops judged on the clocked circuit
+     - ron_frozen_err_pct 0.008 % at worst (limit 20 %); loops judged on the clocked circuit
    * - R-3
      - half the mismatch samples gave no figure
      - high
      - frozen state reproduces the clocked output common mode, offset included
      - ota_dc, 30 samples at ss_cold
-     - 30 of 30 samples, least 90.8 dB (ss_cold sample 8). Met
+     - 30 of 30 samples, least 90.6 dB (ss_cold sample 8). Met
    * - R-4
      - CI over its time aim
      - high
      - shorter transients (1 us in the OTA benches, 4.76 us in filter_ac), one frozen solve a state
      - CI time table in the README
-     - 146 CPU minutes, 1569 s on 8 cores; OTA benches 0.7 us, filter_ac 4.76 us, startup 7 us, the extracted core's fingers merged
+     - CI 138 CPU minutes, 1545 s on 8 cores (about 70 minutes on 2); OTA benches 0.7 us, filter_ac 4.76 us, startup 7 us, the extracted core's fingers merged
    * - R-5
      - swing judged by the model's Vdsat
      - medium
@@ -184,13 +184,13 @@ are schematic unless marked extracted; "CI" is the sign-off run that ``.ci/run``
      - high
      - no internal bias taken from a booster's own input
      - startup rail_margin_mv: every booster output and held node off the rails from 1.4 us
-     - rail_margin_mv 143 to 202 at every corner; the first cut's booster_n failed it at ss_hot (-5.8 mV)
+     - rail_margin_mv 137 to 194 at every corner; the first cut's booster_n failed it at ss_hot (-5.8 mV)
    * - R-10
      - settle did not test the worst period
      - high
      - every period of a full-scale sequence judged, the worst printed
      - settle t_0p1_ns, worst_edge_us
-     - worst period 35.3 ns at ss_hot (the old single step read 32.0). Met
+     - worst period 35.1 ns at ss_hot (the old single step read 32.0). Met
    * - R-11
      - start-up margin thinner than printed (vcmi creeping)
      - medium
@@ -209,3 +209,48 @@ are schematic unless marked extracted; "CI" is the sign-off run that ``.ci/run``
      - offset window with no input; DC and tones together from phases that start the ideal filter at rest
      - tests/test_filter_settle.py: the ideal of the counts reads back within 3e-6 dB and 0 mV
      - met
+
+Crossings
+---------
+
+``make crossings`` (commit after 37ad017 with the same circuits, extracted OTA, scratch corners
+outside CI): each block's shortest bench once at each crossing the ranges allow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - ota_dc gain_db at 1.08 V
+     - gain_swing_db
+     - tgate_bs largest Ron (Ohm)
+     - tgate Ron at vcmi (Ohm)
+     - power (mW)
+   * - ss, -40 C, 1.32 V
+     - 95.0
+     - 94.5
+     - 373
+     - 965
+     - 1.62
+   * - ff, 85 C, 1.08 V
+     - 75.6 (first setting of the set points 77.3; 20 mV further out 72.1)
+     - 58.8
+     - 546
+     - 493
+     - 1.40
+   * - tt, slow passives
+     - 90.6
+     - 89.0
+     - 438
+     - 683
+     - 1.50
+   * - tt, fast passives
+     - 90.5
+     - 88.6
+     - 455
+     - 683
+     - 1.53
+
+Every block works and meets its rows at each crossing; the OTA's gain at ff, 85 C, 1.08 V has
+0.6 dB to spare, the least of any corner or crossing, and is the case to add to the locked
+corners if the limits are revised.
+

@@ -49,83 +49,88 @@ vcmo through it.
 
 ## Results
 
-Figures of the clean-clone CI run of commit c854fd8 (`.ci/run`, empty HOME, 8 cores): the
-sign-off run of signoff/ariboost.toml (build/signoff/ariboost/spec/table.md and values.csv) and
-of signoff/ota.toml. In both, the OTA is the extracted core (Magic, capacitance only; in the
+Figures of the clean-clone CI run of commit 37ad017 (`.ci/run`, empty HOME, 8 cores): the
+sign-off runs of signoff/ariboost.toml (build/signoff/ariboost/spec/table.md and values.csv) and
+of signoff/ota.toml. In both the OTA is the extracted core (Magic, capacitance only; in the
 filter with its parallel fingers merged by layout/merge_fingers.py); every other block is
-schematic with estimated wire loads. The OTA gain rows run at 1.08 V at every corner; the rest
+schematic with estimated wire loads. The OTA gain rows run at 1.08 V at every corner, the rest
 at each corner's own supply (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -40 C, ff_cold
 1.32 V -40 C). "met" and "missed" are against the locked limit.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status | bench |
 |---|---|---|---|---|---|---|---|
-| OTA DC gain at 1.08 V (ota_dc_gain) | >= 75 dB | 88.0 | 83.6 | 91.5 | 92.1 | met, extracted | ota_dc |
-| drawn core alone at 1.08 V (core_dc_gain, signoff/ota.toml) | >= 75 dB | 87.7 | 83.1 | 91.3 | 92.0 | met, extracted | ota_core |
-| OTA gain, 30 mismatch samples (ota_gain_mismatch) | >= 70 dB | - | - | least 90.8 (30 of 30) | - | met, extracted | ota_dc |
-| first integrator to 0.1 %, worst period (settle_0p1) | <= 40 ns | 26.9 | 35.3 | 25.4 | 19.9 | met, extracted | settle |
-| 500 kHz gain relative to DC (filter_gain_500k) | -3.0 +- 0.25 dB | -3.040 | -3.042 | -3.035 | -3.041 | met, extracted | filter_ac |
-| OTA noise at 1 MHz, estimate from .noise (ota_noise) | <= 15 nV/rtHz | 12.1 | 14.6 | 9.2 | 9.6 | met, extracted | ota_noise |
-| power at tt, 1.2 V (power) | <= 2 mW | 1.52 | - | - | - | met | power |
-| function (function_tt, function) | <= 0.25 dB | 0.040 | 0.042 | 0.035 | 0.041 | met, extracted | filter_ac |
-| main-loop margin (main_loop_pm) | >= 60 deg | 92.9 | 94.8 | 94.2 | 91.2 | met, extracted | ota_loop |
-| boost-loop margin (boost_loop_pm) | >= 45 deg | 48.7 | 52.1 | 46.4 | 45.5 | met, extracted | ota_loop |
-| CM-loop margin, reset included (cm_loop_pm) | >= 45 deg | 94.3 | 95.0 | 92.5 | 93.7 | met, extracted | ota_loop |
-| booster UGF over main-loop bandwidth (booster_above_loop) | >= 1 | 1.39 | 1.35 | 1.14 | 1.36 | met, extracted | ota_loop |
-| cascode pole over booster UGF (booster_below_pole) | >= 1 | 8.8 | 9.1 | 7.3 | 8.3 | met, extracted | ota_loop |
+| OTA DC gain at 1.08 V (ota_dc_gain) | >= 75 dB | 88.5 | 84.9 | 91.5 | 92.3 | met, extracted | ota_dc |
+| drawn core alone at 1.08 V (core_dc_gain, signoff/ota.toml) | >= 75 dB | 88.4 | 84.7 | 91.3 | 92.3 | met, extracted | ota_core |
+| OTA gain, 30 mismatch samples (ota_gain_mismatch) | >= 70 dB | - | - | least 90.6 (30 of 30) | - | met, extracted | ota_dc |
+| first integrator to 0.1 %, worst period (settle_0p1) | <= 40 ns | 26.8 | 35.1 | 25.3 | 19.8 | met, extracted | settle |
+| 500 kHz gain relative to DC (filter_gain_500k) | -3.0 +- 0.25 dB | -3.040 | -3.041 | -3.035 | -3.041 | met, extracted | filter_ac |
+| OTA noise at 1 MHz, estimate from .noise (ota_noise) | <= 15 nV/rtHz | 12.2 | 14.8 | 9.3 | 9.5 | met, extracted | ota_noise |
+| power at tt, 1.2 V (power) | <= 2 mW | 1.51 | - | - | - | met | power |
+| function (function_tt, function) | <= 0.25 dB | 0.040 | 0.041 | 0.035 | 0.041 | met, extracted | filter_ac |
+| main-loop margin (main_loop_pm) | >= 60 deg | 92.6 | 94.5 | 93.9 | 90.9 | met, extracted | ota_loop |
+| boost-loop margin (boost_loop_pm) | >= 45 deg | 49.4 | 52.4 | 47.0 | 46.1 | met, extracted | ota_loop |
+| CM-loop margin, reset included (cm_loop_pm) | >= 45 deg | 94.3 | 94.9 | 92.5 | 93.7 | met, extracted | ota_loop |
+| booster UGF over main-loop bandwidth (booster_above_loop) | >= 1 | 1.37 | 1.34 | 1.12 | 1.34 | met, extracted | ota_loop |
+| cascode pole over booster UGF (booster_below_pole) | >= 1 | 8.7 | 8.9 | 7.3 | 8.3 | met, extracted | ota_loop |
 | start-up to settled (startup) | <= 10 us | 3.6 | 4.4 | 4.2 | 3.3 | met, extracted | startup |
 | model against transistors (model_agreement) | <= 0.1 dB | - | - | - | - | not built: pending | - |
 | logic bench, reset, route, setup, hold | 0, 0, 0, >= 0, >= 0 | - | - | - | - | not built: pending | - |
 | stretch: SFDR at 0.8 Vpp (sfdr) | >= 70 dB | - | - | - | - | not built | - |
-| stretch: 0.01 % settling (settle_0p01) | <= 40 ns | 35.5 | 42.9 | 33.7 | 26.4 | missed at ss_hot (gates nothing) | settle |
+| stretch: 0.01 % settling (settle_0p01) | <= 40 ns | 35.4 | 42.6 | 33.5 | 26.3 | missed at ss_hot (gates nothing) | settle |
 
-Every binding row is met at every corner on the extracted core; signoff run ends SIGNOFF OPEN
-only for the model and logic rows, which are not built. signoff/ota.toml ends SIGNOFF PASS
-(drc, lvs, pex, the core's gain and the planted layout fault).
+Every binding row is met at every corner on the extracted core; signoff run of
+signoff/ariboost.toml ends SIGNOFF OPEN only for the model and logic rows, which are not built.
+signoff/ota.toml ends SIGNOFF PASS (drc, lvs, pex, the core's gain, the planted layout fault).
 
 More figures of the same run:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| OTA gain with the outputs at vcm +- 0.2 V a side, 1.08 V (gain_swing_db) | 79.4 | 68.7 | 89.3 | 87.7 | ota_dc |
-| frozen operating point from the clocked one (op_diff_mv, limit 5) | 0.15 | 0.19 | 0.18 | 0.10 | ota_dc |
-| switches' frozen against clocked on-resistance (ron_frozen_err_pct, limit 20) | 0.004 | 0.006 | 0.007 | 0.003 | ota_dc |
-| DC gain (dc_gain_db) | 0.011 | 0.010 | 0.007 | 0.012 | filter_ac |
-| 250 kHz gain relative to DC (gain_250k_db) | -0.262 | -0.264 | -0.258 | -0.264 | filter_ac |
+| OTA gain with the outputs at vcm +- 0.2 V a side, 1.08 V (gain_swing_db) | 84.0 | 77.0 | 89.9 | 89.9 | ota_dc |
+| frozen operating point from the clocked one (op_diff_mv, limit 5) | 0.15 | 0.20 | 0.18 | 0.10 | ota_dc |
+| switches' frozen against clocked on-resistance (ron_frozen_err_pct, limit 20) | 0.005 | 0.006 | 0.008 | 0.004 | ota_dc |
+| DC gain (dc_gain_db) | 0.011 | 0.009 | 0.007 | 0.012 | filter_ac |
+| 250 kHz gain relative to DC (gain_250k_db) | -0.262 | -0.262 | -0.258 | -0.264 | filter_ac |
 | output offset (offset_mv) | -0.11 | -0.10 | -0.08 | -0.13 | filter_ac |
-| folding nodes' least voltage / largest fall (fold_min_v, fold_drop_mv, limit 150) | 0.89 / 42 | 0.76 / 38 | 0.82 / 42 | 1.02 / 39 | settle |
-| boosters' largest excursion, booster_n / booster_p (mV) | 21 / 36 | 23 / 36 | 15 / 43 | 23 / 34 | settle |
-| output common mode from vcm one period after reset (lv_cm1_mv) | 2.9 | 3.8 | -0.4 | 2.1 | startup |
+| set-point error, booster_n / booster_p (spe_*_mv, mean over the judged periods) | 5.4 / -9.9 | -8.3 / -10.4 | -12.9 / -22.9 | 16.8 / -9.0 | settle |
+| folding nodes' least voltage / largest fall (fold_min_v, fold_drop_mv, limit 150) | 0.92 / 42 | 0.80 / 39 | 0.84 / 43 | 1.06 / 40 | settle |
+| boosters' largest excursion, booster_n / booster_p (mV) | 21 / 37 | 22 / 37 | 15 / 43 | 23 / 34 | settle |
+| output common mode from vcm one period after reset (lv_cm1_mv) | 1.8 | 2.5 | -1.5 | 1.1 | startup |
 | DC gain error after a 3 us reset with a 0.1 V input held (dc_err_pct) | -1.1 | -1.5 | -0.9 | -0.7 | startup |
-| vcmo and vcmi settled (t_vcm_us, t_vcmi_us) | 2.8, 3.6 | 3.3, 4.4 | 3.3, 4.2 | 2.3, 2.9 | startup |
-| boosters and their held nodes from the rails after 1.4 us (rail_margin_mv) | 187 | 202 | 143 | 166 | startup |
+| vcmo and vcmi settled (t_vcm_us, t_vcmi_us) | 2.7, 3.6 | 3.2, 4.4 | 3.3, 4.2 | 2.3, 2.9 | startup |
+| boosters and their held nodes from the rails after 1.4 us (rail_margin_mv) | 180 | 194 | 137 | 160 | startup |
 
 The ideal of the netlist's unit counts gives -3.0267 dB at 500 kHz and -0.250 dB at 250 kHz
-(`make coefficients`). The noise row was judged on the extracted core; the device-group shares
-come from `make noise-shares` on the schematic (not run for this table). The OTA benches freeze
+(`make coefficients`). The noise row is judged on the extracted core; the device-group shares
+come from `make noise-shares` on the schematic, not run for this table. The OTA benches freeze
 the clocked filter 3 periods after reset (a 0.7 us transient); against 1 us, ota_dc at ss_cold
-moved by 0.05 dB (91.51 against 91.46) and took 1.9 in place of 2.6 CPU minutes.
+moved by 0.05 dB (91.51 against 91.46) and took 1.9 in place of 2.6 CPU minutes (runs made
+while designing). booster_p's set-point error reaches -22.9 mV at ss_cold, over the 20 mV aimed
+at (signoff/pending).
 
 ## CI time
 
-From the same CI run: CI cpu time 8789 s (146 minutes), wall time 1569 s on 8 cores; the
-signoff run of signoff/ariboost.toml 8676 s of CPU and 1533 s of wall time (its planted fault,
-filter_ac at tt on a patched copy, 369 s of that), signoff/ota.toml 27 s. CPU minutes of each
-simulation by bench and corner, as .ci/run prints them (benches/run_times.py; the fault's rerun
-is not in the table):
+From the same CI run (commit 37ad017): CI cpu time 8257 s (138 minutes), wall time 1545 s on 8
+cores; the sign-off run of signoff/ariboost.toml 8158 s of CPU and 1517 s of wall time (its
+planted fault, filter_ac at tt on a patched copy, 343 s of that), signoff/ota.toml 27 s. Minutes
+of each simulation by bench and corner, as .ci/run prints them (benches/run_times.py: each run is
+one ngspice thread, timed from its command file to its log, so on a loaded machine a little
+above its CPU time; the fault's rerun is not in the table):
 
 | bench | tt | ss_hot | ss_cold | ff_cold | all |
 |---|---|---|---|---|---|
-| filter_ac | 6.4 | 6.7 | 6.9 | 6.8 | 26.8 |
-| ota_dc (ss_cold: 30 mismatch samples and the nominal run) | 1.3 | 1.3 | 41.5 | 1.3 | 45.4 |
-| ota_loop | 5.3 | 4.5 | 6.0 | 5.3 | 21.0 |
-| ota_noise | 1.2 | 1.3 | 1.3 | 1.2 | 5.0 |
+| filter_ac | 7.2 | 7.4 | 7.5 | 7.3 | 29.4 |
+| ota_dc (ss_cold: 30 mismatch samples and the nominal run) | 1.1 | 1.0 | 37.1 | 1.1 | 40.2 |
+| ota_loop | 5.6 | 5.0 | 5.9 | 5.7 | 22.1 |
+| ota_noise | 1.3 | 1.2 | 1.3 | 1.2 | 4.9 |
 | power | 2.4 | - | - | - | 2.4 |
-| settle | 6.4 | 6.2 | 6.6 | 6.4 | 25.6 |
-| startup | 4.9 | 4.8 | 4.9 | 5.0 | 19.5 |
+| settle | 7.0 | 7.0 | 7.2 | 7.2 | 28.5 |
+| startup | 5.3 | 5.2 | 5.1 | 5.1 | 20.8 |
 | ota_core (signoff/ota.toml) | 0.0 | 0.0 | 0.1 | 0.0 | 0.2 |
-| all | 27.9 | 24.9 | 67.1 | 25.9 | 146.0 |
+| all | 29.9 | 26.8 | 64.0 | 27.7 | 148.6 |
 
-On 2 cores the same CPU time is about 75 minutes of wall time, inside CI's 120.
+On 2 cores the same CPU time is about 70 minutes of wall time, inside CI's 120. While this run
+went, one more simulation of this project's (make slowramp) shared the machine.
 
 ## Layout
 
