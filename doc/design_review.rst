@@ -76,7 +76,7 @@ another run.
      - medium
      - budget with the real load factor
      - ``make noise-shares`` (ota_noise's share table, schematic, tt and ss_hot)
-     - the row's figure on the extracted core; the shares from ``make noise-shares`` (not run in the CI run)
+     - shares at ss_hot (``make noise-shares``, schematic): PMOS sources 41 %, sinks 18 %, pair 13 %, booster_p 13 %, booster_n 12 %; the row met on the extracted core
    * - DR-11
      - 500 kHz closes only with searched unit counts
      - medium
@@ -136,7 +136,7 @@ another run.
      - high
      - booster_n: PMOS input on the sink drain; booster_p: NMOS input on the folding node; each with its replica on its own level-shift node
      - ota_noise, ota_loop, settle
-     - booster shares of the output noise power at ss_hot: 12 % booster_n, 16 % booster_p (schematic, before the set points moved); the noise row met at every corner
+     - booster shares of the output noise power at ss_hot 12 % (booster_n) and 13 % (booster_p), against 57 % for both in the first cut at tt; the noise row met at every corner
    * - R-2
      - OTA benches judged a circuit whose switches are off
      - high

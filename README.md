@@ -101,8 +101,14 @@ More figures of the same run:
 | boosters and their held nodes from the rails after 1.4 us (rail_margin_mv) | 180 | 194 | 137 | 160 | startup |
 
 The ideal of the netlist's unit counts gives -3.0267 dB at 500 kHz and -0.250 dB at 250 kHz
-(`make coefficients`). The noise row is judged on the extracted core; the device-group shares
-come from `make noise-shares` on the schematic, not run for this table. The OTA benches freeze
+(`make coefficients`). The noise row is judged on the extracted core. Its shares of the output
+noise power at 1 MHz by device group, from `make noise-shares` (schematic, commit 3a66433):
+
+| corner | vn (nV/rtHz) | pair | PMOS sources | sinks | booster_n | booster_p | cascodes, tail | rest of the filter |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12.24 | 14.3 % | 42.8 % | 19.9 % | 10.1 % | 9.9 % | under 0.01 % | 3.1 % |
+| ss_hot | 14.85 | 13.5 % | 41.4 % | 17.6 % | 11.9 % | 12.6 % | under 0.01 % | 3.1 % |
+ The OTA benches freeze
 the clocked filter 3 periods after reset (a 0.7 us transient); against 1 us, ota_dc at ss_cold
 moved by 0.05 dB (91.51 against 91.46) and took 1.9 in place of 2.6 CPU minutes (runs made
 while designing). booster_p's set-point error reaches -22.9 mV at ss_cold, over the 20 mV aimed
