@@ -31,7 +31,6 @@ foreach sw 0.2 -0.2
   ac lin 1 10 10
   let vo = (v(v1p) - v(v1n))
   let g = db(abs(vo/(v(o1p) - v(o1n))))
-  let od = real(vo)
   echo "gain at $sw v a side: $&g db"
   if g < $least
     set least = "$&g"

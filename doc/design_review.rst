@@ -86,7 +86,7 @@ another run.
    * - DR-12
      - a reset that shorts C_A turns the input pair off
      - high
-     - outputs to vcmo, virtual grounds to vcmi in reset
+     - outputs shorted together (on alternate phases) with the CMFB holding their common mode at vcmo, virtual grounds to vcmi in reset; tying the outputs to vcmo dragged it 0.16 to 0.31 V (doc/failures.md)
      - startup lv_cm1_mv, lv_diff1_mv, dc_err_pct
      - outputs shorted in reset, CMFB active: lv_cm1_mv -1.5 to 2.5 one period after release; dc_err_pct -0.7 to -1.5 % after a 3 us reset with 0.1 V held. Met
    * - DR-13
