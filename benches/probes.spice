@@ -1,5 +1,5 @@
 * the filter with its probe pairs opened, for ota_dc, ota_noise and ota_loop
-Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ready vcmi v1p v1n
+Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en vcmi v1p v1n
 + g1p g1n o1p o1n cf1 co1 nbo1p nbo1n ncg1p ncg1n pbo1p pbo1n pcg1p pcg1n
 + g2p g2n o2p o2n cf2 co2 nbo2p nbo2n ncg2p ncg2n pbo2p pbo2n pcg2p pcg2n ariboost_core
 

@@ -4,6 +4,8 @@
 * overshoots to its positive peak (+0.42 v, periods 23 to 25) while integrator 2 samples it.
 * benches/settle_fit.py judges periods 8 to 27 and prints the worst; its band is relative to
 * v1's full-scale step in one period, k1 x 0.8 v = 0.16 v
+* a block bench: the analog part alone, its reset (run) driven by the bench's enable source through
+* 50 ohm with real edges, not by the control logic
 .param t_en=300n t_step=1360n
 Vsup vdd 0 {vdd}
 Vsig vd 0 pwl(0 -0.4 {t_step} -0.4 {t_step+1n} 0.4)
@@ -11,7 +13,7 @@ Vsig vd 0 pwl(0 -0.4 {t_step} -0.4 {t_step+1n} 0.4)
 .include drive.spice
 .include ../cells/ariboost.spice
 .include start.spice
-Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ready ariboost
+Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ariboost_an
 .save v(xdut.v1p) v(xdut.v1n) v(xdut.xcore.xi1.xota.foldp) v(xdut.xcore.xi1.xota.foldn)
 + v(xdut.nb1p) v(xdut.nb1n) v(xdut.pb1p) v(xdut.pb1n) v(xdut.xcore.xi1.xota.ncsp)
 + v(xdut.xcore.xi1.xota.ncsn) v(xdut.xcore.vbcn) v(xdut.xcore.vbcp)

@@ -227,20 +227,18 @@ XWrn r2n vss cparasitic c=5f
 .ends integ2
 
 * the filter with its probe pins open, as the loop and noise benches break them
-.subckt ariboost_core vdd vss iref phi1 phi2 vinp vinn voutp voutn vcm en ready vcmi v1p v1n
+.subckt ariboost_core vdd vss iref phi1 phi2 vinp vinn voutp voutn vcm run vcmi v1p v1n
 + g1p g1n o1p o1n cf1 co1 nbo1p nbo1n ncg1p ncg1n pbo1p pbo1n pcg1p pcg1n
 + g2p g2n o2p o2n cf2 co2 nbo2p nbo2n ncg2p ncg2n pbo2p pbo2n pcg2p pcg2n
 Xbias vdd vss iref vbn vbp vbcn vbcp vcm vcmi vcmc bias
 Xclk vdd vss phi1 phi2 p1 p1b p1e p1eb p2 p2b p2e p2eb clkdrv
-Xrst vdd vss en p1 p2 rst rstb r1 r1b r2 r2b rstgate
+Xrst vdd vss run p1 p2 rst rstb r1 r1b r2 r2b rstgate
 Xi1 vdd vss vinp vinn voutp voutn v1p v1n
 + vbn vbp vbcn vbcp vcm vcmi vcmc p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb r1 r1b r2 r2b
 + g1p g1n o1p o1n cf1 co1 nbo1p nbo1n ncg1p ncg1n pbo1p pbo1n pcg1p pcg1n integ1
 Xi2 vdd vss v1p v1n voutp voutn
 + vbn vbp vbcn vbcp vcm vcmi vcmc p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb r1 r1b r2 r2b
 + g2p g2n o2p o2n cf2 co2 nbo2p nbo2n ncg2p ncg2n pbo2p pbo2n pcg2p pcg2n integ2
-* ready held low until the control logic exists
-XMrdy ready vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
 * clock line estimates, about 30 switches each
 XWp1 p1 vss cparasitic c=20f
 XWp2 p2 vss cparasitic c=20f
@@ -252,9 +250,18 @@ XWp1eb p1eb vss cparasitic c=20f
 XWp2eb p2eb vss cparasitic c=20f
 .ends ariboost_core
 
-* the filter
-.subckt ariboost vdd vss iref phi1 phi2 vinp vinn voutp voutn vcm en ready
-Xcore vdd vss iref phi1 phi2 vinp vinn voutp voutn vcm en ready vcmi v1p v1n
+* the analog part alone, for block benches: run low resets it
+.subckt ariboost_an vdd vss iref phi1 phi2 vinp vinn voutp voutn vcm run
+Xcore vdd vss iref phi1 phi2 vinp vinn voutp voutn vcm run vcmi v1p v1n
 + g1p g1n g1p g1n cm1 cm1 nb1p nb1n nb1p nb1n pb1p pb1n pb1p pb1n
 + g2p g2n g2p g2n cm2 cm2 nb2p nb2n nb2p nb2n pb2p pb2n pb2p pb2n ariboost_core
+.ends ariboost_an
+
+* the filter
+.subckt ariboost vdd vss iref phi1 phi2 vinp vinn voutp voutn vcm en ready
+Xcore vdd vss iref phi1 phi2 vinp vinn voutp voutn vcm en vcmi v1p v1n
++ g1p g1n g1p g1n cm1 cm1 nb1p nb1n nb1p nb1n pb1p pb1n pb1p pb1n
++ g2p g2n g2p g2n cm2 cm2 nb2p nb2n nb2p nb2n pb2p pb2n pb2p pb2n ariboost_core
+* ready held low until the control logic exists
+XMrdy ready vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends ariboost
