@@ -17,6 +17,10 @@ point of the record from --t-valid to --t-end lies at least --rail-mv from 0 and
 Prints rail_margin_mv, the least distance to a rail over those signals; below --rail-mv it
 fails and names the distance.
 
+--ready NAME is the ready pin, a vector of the record that is no settling signal: its first rise
+through half the supply (--vdd) is t_ready_pin_us.  It fails when the pin never rises, rises
+before t_ready_us (a signal still unsettled), or falls back below half the supply after.
+
     startup_fit.py --names vbn vboost_p vboost_n vcmo --t-phase 95e-9 --band-mv 2 \\
                    --band vboost_p=5 --band vboost_n=5
 """
@@ -80,6 +84,27 @@ def rail_margin(y, vdd):
     return float(min(y.min(), np.min(vdd - y)))
 
 
+def ready_rise(t, y, vdd):
+    """First time y rises through vdd/2 (vdd a value or a record beside y), interpolated; raises
+    if it never does or falls back below vdd/2 after."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    half = np.broadcast_to(np.asarray(vdd, dtype=float) / 2, y.shape)
+    if y.size < 2 or not (np.all(np.isfinite(y)) and np.all(np.isfinite(half))):
+        raise ValueError("ready: empty record or NaN")
+    high = y > half
+    up = np.flatnonzero(~high[:-1] & high[1:])
+    if high[0]:
+        raise ValueError(f"ready is high at the record's start ({t[0] * 1e6:.6g} us)")
+    if up.size == 0:
+        raise ValueError("ready never rises through half the supply in the record")
+    k = up[0]
+    if not np.all(high[k + 1:]):
+        drop = k + 1 + np.flatnonzero(~high[k + 1:])[0]
+        raise ValueError(f"ready falls back below half the supply at {t[drop] * 1e6:.6g} us")
+    e0, e1 = y[k] - half[k], y[k + 1] - half[k + 1]
+    return float(t[k] + (t[k + 1] - t[k]) * (-e0) / (e1 - e0))
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     p.add_argument("--file", default="startup.txt")
@@ -95,7 +120,11 @@ def main(argv=None):
     p.add_argument("--t-valid", type=float, help="time the supply is valid, s")
     p.add_argument("--vdd", help="supply: a value in V, or the name of its signal in --names")
     p.add_argument("--rail-mv", type=float, default=50.0, help="least distance to a rail, mV")
+    p.add_argument("--ready", metavar="NAME", help="the ready pin, one of --names")
     a = p.parse_args(argv)
+    if a.ready is not None and (a.ready not in a.names or a.vdd is None or a.vdd == a.ready
+                                or a.ready in a.off_rails):
+        raise ValueError("--ready must name a vector of --names, none of --off-rails, with --vdd")
     if a.off_rails and (a.t_valid is None or a.vdd is None):
         raise ValueError("--off-rails needs --t-valid and --vdd")
     unknown = [n for n in a.off_rails if n not in a.names]
@@ -124,6 +153,8 @@ def main(argv=None):
 
     settled = {}
     for k, name in enumerate(a.names):
+        if name == a.ready:
+            continue
         y = measure.sample(t, d[:, 2 * k + 1], times)
         try:
             settled[name] = settled_from(times, y, band[name])
@@ -146,9 +177,21 @@ def main(argv=None):
             low = sorted(n for n, m in worst_at.items() if m * 1e3 < a.rail_mv)
             raise ValueError(f"{', '.join(low)} come within {margin * 1e3:.4g} mV of a rail after "
                              f"--t-valid (least allowed {a.rail_mv:g} mV)")
+    t_ready = measure.worst(settled.values(), "max")
+    t_pin = None
+    if a.ready is not None:
+        upto = t <= t_end
+        vdd = (d[upto, 2 * a.names.index(a.vdd) + 1] if a.vdd in a.names else float(a.vdd))
+        t_pin = ready_rise(t[upto], d[upto, 2 * a.names.index(a.ready) + 1], vdd)
+        if t_pin < t_ready:
+            late = sorted(n for n, ts in settled.items() if ts > t_pin)
+            raise ValueError(f"ready rises at {t_pin * 1e6:.6g} us, before {', '.join(late)} "
+                             f"settled (t_ready_us {t_ready * 1e6:.6g})")
     for name, ts in settled.items():
         print(f"t_{name}_us = {ts * 1e6:.6g}")
-    print(f"t_ready_us = {measure.worst(settled.values(), 'max') * 1e6:.6g}")
+    print(f"t_ready_us = {t_ready * 1e6:.6g}")
+    if t_pin is not None:
+        print(f"t_ready_pin_us = {t_pin * 1e6:.6g}")
     if margin is not None:
         print(f"rail_margin_mv = {margin * 1e3:.6g}")
     return 0

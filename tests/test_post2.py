@@ -96,6 +96,45 @@ def test_startup_bad_inputs_fail(args):
     fails("startup_fit.py", STARTUP, args)
 
 
+READY = ["--file", "startup_ready.txt", "--names", "rise", "fall", "glitch", "rdy",
+         "--ready", "rdy", "--vdd", "1.2"] + ST_ARGS
+
+
+def test_startup_ready_pin_after_settling():
+    # ready's last low sample at 4.98 us, 1.2 V at 5.0 us: through 0.6 V at 4.99 us, after the
+    # glitch settles (4.395 us); the pin is no settling signal (no t_rdy_us)
+    known = make_cases.KNOWN["startup_fit"]
+    want = dict(known, t_ready_us=known["t_glitch_us"], t_ready_pin_us=4.99)
+    close(figures(run("startup_fit.py", STARTUP, READY + ["--band", "rise=1"])), want, 1e-6)
+
+
+@pytest.mark.parametrize("args", [
+    ["--file", "startup_ready_early.txt"] + READY[2:],       # rises at 4.19 us, before 4.395
+    ["--file", "startup_ready_drop.txt"] + READY[2:],        # falls back at 6 us
+    READY[:-len(ST_ARGS)] + ["--t-end", "4.9e-6"] + ST_ARGS,  # not risen by the record's end
+    READY[:8] + ["--ready", "glitch", "--vdd", "1.2"] + ST_ARGS,  # high from the start
+    READY[:8] + ["--ready", "nosuch", "--vdd", "1.2"] + ST_ARGS,  # not one of --names
+    READY[:10] + ST_ARGS,                                    # --ready without --vdd
+])
+def test_startup_ready_pin_fails(args):
+    fails("startup_fit.py", STARTUP, args)
+
+
+def test_startup_ready_rise_is_a_rise():
+    # a falling edge is no rise; a record sampled once each side interpolates between them
+    import importlib.util
+    bench = Path(__file__).resolve().parent.parent / "benches"
+    sys.path.insert(0, str(bench))
+    spec = importlib.util.spec_from_file_location("startup_fit_mod", bench / "startup_fit.py")
+    startup_fit = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(startup_fit)
+    assert startup_fit.ready_rise([0, 1, 2, 3], [0, 0.3, 0.9, 1.2], 1.2) == pytest.approx(1.5)
+    with pytest.raises(ValueError):
+        startup_fit.ready_rise([0, 1, 2, 3], [1.2, 0.9, 0.3, 0.0], 1.2)
+    with pytest.raises(ValueError):
+        startup_fit.ready_rise([0, 1], [0.0, float("nan")], 1.2)
+
+
 def test_startup_missing_file_fails(tmp_path):
     fails("startup_fit.py", tmp_path, COLS + ST_ARGS)
 

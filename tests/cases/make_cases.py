@@ -61,6 +61,10 @@ ST_PHASE, ST_END, ST_GRID = 95e-9, 8e-6, 20e-9
 ST_TAU, ST_RISE_V, ST_BAND = 0.5e-6, 0.6, 1e-3     # rise: 0 -> 0.6 V from t = 0, band 1 mV
 ST_T_FALL, ST_FALL_V = 3e-6, (0.9, 0.3)             # fall: a 20 ns edge from 3 us
 ST_GLITCH = (4.0e-6, 4.3e-6, 0.45, 3e-3)            # glitch: 0.45 V, 3 mV high in this window
+ST_VDD = 1.2                                         # ready: 0 -> vdd in one 20 ns grid step
+ST_READY = {"startup_ready.txt": (5.0e-6, None),    # after the glitch settles (4.395 us)
+            "startup_ready_early.txt": (4.2e-6, None),      # before it
+            "startup_ready_drop.txt": (5.0e-6, 6.0e-6)}     # falls back at 6 us
 ST_ORDERS = {"startup.txt": ("rise", "fall", "glitch"),
              "startup_swapped.txt": ("glitch", "fall", "rise")}
 
@@ -215,6 +219,18 @@ def startup_rows(order):
     return [sum(((float(x), float(y[n][i])) for n in order), ()) for i, x in enumerate(t)]
 
 
+def startup_ready_rows(t_up, t_down):
+    """startup_rows in the order rise fall glitch rdy, rdy rising to ST_VDD at t_up (its last low
+    sample one grid step before) and falling back at t_down."""
+    t = np.arange(0, ST_END + 1e-12, ST_GRID)
+    high = t > t_up - 1e-12
+    if t_down is not None:
+        high &= t < t_down - 1e-12
+    rdy = np.where(high, ST_VDD, 0.0)
+    return [r + (float(x), float(v)) for r, x, v in
+            zip(startup_rows(ST_ORDERS["startup.txt"]), t, rdy)]
+
+
 def raw_text(what, variables, points, flags="real"):
     """An ngspice ASCII raw file: variables [(name, type)], points [[value each variable]]."""
     lines = [f"Title: {STAMP.format(what=what)}", "Date: (generated)",
@@ -295,6 +311,9 @@ def main(outdir):
     for name, order in ST_ORDERS.items():
         _write(out / "startup_fit" / name, f"startup, t y for {' '.join(order)}, known answer",
                startup_rows(order))
+    for name, (t_up, t_down) in ST_READY.items():
+        _write(out / "startup_fit" / name, f"startup, t y for rise fall glitch rdy, ready pin "
+               f"rising at {t_up * 1e6:g} us", startup_ready_rows(t_up, t_down))
     st = startup_rows(ST_ORDERS["startup.txt"])
     _write(out / "startup_fit" / "startup_garbled.txt", "startup with a garbled row",
            garble(st, 200, "0.4x5"))
