@@ -1,0 +1,30 @@
+* model: whole filter at 250 khz and full scale, then a full-scale step of integrator 1
+* a block bench: the analog part alone (ariboost_an), its reset (run) driven by the bench's enable
+* source through 50 ohm with real edges, not by the control logic
+* the tone runs from t = 0; reset ends at t_en, so the first input sample that counts is period 3's.
+* ph1 puts the ideal filter's output at its trough (-0.389 v) in period 25, where the input steps to
+* +0.4 v: integrator 1's transfer in that period is k1 x 0.4 v - k4 y = 0.158 v, a full-scale step.
+* the output samples up to period 25 hold the tone alone (model/bench.py checks ph1 and t_step)
+.param t_en=300n a1=0.4 f1=250k ph1=84 t_step=2501n vstep=0.4
+Vsup vdd 0 {vdd}
+Vstp stp 0 pwl(0 0 {t_step} 0 {t_step+1n} 1)
+Bvd  vd 0 V = (1 - v(stp))*{a1}*sin({2*pi*f1}*time + {ph1*pi/180}) + v(stp)*{vstep}
+.include clock10m.spice
+.include drive.spice
+.include ../cells/ariboost.spice
+.include start.spice
+Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ariboost_an
+.save v(voutp) v(voutn) v(vinp) v(vinn) v(xdut.v1p) v(xdut.v1n)
+.control
+set num_threads = 1
+* 0.1 ns records for the step's settling; the solver's own step held to 0.5 ns
+tran 0.1n 2.6u 0 0.5n
+let tend = time[length(time) - 1]
+if tend < 2.599u
+  echo "Error: the transient stopped at $&tend s, short of 2.6 us"
+  quit 1
+end
+linearize v(voutp) v(voutn) v(vinp) v(vinn) v(xdut.v1p) v(xdut.v1n)
+wrdata model_tone.txt v(voutp)-v(voutn) v(vinp)-v(vinn) v(xdut.v1p)-v(xdut.v1n)
+.endc
+.end
