@@ -72,3 +72,8 @@ noise-shares:
 
 clean:
 	rm -rf build
+
+# the model bench at tt: the ota's runs, the whole filter at 250 khz and the model
+.PHONY: model
+model:
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model

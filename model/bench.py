@@ -31,8 +31,8 @@ T_IN = 47e-9            # input sampled at the end of phase 1
 T_OUT = 95e-9           # output read at the end of phase 2, as filter_fit reads it
 T_EDGE = 50e-9          # integrator 1's charge-transfer edge
 K_FIT_SKIP = 2          # output samples after reset left out of the fit
-SFDR_N = 4096
-SFDR_BINS = (19, 41, 79)    # 46.4, 100.1 and 192.9 kHz: prime, so every harmonic has a bin of its own
+SFDR_N = 16384
+SFDR_BINS = (79, 163, 317)  # 48.2, 99.5 and 193.5 kHz: prime, so every harmonic has a bin of its own
 SFDR_SETTLE = 1000
 SFDR_AMP = 0.4          # 0.8 Vpp differential
 SIM_MINUTES = 30
@@ -148,7 +148,7 @@ def main():
     text = ngspice(run_dir / "model_ota.sp", run_dir)
     out.update(figures(text, ["gain_db"]))
     g_pos, g_neg = swing_gains(text)
-    out["gain_swing_db"] = min(g_pos, g_neg)
+    out.update(gain_pos_db=g_pos, gain_neg_db=g_neg, gain_swing_db=min(g_pos, g_neg))
     r = subprocess.run([sys.executable, str(ROOT / "benches/noise_share.py"), "--file", "noise.raw",
                         "--freq", "1e6", "--vn", "vn_nv=xi1.xota."], cwd=run_dir,
                        env=dict(env, SIGNOFF_DIR=str(run_dir)), capture_output=True, text=True)
@@ -185,14 +185,16 @@ def main():
     seed = int(env.get("SIGNOFF_SEED") or 1)
     rng = np.random.default_rng(seed)
     caps_mm = ariboost.unit_caps(counts, cu, sigma_unit, rng)
-    sfdr = {}
+    sfdr, hd = {}, {}
     for b in SFDR_BINS:
         n = np.arange(SFDR_SETTLE + SFDR_N)
         xs = SFDR_AMP * np.sin(2 * np.pi * b * n / SFDR_N)
         ys = ariboost.Biquad(caps_mm, ota, temp_k, noise=True, seed=seed + b).run(xs)
         sfdr[b] = model_fit.sfdr_db(ys[SFDR_SETTLE:], b)
+        hd[b] = model_fit.harmonics_dbc(ys[SFDR_SETTLE:], b)
         out[f"sfdr_{b * ariboost.FS / SFDR_N / 1e3:.0f}k_db"] = sfdr[b]
     out["sfdr_db"] = measure.worst(sfdr.values(), "min")
+    out["hd_dbc"] = measure.worst(hd.values(), "max")
     quiet = ariboost.Biquad(caps_mm, ota, temp_k, noise=True, seed=seed).run(np.zeros(20000))
     out["noise_uvrms"] = float(np.std(quiet[1000:])) * 1e6
     out["sigma_unit_pct"] = sigma_unit * 100

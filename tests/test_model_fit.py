@@ -108,3 +108,22 @@ def test_sfdr_refuses():
     y[7] = np.nan
     with pytest.raises(ValueError):
         model_fit.sfdr_db(y, 41)
+
+
+@pytest.mark.parametrize("levels, worst", [((-80, -90), -80), ((-90, -80), -80)])
+def test_harmonics_either_order(levels, worst):
+    y = two_spurs([82, 123], levels)                 # 2nd and 3rd harmonics of bin 41
+    assert model_fit.harmonics_dbc(y, 41) == pytest.approx(worst, abs=0.01)
+
+
+def test_harmonic_folds_back():
+    n, tone = 4096, 1500
+    y = two_spurs([4096 - 3 * tone + 0], [-70], n, tone)  # 3rd harmonic, folded to bin 596
+    assert model_fit.harmonics_dbc(y, tone) == pytest.approx(-70, abs=0.01)
+
+
+def test_harmonics_refuse_garbled():
+    with pytest.raises(ValueError):
+        model_fit.harmonics_dbc(np.full(4096, np.nan), 41)
+    with pytest.raises(ValueError):
+        model_fit.harmonics_dbc(two_spurs([123], [-75], 4096, 1024), 1024)   # the 4th lands on DC
