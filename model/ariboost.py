@@ -29,7 +29,11 @@ ARRAYS = ("na", "n1", "n4", "nb", "n5", "n6")
 
 @dataclass
 class Ota:
-    """The OTA as the model sees it; gains in V/V at the three measured output levels."""
+    """The OTA as the model sees it; gains in V/V at the three measured output levels.
+
+    tau, slew and t_transfer are integrator 1's; integrator 2 is given the same (its feedback
+    factor is 0.72 against 0.71, its load alike).
+    """
     a0: float = math.inf          # at the operating point
     a_pos: float = math.inf       # outputs at vcm + 0.2 V a side (v = +0.4 V differential)
     a_neg: float = math.inf       # outputs at vcm - 0.2 V a side (v = -0.4 V differential)

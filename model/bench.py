@@ -8,6 +8,11 @@ benches/model_tone.sp (the analog part at 250 kHz and full scale, then a full-sc
 step of integrator 1, whose settling gives the pole and the slew rate).  The model is then fed the
 transistor run's own input samples, and both outputs get the same fit.  Exits non-zero when a
 simulation fails or a figure cannot be made.
+
+err_250k_db compares nominal capacitors on both sides (the transistor run has no mismatch); the
+long tone runs (sfdr_db, hd_dbc, noise_uvrms) draw every unit with the kit's sigma and carry the
+noise.  model_tran_rms_mv, the rms of the two output sequences' difference in the fit window, holds
+the input's sampling lag (its 1 kOhm and switch, about 1 ns), a phase and not a gain.
 """
 
 import math

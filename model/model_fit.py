@@ -57,6 +57,9 @@ def settle_fit(t, v, t_edge, t_final, tail=(1e-2, 1e-3)):
     0.5 ns).  t_transfer is the time a model that slews at that rate while its error exceeds
     slew x tau and then settles with tau needs to reach the tail's measured error, added to the
     time from there to t_final: the settling time the phase gives.
+    Where the transfer does not slew, the steepest slope is the charge-sharing jump at the edge,
+    slew x tau exceeds the step, and a model with these figures settles exponentially all through
+    the phase, as the circuit does; the slew rate is then a bound seen, not the OTA's own.
     Returns (tau, slew, t_transfer, step).  Raises when the record holds no step, too few tail
     points, or a tail that does not fall.
     """

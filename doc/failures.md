@@ -408,3 +408,12 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
 | M2.b (notch) at the rising drain of XMin and XMr | the label's centre lies 5 nm off the column's, so a rise that began above the strap's via pad left a 0.005 um step facing the pad's edge | a rise from a strapped terminal starts inside its via pad |
 | spec: ota_core at ss_cold gave no value (AC: "trouble with node iref") | from zero the extracted core's operating point failed at ss_cold (gmin, source stepping and transient start all failed); the schematic solved | the bench starts its outputs at vdd/2 (.nodeset); every corner then solves |
 | a failed Magic run left the old GDS in place for the checks | the Makefile did not look at Magic's log | the target is removed first and the make fails unless the log has the script's last line |
+
+## The model and its bench
+
+| failure | cause | fix |
+|---|---|---|
+| the model bench's first whole-filter run stopped at once ("unknown subckt: xdut.xcore.xbias ... bias"), and ngspice still exited 0 | with `cell = "ota"` signoff's netlist for a command bench holds the OTA alone | `cell` lists every leaf; the bench fails on any error line in ngspice's output, not only on its exit code |
+| the 250 kHz fit on 21 output samples read 0.03 dB off for a filter 0.5 % off its coefficients (a check on the model alone) | the fit's natural modes were the ideal filter's, and the free response of a filter with other poles leaked into the tone | the fit also takes the modes' derivatives in r and theta; the error is then under 0.001 dB, but a -80 dBc third harmonic that the model lacked would bias it by about 0.02 dB |
+| the first SFDR figures (82 to 84 dB, 4096 samples) were the noise floor's largest bin, not a harmonic (-105 dBc without noise) | kT/C and OTA noise in 2048 bins | records of 16384 samples, and the largest harmonic printed on its own (hd_dbc) |
+| the slew rate read from the full-scale transfer (221 V/us at tt) is not slewing | the OTA does not slew on a 0.16 V transfer: the output jumps about 0.11 V within 1 ns as the capacitors share charge, then settles with one pole | printed as the steepest slope seen; slew x tau (0.86 V) lies above every step, so the model settles exponentially throughout, as the circuit does |
