@@ -58,7 +58,9 @@ def gain_at(ota, v):
     if math.isinf(ota.a0):
         return math.inf
     u = max(-1.0, min(1.0, v / ota.v_swing))
-    return ota.a0 + 0.5 * (ota.a_pos - ota.a_neg) * u + (0.5 * (ota.a_pos + ota.a_neg) - ota.a0) * u * u
+    odd = 0.5 * (ota.a_pos - ota.a_neg)
+    even = 0.5 * (ota.a_pos + ota.a_neg) - ota.a0
+    return ota.a0 + odd * u + even * u * u
 
 
 def leak(c_fb, c_sum, a):
@@ -143,8 +145,8 @@ class Biquad:
         target = list(held)
         for _ in range(50):
             a = gain_at(self.ota, target[0] - target[1])
-            new = [(leak(c_hold[s], c_hold[s], a_prev) * held[s] + charge[s]) / leak(c_fb[s], c_sum[s], a)
-                   for s in (0, 1)]
+            new = [(leak(c_hold[s], c_hold[s], a_prev) * held[s] + charge[s])
+                   / leak(c_fb[s], c_sum[s], a) for s in (0, 1)]
             done = max(abs(new[s] - target[s]) for s in (0, 1)) < 1e-12
             target = new
             if done:
@@ -226,7 +228,8 @@ def cmim_unit(pdk_root, cap_corner, w_um):
     """
     models = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models"
     text = (models / "cornerCAP.lib").read_text(encoding="utf-8")
-    sec = re.search(rf"^\.LIB\s+cap_{re.escape(cap_corner)}\s*$(.*?)^\.ENDL", text, re.S | re.M | re.I)
+    sec = re.search(rf"^\.LIB\s+cap_{re.escape(cap_corner)}\s*$(.*?)^\.ENDL", text,
+                    re.S | re.M | re.I)
     if not sec:
         raise ValueError(f"cornerCAP.lib: no section cap_{cap_corner}")
     m = re.search(r"\.param\s+cap_carea\s*=\s*([0-9.eE+-]+(?:\s*\*\s*[0-9.eE+-]+)*)", sec.group(1))

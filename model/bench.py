@@ -37,7 +37,7 @@ T_OUT = 95e-9           # output read at the end of phase 2, as filter_fit reads
 T_EDGE = 50e-9          # integrator 1's charge-transfer edge
 K_FIT_SKIP = 2          # output samples after reset left out of the fit
 SFDR_N = 16384
-SFDR_BINS = (79, 163, 317)  # 48.2, 99.5 and 193.5 kHz: prime, so every harmonic has a bin of its own
+SFDR_BINS = (79, 163, 317)  # 48.2, 99.5 and 193.5 kHz; prime, so each harmonic has a bin of its own
 SFDR_SETTLE = 1000
 SFDR_AMP = 0.4          # 0.8 Vpp differential
 SIM_MINUTES = 30
@@ -81,7 +81,8 @@ def ngspice(deck, cwd):
         r = subprocess.run(["ngspice", "-b", str(deck)], cwd=cwd, capture_output=True, text=True,
                            timeout=SIM_MINUTES * 60)
     except subprocess.TimeoutExpired:
-        raise RuntimeError(f"{deck}: ngspice had not finished after {SIM_MINUTES} minutes") from None
+        raise RuntimeError(f"{deck}: ngspice had not finished after {SIM_MINUTES} minutes") \
+            from None
     text = r.stdout + r.stderr
     log.write_text(text, encoding="utf-8")
     bad = [ln for ln in text.splitlines()
@@ -111,7 +112,8 @@ def swing_gains(text):
     for m in re.finditer(r"gain at\s+([-+]?[0-9.]+)\s+v a side:\s+([-+]?[0-9.eE+-]+)\s+db", text):
         g[float(m.group(1))] = float(m.group(2))
     if set(g) != {0.2, -0.2}:
-        raise ValueError(f"the OTA run printed swing gains at {sorted(g)}, not at +0.2 and -0.2 V a side")
+        raise ValueError(f"the OTA run printed swing gains at {sorted(g)}, "
+                         "not at +0.2 and -0.2 V a side")
     return g[0.2], g[-0.2]
 
 

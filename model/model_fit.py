@@ -25,7 +25,9 @@ def tone_amplitude(n, y, f, fs, modes=None):
     filter's natural modes r^n cos(theta n) and r^n sin(theta n) with their derivatives in r and
     theta, n r^n cos(theta n) and n r^n sin(theta n) (n counted from the record's first sample),
     so that a free response left from the start, or from an offset building up after reset, of a
-    filter whose poles lie near (r, theta) does not bias the tone.  Raises with fewer than two samples for each unknown.
+    filter whose poles lie near (r, theta) does not bias the tone.  What the basis leaves out
+    leaks in: a -80 dBc third harmonic moves the 21-sample 250 kHz record of the model bench by
+    about 0.02 dB.  Raises with fewer than two samples for each unknown.
     """
     n, y = _finite(n, y)
     if not (math.isfinite(f) and f > 0 and fs > 2 * f):
