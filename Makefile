@@ -72,3 +72,13 @@ noise-shares:
 
 clean:
 	rm -rf build
+
+# control logic: the stock flow, the routed netlist as the kit's transistor-level cells
+# (build/flow/ctrl.spice), the bench on the rtl and the routed netlist; about 1 cpu-minute.
+# signoff reads the flow's reports and netlist, so it runs after this.
+.PHONY: logic
+logic:
+	bash flow/run.sh
+	$(PYTHON) tb/run_tb.py --netlist build/flow/results/ihp-sg13g2/ctrl/base/6_final.v --workdir build/tb
+
+signoff: logic

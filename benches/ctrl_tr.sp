@@ -1,0 +1,40 @@
+* ctrl as the kit's transistor-level cells: run and ready after an enable, in clock periods
+* en rises at 0.42 us, drops at 0.92 us (in the synchroniser's count), rises again at 1.22 us;
+* the 13th rising clk edge (1.25 us) is the first to sample it: run due on edge 18 from there
+* (2.95 us), ready on edge 82 (9.35 us)
+.param t_en1=0.42u t_off=0.92u t_en2=1.22u t_edge1=1.25u
+.csparam t_off={t_off}
+.csparam t_en2={t_en2}
+.csparam t_edge1={t_edge1}
+.csparam half={vdd/2}
+Vsup vdd 0 {vdd}
+
+* 10 mhz from 50 ohm, 0.5 ns edges; rising edges at 50 ns + k 100 ns
+Vck cks 0 pulse(0 {vdd} 49.75n 0.5n 0.5n 49.5n 100n)
+Rck cks clk 50
+Ven ens 0 pwl(0 0 {t_en1} 0 {t_en1+0.5n} {vdd} {t_off} {vdd} {t_off+0.5n} 0 {t_en2} 0
++ {t_en2+0.5n} {vdd})
+Ren ens en 50
+
+.include ../cells/ctrl.spice
+Xctrl vdd 0 clk en run ready ctrl
+* the analog part's reset switches, and the flag's wire
+XCrun run 0 cparasitic c=50f
+XCready ready 0 cparasitic c=20f
+
+.save v(clk) v(en) v(run) v(ready) i(Vsup)
+.control
+set num_threads = 1
+option reltol=1e-3
+tran 2n 9.6u 0 20n
+meas tran t_run when v(run)=half rise=1
+meas tran t_ready when v(ready)=half rise=1
+meas tran run_before_v max v(run) from=0 to=$&t_en2
+meas tran ready_before_run_v max v(ready) from=0 to=$&t_run
+let run_edge = 1 + (t_run - t_edge1)/100n
+let ready_edge = 1 + (t_ready - t_edge1)/100n
+let run_periods = (t_run - t_en2)/100n
+let ready_periods = (t_ready - t_en2)/100n
+print run_edge ready_edge run_periods ready_periods run_before_v ready_before_run_v
+.endc
+.end

@@ -408,3 +408,13 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
 | M2.b (notch) at the rising drain of XMin and XMr | the label's centre lies 5 nm off the column's, so a rise that began above the strap's via pad left a 0.005 um step facing the pad's edge | a rise from a strapped terminal starts inside its via pad |
 | spec: ota_core at ss_cold gave no value (AC: "trouble with node iref") | from zero the extracted core's operating point failed at ss_cold (gmin, source stepping and transient start all failed); the schematic solved | the bench starts its outputs at vdd/2 (.nodeset); every corner then solves |
 | a failed Magic run left the old GDS in place for the checks | the Makefile did not look at Magic's log | the target is removed first and the make fails unless the log has the script's last line |
+
+## Control logic
+
+| failure | cause | fix |
+|---|---|---|
+| flow: PDN-0185, "insufficient width (52.92 um) to add straps on layer TopMetal2" | the stock grid's top-metal straps (pitch 75.6 um, offset 13.6 um) need a core wider than a few dozen cells fill at any utilisation | die and core set by hand: an 80 x 80 um core |
+| reset test: every sample counted as an unknown output, with run and ready both 0 | Icarus 13's $isunknown on a concatenation of two wires returns 1 for 2'b00 | the test is the reduction XOR compared with 1'bx |
+| ctrl_tr: the threshold measures found nothing ("vector vdd is not available") | the deck saves only the nodes it reads; v(vdd) was not among them | half the supply comes in as a .csparam |
+| ctrl_tr at ss_hot with reltol 1e-2, or 2e-3 with vntol 10 uV: ready never rose | too loose for the flops' internal nodes | reltol 1e-3 with the kit's vntol |
+| ctrl_tr at ss_hot, gear with a 50 or 100 ns largest step: "timestep too small" at 5.45 us (node en) | the step grows through the quiet half-period and cannot fall back at the next clock edge | largest step 20 ns |
