@@ -417,3 +417,13 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
 | the 250 kHz fit on 21 output samples read 0.03 dB off for a filter 0.5 % off its coefficients (a check on the model alone) | the fit's natural modes were the ideal filter's, and the free response of a filter with other poles leaked into the tone | the fit also takes the modes' derivatives in r and theta; the error is then under 0.001 dB, but a -80 dBc third harmonic that the model lacked would bias it by about 0.02 dB |
 | the first SFDR figures (82 to 84 dB, 4096 samples) were the noise floor's largest bin, not a harmonic (-105 dBc without noise) | kT/C and OTA noise in 2048 bins | records of 16384 samples, and the largest harmonic printed on its own (hd_dbc) |
 | the slew rate read from the full-scale transfer (221 V/us at tt) is not slewing | the OTA does not slew on a 0.16 V transfer: the output jumps about 0.11 V within 1 ns as the capacitors share charge, then settles with one pole | printed as the steepest slope seen; slew x tau (0.86 V) lies above every step, so the model settles exponentially throughout, as the circuit does |
+
+## Control logic
+
+| failure | cause | fix |
+|---|---|---|
+| flow: PDN-0185, "insufficient width (52.92 um) to add straps on layer TopMetal2" | the stock grid's top-metal straps (pitch 75.6 um, offset 13.6 um) need a core wider than a few dozen cells fill at any utilisation | die and core set by hand: an 80 x 80 um core |
+| reset test: every sample counted as an unknown output, with run and ready both 0 | Icarus 13's $isunknown on a concatenation of two wires returns 1 for 2'b00 | the test is the reduction XOR compared with 1'bx |
+| ctrl_tr: the threshold measures found nothing ("vector vdd is not available") | the deck saves only the nodes it reads; v(vdd) was not among them | half the supply comes in as a .csparam |
+| ctrl_tr at ss_hot with reltol 1e-2, or 2e-3 with vntol 10 uV: ready never rose | too loose for the flops' internal nodes | reltol 1e-3 with the kit's vntol |
+| ctrl_tr at ss_hot, gear with a 50 or 100 ns largest step: "timestep too small" at 5.45 us (node en) | the step grows through the quiet half-period and cannot fall back at the next clock edge | largest step 20 ns |
