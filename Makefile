@@ -76,9 +76,23 @@ clean:
 # control logic: the stock flow, the routed netlist as the kit's transistor-level cells
 # (build/flow/ctrl.spice), the bench on the rtl and the routed netlist; about 1 cpu-minute.
 # signoff reads the flow's reports and netlist, so it runs after this.
-.PHONY: logic
+.PHONY: logic ctrl-tr ctrl-png
 logic:
 	bash flow/run.sh
 	$(PYTHON) tb/run_tb.py --netlist build/flow/results/ihp-sg13g2/ctrl/base/6_final.v --workdir build/tb
 
 signoff: logic
+
+# outside ci: cells/ctrl.spice alone at ss_hot and ff_cold (benches/ctrl_tr.sp, about 2 cpu-minutes
+# a corner); figures in build/ctrl_tr.log
+ctrl-tr:
+	@mkdir -p build; echo "# written by make ctrl-tr from signoff/ariboost.toml" > build/ctrl_tr.toml; \
+	cat $(CONFIG) >> build/ctrl_tr.toml; \
+	printf '\n[[bench]]\nname = "ctrl_tr"\ndeck = "benches/ctrl_tr.sp"\n' >> build/ctrl_tr.toml; \
+	for c in ss_hot ff_cold; do \
+	  signoff sim build/ctrl_tr.toml ctrl_tr --corner $$c --samples 0 --out build/ctrl_tr/$$c; \
+	done 2>&1 | tee build/ctrl_tr.log
+
+# the routed ctrl's image for the repository, after make logic
+ctrl-png:
+	$(PYTHON) flow/png.py build/flow/reports/ihp-sg13g2/ctrl/base/final_routing.webp.png doc/ctrl_routed.png

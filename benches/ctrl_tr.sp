@@ -1,8 +1,8 @@
 * ctrl as the kit's transistor-level cells: run and ready after an enable, in clock periods
-* en rises at 0.42 us, drops at 0.92 us (in the synchroniser's count), rises again at 1.22 us;
-* the 13th rising clk edge (1.25 us) is the first to sample it: run due on edge 18 from there
-* (2.95 us), ready on edge 82 (9.35 us)
-.param t_en1=0.42u t_off=0.92u t_en2=1.22u t_edge1=1.25u
+* en rises at 0.12 us, drops at 0.52 us (during the reset count), rises again at 0.62 us;
+* the rising clk edge at 0.65 us is the first to sample it: run due on edge 18 from there
+* (2.35 us), ready on edge 82 (8.75 us)
+.param t_en1=0.12u t_off=0.52u t_en2=0.62u t_edge1=0.65u
 .csparam t_off={t_off}
 .csparam t_en2={t_en2}
 .csparam t_edge1={t_edge1}
@@ -12,8 +12,9 @@ Vsup vdd 0 {vdd}
 * 10 mhz from 50 ohm, 0.5 ns edges; rising edges at 50 ns + k 100 ns
 Vck cks 0 pulse(0 {vdd} 49.75n 0.5n 0.5n 49.5n 100n)
 Rck cks clk 50
-Ven ens 0 pwl(0 0 {t_en1} 0 {t_en1+0.5n} {vdd} {t_off} {vdd} {t_off+0.5n} 0 {t_en2} 0
-+ {t_en2+0.5n} {vdd})
+* en from 50 ohm, 2 ns edges: with 0.5 ns the clear stopped the run at ff_cold (timestep too small)
+Ven ens 0 pwl(0 0 {t_en1} 0 {t_en1+2n} {vdd} {t_off} {vdd} {t_off+2n} 0 {t_en2} 0
++ {t_en2+2n} {vdd})
 Ren ens en 50
 
 .include ../cells/ctrl.spice
@@ -25,8 +26,9 @@ XCready ready 0 cparasitic c=20f
 .save v(clk) v(en) v(run) v(ready) i(Vsup)
 .control
 set num_threads = 1
-option reltol=1e-3
-tran 2n 9.6u 0 20n
+* the configuration's reltol 1e-4 and a 20 ns step at most: looser runs lost a count or stopped
+* at an edge (doc/failures.md)
+tran 2n 8.9u 0 20n
 meas tran t_run when v(run)=half rise=1
 meas tran t_ready when v(ready)=half rise=1
 meas tran run_before_v max v(run) from=0 to=$&t_en2

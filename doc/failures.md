@@ -416,5 +416,5 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
 | flow: PDN-0185, "insufficient width (52.92 um) to add straps on layer TopMetal2" | the stock grid's top-metal straps (pitch 75.6 um, offset 13.6 um) need a core wider than a few dozen cells fill at any utilisation | die and core set by hand: an 80 x 80 um core |
 | reset test: every sample counted as an unknown output, with run and ready both 0 | Icarus 13's $isunknown on a concatenation of two wires returns 1 for 2'b00 | the test is the reduction XOR compared with 1'bx |
 | ctrl_tr: the threshold measures found nothing ("vector vdd is not available") | the deck saves only the nodes it reads; v(vdd) was not among them | half the supply comes in as a .csparam |
-| ctrl_tr at ss_hot with reltol 1e-2, or 2e-3 with vntol 10 uV: ready never rose | too loose for the flops' internal nodes | reltol 1e-3 with the kit's vntol |
-| ctrl_tr at ss_hot, gear with a 50 or 100 ns largest step: "timestep too small" at 5.45 us (node en) | the step grows through the quiet half-period and cannot fall back at the next clock edge | largest step 20 ns |
+| ctrl_tr at ss_hot, looser runs to save time (reltol 1e-2; 2e-3 with vntol 10 uV; 1e-3 with trtol 30): ready never rose, and with trtol 30 run rose 17 periods late | too loose a truncation error for the flops' switching (not looked into further) | the configuration's reltol 1e-4 |
+| ctrl_tr, "timestep too small": at ss_hot with reltol 1e-3 and a 50 or 100 ns largest step; at ff_cold with reltol 1e-3 at en's 0.5 ns fall (node clk), then with 2 ns en edges at a clock edge at 7.85 us, also with a 10 ns largest step or 20 fF on clk | reltol 1e-3 is too loose for these cells at ff_cold | the configuration's reltol 1e-4, a 20 ns largest step, en's edges 2 ns |
