@@ -83,15 +83,15 @@ logic:
 
 signoff: logic
 
-# outside ci: cells/ctrl.spice alone at ss_hot and ff_cold (benches/ctrl_tr.sp, about 2 cpu-minutes
+# outside ci: cells/ctrl.spice alone at ss_hot and ff_cold (benches/ctrl_tr.sp, about 3.3 cpu-minutes
 # a corner); figures in build/ctrl_tr.log
 ctrl-tr:
 	@mkdir -p build; echo "# written by make ctrl-tr from signoff/ariboost.toml" > build/ctrl_tr.toml; \
 	cat $(CONFIG) >> build/ctrl_tr.toml; \
 	printf '\n[[bench]]\nname = "ctrl_tr"\ndeck = "benches/ctrl_tr.sp"\n' >> build/ctrl_tr.toml; \
-	for c in ss_hot ff_cold; do \
-	  signoff sim build/ctrl_tr.toml ctrl_tr --corner $$c --samples 0 --out build/ctrl_tr/$$c; \
-	done 2>&1 | tee build/ctrl_tr.log
+	{ signoff sim build/ctrl_tr.toml ctrl_tr --corner ss_hot --samples 0 --out build/ctrl_tr/ss_hot; \
+	  signoff sim build/ctrl_tr.toml ctrl_tr --corner ff_cold --samples 0 --at trap=1 \
+	    --out build/ctrl_tr/ff_cold; } 2>&1 | tee build/ctrl_tr.log
 
 # the routed ctrl's image for the repository, after make logic
 ctrl-png:

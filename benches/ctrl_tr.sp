@@ -2,7 +2,8 @@
 * en rises at 0.12 us, drops at 0.52 us (during the reset count), rises again at 0.62 us;
 * the rising clk edge at 0.65 us is the first to sample it: run due on edge 18 from there
 * (2.35 us), ready on edge 82 (8.75 us)
-.param t_en1=0.12u t_off=0.52u t_en2=0.62u t_edge1=0.65u
+.param t_en1=0.12u t_off=0.52u t_en2=0.62u t_edge1=0.65u trap=0
+.csparam trap={trap}
 .csparam t_off={t_off}
 .csparam t_en2={t_en2}
 .csparam t_edge1={t_edge1}
@@ -26,8 +27,11 @@ XCready ready 0 cparasitic c=20f
 .save v(clk) v(en) v(run) v(ready) i(Vsup)
 .control
 set num_threads = 1
-* the configuration's reltol 1e-4 and a 20 ns step at most: looser runs lost a count or stopped
-* at an edge (doc/failures.md)
+* the configuration's reltol 1e-4, 20 ns steps at most; looser runs lost a count. gear stops at a
+* clock edge at ff_cold and trapezoidal at ss_hot (doc/failures.md): trap=1 picks trapezoidal
+if trap > 0
+  option method=trap
+end
 tran 2n 8.9u 0 20n
 meas tran t_run when v(run)=half rise=1
 meas tran t_ready when v(ready)=half rise=1

@@ -417,4 +417,4 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
 | reset test: every sample counted as an unknown output, with run and ready both 0 | Icarus 13's $isunknown on a concatenation of two wires returns 1 for 2'b00 | the test is the reduction XOR compared with 1'bx |
 | ctrl_tr: the threshold measures found nothing ("vector vdd is not available") | the deck saves only the nodes it reads; v(vdd) was not among them | half the supply comes in as a .csparam |
 | ctrl_tr at ss_hot, looser runs to save time (reltol 1e-2; 2e-3 with vntol 10 uV; 1e-3 with trtol 30): ready never rose, and with trtol 30 run rose 17 periods late | too loose a truncation error for the flops' switching (not looked into further) | the configuration's reltol 1e-4 |
-| ctrl_tr, "timestep too small": at ss_hot with reltol 1e-3 and a 50 or 100 ns largest step; at ff_cold with reltol 1e-3 at en's 0.5 ns fall (node clk), then with 2 ns en edges at a clock edge at 7.85 us, also with a 10 ns largest step or 20 fF on clk | reltol 1e-3 is too loose for these cells at ff_cold | the configuration's reltol 1e-4, a 20 ns largest step, en's edges 2 ns |
+| ctrl_tr, "timestep too small": at ss_hot with reltol 1e-3 and a 50 or 100 ns largest step; at ff_cold with reltol 1e-3 at en's 0.5 ns fall (node clk), then with 2 ns en edges at a clock edge at 7.85 us, also with a 10 ns largest step or 20 fF on clk | not found; at the configuration's reltol 1e-4 gear still stopped at ff_cold (clock edge at 5.15 us, node clk; with 50 fF on clk and en, at 2.45 us) and trapezoidal at ss_hot (4.65 us; 5.35 us without rshunt); at reltol 1e-3, itl4 100, gmin 1e-10 (which also gave ready on edge 49 at ff_cold) and a 0.1 ns print step did not help at ff_cold; without rshunt gear at reltol 1e-4 ran through at ff_cold | reltol 1e-4, a 20 ns largest step, en's edges 2 ns; gear at ss_hot, trapezoidal at ff_cold (the deck's trap=1); about 3 CPU-minutes a corner |
