@@ -1,11 +1,12 @@
 * filter_ac: whole filter, offset, dc gain and gain at 250 and 500 khz
-* reset until t_en, no input until t_on, then a dc level and two tones together
+* the whole top with its logic: en low four periods, then ctrl holds the reset 17 more (run at
+* 2.1 us); no input until t_on, then a dc level and two tones together
 * start phases: at t_on the ideal filter's steady-state response to them is zero (y at the first
 * input sample, v1 a period before), so it starts without a free response of its own
 * windows (post line): offset 0.8 to 1.4 us after reset, where an offset building up from reset
 * has reached 99 %; fit from 1 us after t_on, where a circuit 0.2 % off the ideal coefficients
 * has left its free response 0.001 dB behind
-.param t_en=300n t_on=1.76u
+.param t_en=400n t_on=3.56u
 .param vdc=0.1 a1=0.1 f1=250k ph1=13.234 a2=0.1 f2=500k ph2=317.231
 Vsup vdd 0 {vdd}
 Von  von 0 pwl(0 0 {t_on} 0 {t_on+1n} 1)
@@ -19,7 +20,7 @@ Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ready ariboost
 .save v(voutp) v(voutn) v(vinp) v(vinn)
 .control
 set num_threads = 1
-tran 0.5n 4.76u
+tran 0.5n 6.56u
 linearize v(voutp) v(voutn) v(vinp) v(vinn)
 wrdata filter_ac.txt v(voutp)-v(voutn) v(vinp)-v(vinn)
 .endc

@@ -1,6 +1,7 @@
-* filter power from its supply, clocks running: mean over 20 periods, zero input; the 10 ua
+* filter power from its supply, clocks running: mean over 20 periods from 0.7 us after run rises
+* (2.1 us), zero input, the whole top with its logic (its ready count still running); the 10 ua
 * reference is counted, the clock sources are not
-.param t_en=300n
+.param t_en=400n
 Vsup vdd 0 {vdd}
 Vsig vd 0 0
 .include clock10m.spice
@@ -13,9 +14,9 @@ Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ready ariboost
 set num_threads = 1
 * a mean current: reltol 1e-3 is enough
 option reltol=1e-3
-tran 0.5n 3u
-meas tran isup avg i(vsup) from=1u to=3u
-meas tran vsup avg v(vdd) from=1u to=3u
+tran 0.5n 4.8u
+meas tran isup avg i(vsup) from=2.8u to=4.8u
+meas tran vsup avg v(vdd) from=2.8u to=4.8u
 let power_mw = (-isup + 10u)*vsup*1000
 print power_mw
 .endc

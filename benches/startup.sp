@@ -1,8 +1,10 @@
-* start-up from a supply ramp, clocks and reference running, an input offset held through a long
-* reset: en low until t_en (vdd valid, four periods, then sixteen held in reset)
-.param t_en=3u t_ramp=1u t_stop=7u vin_dc=0.1
-.csparam t_en={t_en}
+* start-up from a supply ramp, clocks and reference running, the whole top with its logic, an
+* input offset held through the reset: en low until t_en (vdd valid, then four periods), ctrl
+* holding the reset 17 periods more (run at 3.1 us), ready 64 after that (9.5 us); the post
+* script fails if ready rises before every watched signal has settled
+.param t_en=1.4u t_ramp=1u t_stop=9.8u vin_dc=0.1
 .csparam t_stop={t_stop}
+.csparam half={vdd/2}
 Vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
 Vsig vd 0 {vin_dc}
 .include clock10m.spice
@@ -14,7 +16,7 @@ Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ready ariboost
 + v(xdut.nb2p) v(xdut.nb2n) v(xdut.pb2p) v(xdut.pb2n) v(xdut.v1p) v(xdut.v1n) v(voutp) v(voutn)
 + v(xdut.xcore.xi1.xota.ncsp) v(xdut.xcore.xi1.xota.ncsn) v(xdut.xcore.xi1.xota.foldp)
 + v(xdut.xcore.xi1.xota.foldn) v(xdut.xcore.xi2.xota.ncsp) v(xdut.xcore.xi2.xota.ncsn)
-+ v(xdut.xcore.xi2.xota.foldp) v(xdut.xcore.xi2.xota.foldn) v(vinp) v(vinn)
++ v(xdut.xcore.xi2.xota.foldp) v(xdut.xcore.xi2.xota.foldn) v(vinp) v(vinn) v(ready) v(xdut.run)
 .control
 set num_threads = 1
 * bands of 1 mv: reltol 1e-3 is enough
@@ -26,10 +28,11 @@ let cm2 = (v(voutp) + v(voutn))/2
 let d1 = v(xdut.v1p) - v(xdut.v1n)
 let vod = v(voutp) - v(voutn)
 let vid = v(vinp) - v(vinn)
-set sig = ( v(vdd) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbcn) v(xdut.xcore.vbcp) v(vcm) v(xdut.vcmi) v(xdut.xcore.vcmc) v(xdut.nb1p) v(xdut.nb1n) v(xdut.pb1p) v(xdut.pb1n) v(xdut.nb2p) v(xdut.nb2n) v(xdut.pb2p) v(xdut.pb2n) cm1 cm2 v(xdut.xcore.xi1.xota.ncsp) v(xdut.xcore.xi1.xota.ncsn) v(xdut.xcore.xi1.xota.foldp) v(xdut.xcore.xi1.xota.foldn) v(xdut.xcore.xi2.xota.ncsp) v(xdut.xcore.xi2.xota.ncsn) v(xdut.xcore.xi2.xota.foldp) v(xdut.xcore.xi2.xota.foldn) )
+set sig = ( v(vdd) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbcn) v(xdut.xcore.vbcp) v(vcm) v(xdut.vcmi) v(xdut.xcore.vcmc) v(xdut.nb1p) v(xdut.nb1n) v(xdut.pb1p) v(xdut.pb1n) v(xdut.nb2p) v(xdut.nb2n) v(xdut.pb2p) v(xdut.pb2n) cm1 cm2 v(xdut.xcore.xi1.xota.ncsp) v(xdut.xcore.xi1.xota.ncsn) v(xdut.xcore.xi1.xota.foldp) v(xdut.xcore.xi1.xota.foldn) v(xdut.xcore.xi2.xota.ncsp) v(xdut.xcore.xi2.xota.ncsn) v(xdut.xcore.xi2.xota.foldp) v(xdut.xcore.xi2.xota.foldn) v(ready) )
 wrdata startup.txt $sig
-* leaving reset: output common mode against vcm and differential, one period after en rises
-let tl = t_en + 195n
+* leaving reset: output common mode against vcm and differential, one period after run rises
+meas tran t_run when v(xdut.run)=half rise=1
+let tl = t_run + 195n
 meas tran lv_cm1 find cm1 at=$&tl
 meas tran lv_vcm find v(vcm) at=$&tl
 meas tran lv_d1 find d1 at=$&tl

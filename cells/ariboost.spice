@@ -257,11 +257,14 @@ Xcore vdd vss iref phi1 phi2 vinp vinn voutp voutn vcm run vcmi v1p v1n
 + g2p g2n g2p g2n cm2 cm2 nb2p nb2n nb2p nb2n pb2p pb2n pb2p pb2n ariboost_core
 .ends ariboost_an
 
-* the filter
+* the filter; ctrl holds it in reset (run low) while en is low and 17 phase-1 periods after en
+* rises, and raises ready 64 periods after run
 .subckt ariboost vdd vss iref phi1 phi2 vinp vinn voutp voutn vcm en ready
-Xcore vdd vss iref phi1 phi2 vinp vinn voutp voutn vcm en vcmi v1p v1n
+Xctrl vdd vss phi1 en run ready ctrl
+Xcore vdd vss iref phi1 phi2 vinp vinn voutp voutn vcm run vcmi v1p v1n
 + g1p g1n g1p g1n cm1 cm1 nb1p nb1n nb1p nb1n pb1p pb1n pb1p pb1n
 + g2p g2n g2p g2n cm2 cm2 nb2p nb2n nb2p nb2n pb2p pb2n pb2p pb2n ariboost_core
-* ready held low until the control logic exists
-XMrdy ready vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
+* wire estimates: run to the reset gating, ready to the pin
+XWrun run vss cparasitic c=20f
+XWrdy ready vss cparasitic c=20f
 .ends ariboost
