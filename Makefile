@@ -2,13 +2,13 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/ariboost.toml
 NPROC := $(shell nproc)
-TT_BENCHES := filter_ac settle power startup ota_dc ota_noise ota_loop
+TT_BENCHES := filter_ac settle power startup ota_dc ota_noise ota_loop model logic_tb logic_flow
 
 .PHONY: all coefficients test unit layout signoff pending sweeps crossings slowramp noise-shares clean
 
 # main job: every bench at tt side by side, every figure with met or missed; fails only when a
 # bench cannot run
-all: coefficients
+all: coefficients layout logic
 	@mkdir -p build; status=0; \
 	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt --samples 0 -j $(NPROC) --out build/main \
 	  2>&1 | tee build/main.log || true; \

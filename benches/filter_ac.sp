@@ -20,6 +20,9 @@ Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ready ariboost
 .save v(voutp) v(voutn) v(vinp) v(vinn)
 .control
 set num_threads = 1
+* reltol 1e-3: against 1e-4 the figures moved by 0.0014 db at most and the offset by 0.011 mv (tt,
+* analog part alone), for 45 % less time
+option reltol=1e-3
 tran 0.5n 6.56u
 linearize v(voutp) v(voutn) v(vinp) v(vinn)
 wrdata filter_ac.txt v(voutp)-v(voutn) v(vinp)-v(vinn)

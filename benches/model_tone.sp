@@ -17,6 +17,8 @@ Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ariboost_an
 .save v(voutp) v(voutn) v(vinp) v(vinn) v(xdut.v1p) v(xdut.v1n)
 .control
 set num_threads = 1
+* reltol 1e-3, as filter_ac
+option reltol=1e-3
 * 0.1 ns records for the step's settling; the solver's own step held to 0.5 ns
 tran 0.1n 2.6u 0 0.5n
 let tend = time[length(time) - 1]

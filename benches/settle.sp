@@ -19,6 +19,7 @@ Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ariboost_an
 + v(xdut.xcore.xi1.xota.ncsn) v(xdut.xcore.vbcn) v(xdut.xcore.vbcp)
 .control
 set num_threads = 1
+option reltol=1e-3
 tran 0.1n 2.8u 0.8u
 let v1d = v(xdut.v1p) - v(xdut.v1n)
 wrdata settle.txt v1d v(xdut.xcore.xi1.xota.foldp) v(xdut.xcore.xi1.xota.foldn) v(xdut.nb1p) v(xdut.nb1n) v(xdut.pb1p) v(xdut.pb1n)

@@ -5,40 +5,32 @@ module ctrl (
   output logic ready
 );
 
-  // en is the asynchronous clear of every register; its release reaches the counters only
-  // through the two-register synchroniser, so they leave reset on a clock edge
+  // en clears every register at once; its rise passes two registers (en_s1, en_s2), and en_s2
+  // releases the count on a clock edge
   logic       en_s1, en_s2;
-  logic [3:0] rst_cnt;
-  logic [5:0] rdy_cnt;
+  logic [6:0] count;
+
+  // the count: a 7-bit maximal-length lfsr (x^7 + x^6 + 1, xnor feedback, so that its reset
+  // state, all zeros, lies in the sequence), one register and one gate where a binary counter
+  // needs a carry chain; its states after 15 and 79 steps from reset
+  localparam logic [6:0] STEP15 = 7'b1111001;
+  localparam logic [6:0] STEP79 = 7'b0010010;
 
   // release synchroniser
   always_ff @(posedge clk or negedge en)
-    if (!en) begin
-      en_s1 <= 1'b0;
-      en_s2 <= 1'b0;
+    if (!en) {en_s2, en_s1} <= 2'b00;
+    else     {en_s2, en_s1} <= {en_s1, 1'b1};
+
+  // count from the edge after en_s2 rises; run after 16 periods of it, ready 64 after run
+  always_ff @(posedge clk or negedge en_s2)
+    if (!en_s2) begin
+      count <= '0;
+      run   <= 1'b0;
+      ready <= 1'b0;
     end else begin
-      en_s1 <= 1'b1;
-      en_s2 <= en_s1;
-    end
-
-  // reset held 16 periods after en_s2 rises
-  always_ff @(posedge clk or negedge en)
-    if (!en) begin
-      rst_cnt <= '0;
-      run     <= 1'b0;
-    end else if (en_s2 && !run) begin
-      rst_cnt <= rst_cnt + 4'd1;
-      run     <= &rst_cnt;
-    end
-
-  // ready 64 periods after run rises
-  always_ff @(posedge clk or negedge en)
-    if (!en) begin
-      rdy_cnt <= '0;
-      ready   <= 1'b0;
-    end else if (run && !ready) begin
-      rdy_cnt <= rdy_cnt + 6'd1;
-      ready   <= &rdy_cnt;
+      count <= {count[5:0], ~(count[6] ^ count[5])};
+      run   <= run | (count == STEP15);
+      ready <= ready | (count == STEP79);
     end
 
 endmodule

@@ -77,15 +77,13 @@ module ctrl_tb;
 `ifdef RTL
     force dut.en_s1 = 1'bx;
     force dut.en_s2 = 1'bx;
-    force dut.rst_cnt = 'x;
-    force dut.rdy_cnt = 'x;
+    force dut.count = 'x;
     force dut.run = 1'bx;
     force dut.ready = 1'bx;
     #1;
     release dut.en_s1;
     release dut.en_s2;
-    release dut.rst_cnt;
-    release dut.rdy_cnt;
+    release dut.count;
     release dut.run;
     release dut.ready;
 `endif
