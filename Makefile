@@ -72,3 +72,9 @@ noise-shares:
 
 clean:
 	rm -rf build
+
+# the ota without boosters against the ota (ota_dc, settle at tt and ss_hot); outside ci; needs
+# make layout; figures in build/plain/plain.md
+.PHONY: plain
+plain:
+	$(PYTHON) benches/plain.py --corners tt ss_hot
