@@ -73,8 +73,14 @@ noise-shares:
 clean:
 	rm -rf build
 
-# the ota without boosters against the ota (ota_dc, settle at tt and ss_hot); outside ci; needs
-# make layout; figures in build/plain/plain.md
-.PHONY: plain
-plain:
+# the ota without boosters against the ota (ota_dc, settle at tt and ss_hot); outside ci; figures
+# in build/plain/plain.md
+.PHONY: plain plots
+plain: layout
 	$(PYTHON) benches/plain.py --corners tt ss_hot
+
+# the datasheet's plots into doc/img, from their own runs and make plain's; outside ci; needs
+# matplotlib
+plots: layout
+	@test -f build/plain/plain.md || $(MAKE) plain
+	$(PYTHON) doc/plots.py

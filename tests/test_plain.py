@@ -45,11 +45,7 @@ def test_plain_cell_has_the_ota_ports_and_core_devices():
     pports, pdevs = subckt("cells/ota_plain.spice", "ota_plain")
     assert pports == ports
     for name, words in devs.items():
-        if name.startswith("XMPC") or name.startswith("XMNC"):
-            # the gate moves to the replica line; drain, source, bulk and sizes stay
-            assert pdevs[name][:1] + pdevs[name][2:] == words[:1] + words[2:], name
-        else:
-            assert pdevs[name] == words, name
+        assert pdevs[name] == words, name
 
 
 def test_config_parses_and_holds_the_plain_cell(tmp_path):
