@@ -25,5 +25,7 @@ let tstop = t_stop
 tran 0.5n $&tstop
 linearize v(voutp) v(voutn) v(vinp) v(vinn)
 wrdata response.txt v(voutp)-v(voutn) v(vinp)-v(vinn)
+let vod = v(voutp) - v(voutn)
+meas tran vout_pp_v pp vod from=0 to=$&tstop
 .endc
 .end

@@ -227,7 +227,8 @@ def sim(job):
            "--out", str(out)] + at
     p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     (Path(str(out) + ".log")).write_text(p.stdout + p.stderr, encoding="utf-8")
-    if p.returncode != 0 or re.search(r"not measured|gave no value|runs failed|Error", p.stdout):
+    failed = re.search(r"not measured|gave no value|runs failed|no line|Error", p.stdout)
+    if p.returncode != 0 or failed:
         raise RuntimeError(f"{' '.join(cmd)} failed: see {out}.log")
 
 
