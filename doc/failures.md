@@ -408,3 +408,12 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
 | M2.b (notch) at the rising drain of XMin and XMr | the label's centre lies 5 nm off the column's, so a rise that began above the strap's via pad left a 0.005 um step facing the pad's edge | a rise from a strapped terminal starts inside its via pad |
 | spec: ota_core at ss_cold gave no value (AC: "trouble with node iref") | from zero the extracted core's operating point failed at ss_cold (gmin, source stepping and transient start all failed); the schematic solved | the bench starts its outputs at vdd/2 (.nodeset); every corner then solves |
 | a failed Magic run left the old GDS in place for the checks | the Makefile did not look at Magic's log | the target is removed first and the make fails unless the log has the script's last line |
+
+## Plain OTA (make plain) and the datasheet's plots
+
+| failure | cause | fix |
+|---|---|---|
+| a diode alone could not set the NMOS cascode gate: 0.51 V at the narrowest 0.3/0.3 um device and 4.8 uA, 0.56 V needed | the diode runs at too high a density for a Vgs one knee above the cascode's | a cascode replica at the cascode's density as the diode, its source on a device in triode under the same gate (its width sets the source level) |
+| the plain OTA's sink drains at 0.21 V, not vbcn's 0.18 V (tt, 1.08 V) | the cascodes run at Vds 0.33 V, the diode replica at Vds = Vgs; DIBL at l = 0.3 um puts the cascodes' sources 28 mV above the replica's | the triode device 0.76 um wide in place of 0.6: replica source 0.155 V, sink drains 0.184 V |
+| plain settle: "no such vector xdut.nb1p" at every corner | the booster pins were left unconnected inside ota_plain, and ngspice drops a net that no device touches; settle saves the boosters' outputs | a replica branch on each booster output pin, in place of its booster, which the top joins to the cascode gate as for ota |
+| signoff sim of benches/response.sp: "no line 'name = number' was printed", with exit 0 | the deck only wrote its record | it prints the output's peak-to-peak (vout_pp_v); doc/plots.py fails a run whose output holds that message |
