@@ -110,8 +110,9 @@ def write_plain(out, corners):
 def parse_figures(text, bench, corner, names):
     """Figures of one bench at one corner from signoff sim's summary line.
 
-    The line reads 'BENCH CORNER[ more]: name=value, name=value'.  Raises when the line is
-    missing or repeated, a value is not a finite number, or one of names is not on it.
+    The line reads 'BENCH CORNER[ more]: name=value, name=value[ and N more]'; the figures it
+    leaves out are not read.  Raises when the line is missing or repeated, a value is not a
+    finite number, or one of names is not on it.
     """
     lines = [ln for ln in text.splitlines()
              if re.match(rf"^{re.escape(bench)} {re.escape(corner)}[ :]", ln)]
@@ -121,6 +122,7 @@ def parse_figures(text, bench, corner, names):
     if not sep:
         raise ValueError(f"unreadable summary line {lines[0]!r}")
     figs = {}
+    body = re.sub(r" and \d+ more$", "", body.rstrip())
     for item in body.split(", "):
         name, eq, value = item.strip().partition("=")
         if not eq:

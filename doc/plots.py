@@ -15,6 +15,7 @@ import math
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -36,7 +37,8 @@ T_IN, T_OUT = 47e-9, 95e-9          # input and output sample times in a period,
 FIT_DELAY = 1e-6                     # fit window from t_on + this, as filter_ac
 FIT_LENGTH = 10e-6                   # 100 periods: each tone a whole number of cycles
 FIT_RESIDUAL_MAX = 0.01              # rms residual of a fit over its smallest tone
-NOISE_SWEEP = "noise v(v1p,v1n) vm1p dec 20 10k 1g"
+F_NOISE_MAX = 100e6                  # noise plotted up to here
+NOISE_SWEEP = "noise v(v1p,v1n) vm1p dec 20 10k 1g\nsetplot previous"   # the spectra, not totals
 STARTUP_SIGNALS = ("vdd", "vbn", "vbp", "vbcn", "vbcp", "vcm", "vcmi", "vcmc", "nb1p", "nb1n",
                    "pb1p", "pb1n", "nb2p", "nb2n", "pb2p", "pb2n", "cm1", "cm2", "ncs1p",
                    "ncs1n", "fold1p", "fold1n", "ncs2p", "ncs2n", "fold2p", "fold2n")
@@ -239,12 +241,12 @@ def figure(caption):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=SIZE, dpi=100)
-    fig.text(0.01, 0.01, caption, fontsize=7, color="0.3")
+    fig.text(0.01, 0.01, textwrap.fill(caption, 118), fontsize=7, color="0.3")
     return fig, ax
 
 
 def save(fig, path):
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.tight_layout(rect=(0, 0.08, 1, 1))
     fig.savefig(path, dpi=100)
     import matplotlib.pyplot as plt
     plt.close(fig)
@@ -259,7 +261,7 @@ def plot_response(out, img):
     t0 = p["t_on"] + FIT_DELAY
     g = tone_gains(d[:, 0], d[:, 1], d[:, 3], freqs, (t0, t0 + FIT_LENGTH))
     K = netlist_K()
-    fi = np.linspace(10e3, 2e6, 400)
+    fi = np.geomspace(50e3, 2e6, 400)
     hi = 20 * np.log10(np.abs(co.response(K, fi)[0]))
     ideal = 20 * np.log10(np.abs(co.response(K, freqs)[0]))
     fig, ax = figure(f"whole filter, tt 1.2 V 27 C, OTA extracted: {len(freqs)} tones of "
@@ -268,7 +270,7 @@ def plot_response(out, img):
     ax.plot(fi / 1e3, hi, color="0.6", label="ideal H(z) of the unit counts")
     ax.plot(freqs / 1e3, g, "o", color="C0", label="transistors")
     for f, gv, iv in zip(freqs, g, ideal):
-        ax.annotate(f"{gv - iv:+.3f} dB", (f / 1e3, gv), textcoords="offset points",
+        ax.annotate(f"{gv - iv:+.4f} dB", (f / 1e3, gv), textcoords="offset points",
                     xytext=(4, 6), fontsize=7)
     ax.set_xscale("log")
     ax.set_xlabel("frequency (kHz)")
@@ -314,14 +316,14 @@ def plot_settle(plain_runs, img):
         d = measure.read_wrdata(run_folder(folder, "settle", "tt") / "settle.txt", SETTLE_COLUMNS)
         t, y = d[:, 0], d[:, 1]
         final = measure.sample(t, y, [edge - 50e-9 + 95e-9])[0]
-        m = (t >= edge - 2e-9) & (t <= edge - 50e-9 + 95e-9)
+        m = (t >= edge - 2e-9) & (t <= edge - 50e-9 + 95e-9 - 2e-9)   # the final value is 0
         err = np.abs(y[m] - final) / step_fs
         ax.semilogy((t[m] - edge) * 1e9, np.maximum(err, 1e-6), color=f"C{k}",
                     label=f"{v}: period at {edge * 1e6:.2f} us, 0.1 % at {figs['t_0p1_ns']:.1f} ns")
     for tol, ls in ((1e-3, "--"), (1e-4, ":")):
         ax.axhline(tol, color="0.5", lw=0.8, ls=ls)
     ax.axvline(40, color="0.5", lw=0.8)
-    ax.set_ylim(1e-6, 2)
+    ax.set_ylim(1e-5, 2)
     ax.set_xlabel("time after the charge-transfer edge (ns)")
     ax.set_ylabel("|v1 - final| / full-scale step")
     ax.grid(True, which="both", color="0.9")
@@ -331,11 +333,18 @@ def plot_settle(plain_runs, img):
 
 
 def plot_noise(out, img):
-    fig, ax = figure("ota_noise swept (a copy of benches/ota_noise.sp), .noise of the frozen "
-                     "filter, OTA extracted, input-referred: an estimate (build/plots/noise_*)")
+    fig, ax = figure("ota_noise swept (a copy of benches/ota_noise.sp): .noise of the frozen "
+                     "filter, every device, referred to integrator 1's OTA input, an estimate; "
+                     "OTA extracted (build/plots/noise_*); up to 100 MHz, about the main loop's "
+                     "crossover, past which the referral means little")
     for k, c in enumerate(("tt", "ss_hot")):
         f, vn = noise_density(run_folder(out / f"noise_{c}", "ota_noise_sweep", c) / "noise.raw")
-        ax.loglog(f, vn * 1e9, color=f"C{k}", label=c)
+        m = f <= F_NOISE_MAX
+        ax.loglog(f[m], vn[m] * 1e9, color=f"C{k}", label=c)
+    from matplotlib.ticker import ScalarFormatter
+    for axis in (ax.yaxis,):
+        axis.set_major_formatter(ScalarFormatter())
+        axis.set_minor_formatter(ScalarFormatter())
     ax.plot([1e6], [15], "v", color="0.3", label="15 nV/rtHz at 1 MHz")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("input-referred noise (nV/rtHz)")
@@ -351,9 +360,13 @@ def plot_startup(out, img):
     t = d[:, 0]
     col = {n: d[:, 2 * i + 1] for i, n in enumerate(STARTUP_SIGNALS)}
     fig, ax = figure(f"startup at tt 1.2 V 27 C, whole filter, OTA extracted: 1 us supply "
-                     f"ramp, reset until 3 us ({run.relative_to(ROOT)})")
+                     f"ramp, reset while en is low ({run.relative_to(ROOT)})")
     for n in ("vdd", "vbn", "vbp", "vbcn", "vbcp", "vcm", "vcmi", "vcmc", "cm1", "cm2"):
         ax.plot(t * 1e6, col[n], lw=1, label=n)
+    t_en = deck_params(ROOT / "benches/startup.sp")["t_en"]
+    ax.axvline(t_en * 1e6, color="0.5", lw=0.8, ls=":")
+    ax.annotate("en rises", (t_en * 1e6, 0.05), xytext=(4, 0), textcoords="offset points",
+                fontsize=7)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
     ax.grid(True, color="0.9")

@@ -73,6 +73,14 @@ def test_figures_from_the_summary_line():
     assert got == {"gain_db": 84.869}
 
 
+def test_figures_left_out_of_a_long_line_are_missing():
+    text = LINE + " and 6 more"
+    assert plain.parse_figures(text, "ota_dc", "tt", ("gain_swing_db",)) == {
+        "gain_swing_db": 83.954}
+    with pytest.raises(ValueError):
+        plain.parse_figures(text, "ota_dc", "tt", ("t_0p1_ns",))
+
+
 @pytest.mark.parametrize("text", [
     "",                                                   # no summary line
     LINE + "\n" + LINE,                                   # two
