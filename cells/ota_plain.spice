@@ -31,9 +31,10 @@ XMRs1 xp1   pbo_p vdd vdd sg13_lv_pmos w=1.8u l=2u ng=1    ; width sets vdd - xp
 XMRn2 pbo_n vbn  vss  vss sg13_lv_nmos w=1u   l=1u ng=1
 XMRd2 pbo_n pbo_n xp2 vdd sg13_lv_pmos w=3.63u l=0.2u ng=1
 XMRs2 xp2   pbo_n vdd vdd sg13_lv_pmos w=1.8u l=2u ng=1
-* decoupling, as the bias lines
-XCn1  nbo_p vss  cap_cmim w=20u l=20u
-XCn2  nbo_n vss  cap_cmim w=20u l=20u
-XCp1  pbo_p vdd  cap_cmim w=20u l=20u
-XCp2  pbo_n vdd  cap_cmim w=20u l=20u
+* decoupling, 2.4 pf a line: a full-scale transfer's charge through the cascodes' gates moves a
+* line 0.8 mv (0.6 pf: 2.9 mv, and 0.1 % settling at tt 35.5 ns in place of 29.0)
+XCn1  nbo_p vss  cap_cmim w=40u l=40u
+XCn2  nbo_n vss  cap_cmim w=40u l=40u
+XCp1  pbo_p vdd  cap_cmim w=40u l=40u
+XCp2  pbo_n vdd  cap_cmim w=40u l=40u
 .ends ota_plain

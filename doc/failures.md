@@ -417,3 +417,4 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
 | the plain OTA's sink drains at 0.21 V, not vbcn's 0.18 V (tt, 1.08 V) | the cascodes run at Vds 0.33 V, the diode replica at Vds = Vgs; DIBL at l = 0.3 um puts the cascodes' sources 28 mV above the replica's | the triode device 0.76 um wide in place of 0.6: replica source 0.155 V, sink drains 0.184 V |
 | plain settle: "no such vector xdut.nb1p" at every corner | the booster pins were left unconnected inside ota_plain, and ngspice drops a net that no device touches; settle saves the boosters' outputs | a replica branch on each booster output pin, in place of its booster, which the top joins to the cascode gate as for ota |
 | signoff sim of benches/response.sp: "no line 'name = number' was printed", with exit 0 | the deck only wrote its record | it prints the output's peak-to-peak (vout_pp_v); doc/plots.py fails a run whose output holds that message |
+| plain OTA: integrator 1 to 0.1 % in 35.5 ns at tt against the boosted 26.8, with a tail near 1e-3 of the step from 20 to 40 ns | the cascodes' gate charge in a full-scale transfer moved each replica line (0.6 pF) by 2.9 mV (settle's exc_nb1p_mv), which recovers through the replica's 1/gm | 2.4 pF a line: 0.8 mV, 29.0 ns |
