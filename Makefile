@@ -101,3 +101,15 @@ ctrl-tr:
 # the routed ctrl's image for the repository, after make logic
 ctrl-png:
 	$(PYTHON) flow/png.py build/flow/reports/ihp-sg13g2/ctrl/base/final_routing.webp.png doc/ctrl_routed.png
+
+# the ota without boosters against the ota (ota_dc, settle at tt and ss_hot); outside ci; figures
+# in build/plain/plain.md
+.PHONY: plain plots
+plain: layout
+	$(PYTHON) benches/plain.py --corners tt ss_hot
+
+# the datasheet's plots into doc/img, from their own runs and make plain's; outside ci; needs
+# matplotlib
+plots: layout
+	@test -f build/plain/plain.md || $(MAKE) plain
+	$(PYTHON) doc/plots.py

@@ -427,3 +427,13 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
 | ctrl_tr: the threshold measures found nothing ("vector vdd is not available") | the deck saves only the nodes it reads; v(vdd) was not among them | half the supply comes in as a .csparam |
 | ctrl_tr at ss_hot, looser runs to save time (reltol 1e-2; 2e-3 with vntol 10 uV; 1e-3 with trtol 30): ready never rose, and with trtol 30 run rose 17 periods late | too loose a truncation error for the flops' switching (not looked into further) | the configuration's reltol 1e-4 |
 | ctrl_tr, "timestep too small": at ss_hot with reltol 1e-3 and a 50 or 100 ns largest step; at ff_cold with reltol 1e-3 at en's 0.5 ns fall (node clk), then with 2 ns en edges at a clock edge at 7.85 us, also with a 10 ns largest step or 20 fF on clk | not found; at the configuration's reltol 1e-4 gear still stopped at ff_cold (clock edge at 5.15 us, node clk; with 50 fF on clk and en, at 2.45 us) and trapezoidal at ss_hot (4.65 us; 5.35 us without rshunt); at reltol 1e-3, itl4 100, gmin 1e-10 (which also gave ready on edge 49 at ff_cold) and a 0.1 ns print step did not help at ff_cold; without rshunt gear at reltol 1e-4 ran through at ff_cold | reltol 1e-4, a 20 ns largest step, en's edges 2 ns; gear at ss_hot, trapezoidal at ff_cold (the deck's trap=1); about 3 CPU-minutes a corner |
+
+## Plain OTA (make plain) and the datasheet's plots
+
+| failure | cause | fix |
+|---|---|---|
+| a diode alone could not set the NMOS cascode gate: 0.51 V at the narrowest 0.3/0.3 um device and 4.8 uA, 0.56 V needed | the diode runs at too high a density for a Vgs one knee above the cascode's | a cascode replica at the cascode's density as the diode, its source on a device in triode under the same gate (its width sets the source level) |
+| the plain OTA's sink drains at 0.21 V, not vbcn's 0.18 V (tt, 1.08 V) | the cascodes run at Vds 0.33 V, the diode replica at Vds = Vgs; DIBL at l = 0.3 um puts the cascodes' sources 28 mV above the replica's | the triode device 0.76 um wide in place of 0.6: replica source 0.155 V, sink drains 0.184 V |
+| plain settle: "no such vector xdut.nb1p" at every corner | the booster pins were left unconnected inside ota_plain, and ngspice drops a net that no device touches; settle saves the boosters' outputs | a replica branch on each booster output pin, in place of its booster, which the top joins to the cascode gate as for ota |
+| signoff sim of benches/response.sp: "no line 'name = number' was printed", with exit 0 | the deck only wrote its record | it prints the output's peak-to-peak (vout_pp_v); doc/plots.py fails a run whose output holds that message |
+| plain OTA: integrator 1 to 0.1 % in 35.5 ns at tt against the boosted 26.8, with a tail near 1e-3 of the step from 20 to 40 ns | the cascodes' gate charge in a full-scale transfer moved each replica line (0.6 pF) by 2.9 mV (settle's exc_nb1p_mv), which recovers through the replica's 1/gm | 2.4 pF a line: 0.8 mV, 29.0 ns |
