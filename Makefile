@@ -54,9 +54,14 @@ crossings:
 	  signoff sim build/crossings.toml ota_dc switch_ron power --corner $$c --samples 0 -j $(NPROC) \
 	    --out build/crossings/$$c; done 2>&1 | tee build/crossings.log
 
+# the startup bench after a 100 us ramp: en low 0.4 us past it, the rail check from then, and
+# four hours for the run (signoff's default is 30 minutes)
 slowramp:
-	signoff sim $(CONFIG) startup --corner ss_hot --samples 0 --at t_ramp=100u --at t_en=102u \
-	  --at t_stop=110u --out build/slowramp 2>&1 | tee build/slowramp.log
+	@mkdir -p build; { echo "# written by make slowramp from signoff/ariboost.toml"; \
+	  sed -e 's/--t-valid 1.4e-6/--t-valid 100.4e-6/' \
+	      -e '/^name = "startup"$$/a minutes = 240' $(CONFIG); } > build/slowramp.toml
+	signoff sim build/slowramp.toml startup --corner ss_hot --samples 0 --at t_ramp=100u \
+	  --at t_en=100.4u --at t_stop=108.8u --out build/slowramp 2>&1 | tee build/slowramp.log
 
 # ota_noise's share of each device group at 1 mhz, on the schematic, at tt and ss_hot
 NOISE_GROUPS := --group 'pair=xi1.xota.xm[12][.]' --group 'tail=xi1.xota.xmt[.]' \

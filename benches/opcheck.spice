@@ -8,7 +8,9 @@ set bsw = ( xi1.xs1p xi1.xs1n xi1.xs1cp xi1.xs1cn xi1.xs4p xi1.xs4n xi1.xs4cp xi
 set pins = ( o1p o1n v1p v1n co1 o2p o2n voutp voutn co2 )
 if $?trplot
 else
-  tran 0.2n 0.7u
+* the solver's step held to 0.5 ns, the record at 0.2 ns: against a 0.2 ns step ota_dc at tt gave
+* the same gain (88.501 db) and op_diff (0.152 mv) in two thirds of the time
+  tran 0.2n 0.7u 0 0.5n
   let tend = time[length(time) - 1]
   if tend < 0.699u
     echo "Error: the clocked transient stopped at $&tend s, short of 0.7 us"

@@ -3,6 +3,8 @@
 * in the 10 us fit window (2.06 to 12.06 us, doc/plots.py)
 * start phases: at t_on the ideal filter's steady-state response to them is zero (y at the first
 * input sample, v1 a period before), as in filter_ac; doc/plots.py solves them, a test holds them
+* the analog part alone (ariboost_an), its reset driven by the bench's enable source through 50 ohm
+* with real edges, not by the control logic
 .param t_en=300n t_on=1.06u t_stop=12.06u a=0.05
 .param f1=100k f2=300k f3=500k f4=700k f5=900k f6=1.5meg
 .param ph1=32.357 ph2=279.868 ph3=191.469 ph4=344.271 ph5=129.651 ph6=187.061
@@ -17,7 +19,7 @@ Bvd  vd 0 V = v(von)*{a}*(sin({2*pi*f1}*(time-{t_on}) + {ph1*pi/180})
 .include drive.spice
 .include ../cells/ariboost.spice
 .include start.spice
-Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ready ariboost
+Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ariboost_an
 .save v(voutp) v(voutn) v(vinp) v(vinn)
 .control
 set num_threads = 1

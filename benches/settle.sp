@@ -19,8 +19,10 @@ Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ariboost_an
 + v(xdut.xcore.xi1.xota.ncsn) v(xdut.xcore.vbcn) v(xdut.xcore.vbcp)
 .control
 set num_threads = 1
+* reltol 1e-3 and the solver's step held to 0.5 ns, the record at 0.1 ns: against reltol 1e-4 and
+* a 0.1 ns step, t_0p1 0.15 ns shorter and t_0p01 0.17 ns (tt), in half the time
 option reltol=1e-3
-tran 0.1n 2.8u 0.8u
+tran 0.1n 2.8u 0.8u 0.5n
 let v1d = v(xdut.v1p) - v(xdut.v1n)
 wrdata settle.txt v1d v(xdut.xcore.xi1.xota.foldp) v(xdut.xcore.xi1.xota.foldn) v(xdut.nb1p) v(xdut.nb1n) v(xdut.pb1p) v(xdut.pb1n)
 * each booster's set-point error: the node it holds against its set-point line, mean over the

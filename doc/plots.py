@@ -41,7 +41,7 @@ F_NOISE_MAX = 100e6                  # noise plotted up to here
 NOISE_SWEEP = "noise v(v1p,v1n) vm1p dec 20 10k 1g\nsetplot previous"   # the spectra, not totals
 STARTUP_SIGNALS = ("vdd", "vbn", "vbp", "vbcn", "vbcp", "vcm", "vcmi", "vcmc", "nb1p", "nb1n",
                    "pb1p", "pb1n", "nb2p", "nb2n", "pb2p", "pb2n", "cm1", "cm2", "ncs1p",
-                   "ncs1n", "fold1p", "fold1n", "ncs2p", "ncs2n", "fold2p", "fold2n")
+                   "ncs1n", "fold1p", "fold1n", "ncs2p", "ncs2n", "fold2p", "fold2n", "rdy")
 SETTLE_COLUMNS = 14                  # t v1 and the fold and booster columns (settle.sp's wrdata)
 SIZE = (6.4, 4.0)                    # inches at 100 dpi
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -264,7 +264,7 @@ def plot_response(out, img):
     fi = np.geomspace(50e3, 2e6, 400)
     hi = 20 * np.log10(np.abs(co.response(K, fi)[0]))
     ideal = 20 * np.log10(np.abs(co.response(K, freqs)[0]))
-    fig, ax = figure(f"whole filter, tt 1.2 V 27 C, OTA extracted: {len(freqs)} tones of "
+    fig, ax = figure(f"filter (analog part), tt 1.2 V 27 C, OTA extracted: {len(freqs)} tones of "
                      f"{p['a']:g} V at once, fitted per tone (benches/response.sp, "
                      f"{run.relative_to(ROOT)})")
     ax.plot(fi / 1e3, hi, color="0.6", label="ideal H(z) of the unit counts")
@@ -359,10 +359,11 @@ def plot_startup(out, img):
     d = measure.read_wrdata(run / "startup.txt", 2 * len(STARTUP_SIGNALS))
     t = d[:, 0]
     col = {n: d[:, 2 * i + 1] for i, n in enumerate(STARTUP_SIGNALS)}
-    fig, ax = figure(f"startup at tt 1.2 V 27 C, whole filter, OTA extracted: 1 us supply "
-                     f"ramp, reset while en is low ({run.relative_to(ROOT)})")
-    for n in ("vdd", "vbn", "vbp", "vbcn", "vbcp", "vcm", "vcmi", "vcmc", "cm1", "cm2"):
-        ax.plot(t * 1e6, col[n], lw=1, label=n)
+    fig, ax = figure(f"startup at tt 1.2 V 27 C, whole top with its logic, OTA extracted: 1 us "
+                     f"supply ramp, reset while en is low and 17 periods after "
+                     f"({run.relative_to(ROOT)})")
+    for n in ("vdd", "vbn", "vbp", "vbcn", "vbcp", "vcm", "vcmi", "vcmc", "cm1", "cm2", "rdy"):
+        ax.plot(t * 1e6, col[n], lw=1, label="ready" if n == "rdy" else n)
     t_en = deck_params(ROOT / "benches/startup.sp")["t_en"]
     ax.axvline(t_en * 1e6, color="0.5", lw=0.8, ls=":")
     ax.annotate("en rises", (t_en * 1e6, 0.05), xytext=(4, 0), textcoords="offset points",
