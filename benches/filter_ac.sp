@@ -8,6 +8,10 @@
 * has left its free response 0.001 dB behind
 .param t_en=400n t_on=3.56u
 .param vdc=0.1 a1=0.1 f1=250k ph1=13.234 a2=0.1 f2=500k ph2=317.231
+* 1 ff from every node to ground: the routed logic's cells alone stopped with 'timestep too small'
+* at a clock edge at ff_cold (gear or trapezoidal, rshunt on or off, reltol 1e-4 or 1e-3); with
+* it they ran through (doc/failures.md, the top with its logic)
+.options cshunt=1e-15
 Vsup vdd 0 {vdd}
 Von  von 0 pwl(0 0 {t_on} 0 {t_on+1n} 1)
 Bvd  vd 0 V = v(von)*({vdc} + {a1}*sin({2*pi*f1}*(time-{t_on}) + {ph1*pi/180})

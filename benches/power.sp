@@ -2,6 +2,10 @@
 * (2.1 us), zero input, the whole top with its logic (its ready count still running); the 10 ua
 * reference is counted, the clock sources are not
 .param t_en=400n
+* 1 ff from every node to ground: the routed logic's cells alone stopped with 'timestep too small'
+* at a clock edge at ff_cold (gear or trapezoidal, rshunt on or off, reltol 1e-4 or 1e-3); with
+* it they ran through (doc/failures.md, the top with its logic)
+.options cshunt=1e-15
 Vsup vdd 0 {vdd}
 Vsig vd 0 0
 .include clock10m.spice

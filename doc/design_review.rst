@@ -128,9 +128,9 @@ another run.
    * - case 3
      - ready can rise with no reset and before the filter has settled
      - high
-     - the control logic's rule
-     - not built: the logic is the next part (signoff/pending, ready_rule)
-     - not built
+     - ctrl (rtl/ctrl.sv): en clears every register at once; its rise passes a two-register synchroniser; run (the end of reset) 16 periods later, ready 64 periods after run; en must be low while vdd rises and four phi1 periods after (README, ports)
+     - logic_tb (the RTL and the routed netlist against an edge-counting model, en dropped at nine points of the count, glitches, 60 seeded pulses; registers forced unknown); startup runs the whole top with the routed ctrl as transistors and fails if ready rises before every watched signal has settled (startup_fit.py --ready)
+     - see the figures of logic_tb and startup in the README
    * - R-1
      - boosters not in the specified form; their level-shift current noise in the signal path
      - high

@@ -72,7 +72,42 @@ def parse_verilog(text, top):
     return ports, instances
 
 
-def to_spice(ports, instances, pins_of, top, source, ports_order):
+C_UNITS = {"PF": 1e3, "FF": 1.0}     # to fF
+
+
+def spef_caps(text):
+    """Each net's total capacitance in fF from a SPEF file, by its name in the Verilog netlist."""
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)\s*$", text, re.M)
+    if not unit or unit.group(2).upper() not in C_UNITS:
+        raise NetlistError("spef: no *C_UNIT in pF or fF")
+    scale = float(unit.group(1)) * C_UNITS[unit.group(2).upper()]
+    names = {}
+    block = re.search(r"^\*NAME_MAP\s*\n(.*?)(?=^\*[A-Z_]+\b(?!\d)|\Z)", text, re.M | re.S)
+    if block:
+        for line in block.group(1).splitlines():
+            if line.strip():
+                m = re.fullmatch(r"(\*\d+)\s+(\S+)", line.strip())
+                if not m:
+                    raise NetlistError(f"spef: unparsed name map line {line!r}")
+                names[m.group(1)] = m.group(2).replace("\\", "")
+    caps = {}
+    for m in re.finditer(r"^\*D_NET\s+(\S+)\s+(\S+)\s*$", text, re.M):
+        name = names.get(m.group(1), m.group(1))
+        if m.group(1).startswith("*") and m.group(1) not in names:
+            raise NetlistError(f"spef: net {m.group(1)} not in the name map")
+        try:
+            c = float(m.group(2)) * scale
+        except ValueError:
+            raise NetlistError(f"spef: capacitance {m.group(2)!r} of {name}") from None
+        if not c >= 0:
+            raise NetlistError(f"spef: capacitance {m.group(2)!r} of {name}")
+        caps[net_name(name)] = c
+    if not caps:
+        raise NetlistError("spef: no *D_NET")
+    return caps
+
+
+def to_spice(ports, instances, pins_of, top, source, ports_order, caps=None):
     if sorted(ports) != sorted(ports_order):
         raise NetlistError(f"ports {ports} differ from {ports_order}")
     lines = [
@@ -101,6 +136,14 @@ def to_spice(ports, instances, pins_of, top, source, ports_order):
             else:
                 nodes.append(f"nc_{net_name(inst)}_{pin.lower()}")
         lines.append(f"{name} {' '.join(nodes)} {cell}")
+    if caps is not None:
+        used = {n for line in lines[3:] for n in line.split()[1:-1]} - {"vdd", "vss"}
+        missing = sorted(used - set(caps) - {n for n in used if n.startswith("nc_")})
+        if missing:
+            raise NetlistError(f"spef: no capacitance for nets {missing}")
+        lines.append("* each net's routed wire capacitance from the flow's extraction (6_final.spef)")
+        for net in sorted(n for n in used if n in caps):
+            lines.append(f"XW_{net} {net} vss cparasitic c={caps[net]:.4g}f")
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
 
@@ -112,13 +155,18 @@ def main(argv=None):
     ap.add_argument("--top", default="ctrl")
     ap.add_argument("--ports", nargs="+", default=["clk", "en", "run", "ready"])
     ap.add_argument("--cells", default=CELLS)
+    ap.add_argument("--spef", help="the flow's extraction: each net's wire capacitance to vss")
     args = ap.parse_args(argv)
     try:
         with open(args.verilog) as f:
             ports, instances = parse_verilog(f.read(), args.top)
         pins_of = cell_pins(os.path.expandvars(args.cells))
+        caps = None
+        if args.spef:
+            with open(args.spef) as f:
+                caps = spef_caps(f.read())
         text = to_spice(ports, instances, pins_of, args.top,
-                        os.path.basename(args.verilog), args.ports)
+                        os.path.basename(args.verilog), args.ports, caps)
     except (OSError, NetlistError) as e:
         print(f"to_spice: {e}", file=sys.stderr)
         return 1

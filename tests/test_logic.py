@@ -107,3 +107,32 @@ def test_spice_bad_netlist_fails(case, tmp_path):
     assert to_spice.main([str(CASES / case), "-o", str(tmp_path / "x.spice"),
                           "--cells", str(CASES / "cells.spice")]) == 1
     assert not (tmp_path / "x.spice").exists()
+
+
+# each net's wire capacitance from the flow's spef
+WIRES = {"_05_": "n05 2.5f", "clk": "clk 4f", "cnt_0": "cnt_0 1.1f", "en": "en 0.7f",
+         "ready": "ready 1.3f", "run": "run 0.2f"}
+
+
+@pytest.mark.parametrize("spef", ["netlist_ok.spef", "netlist_ff.spef"])
+def test_spice_wire_loads(spef, tmp_path):
+    # pF and fF units give the same fF; each net's load on its own line, to vss
+    out = tmp_path / "ctrl.spice"
+    assert to_spice.main([str(CASES / "netlist_ok.v"), "-o", str(out), "--cells",
+                          str(CASES / "cells.spice"), "--spef", str(CASES / spef)]) == 0
+    lines = out.read_text().splitlines()
+    wires = sorted(ln for ln in lines if ln.startswith("XW_"))
+    want = sorted(f"XW_{n.split()[0]} {n.split()[0]} vss cparasitic c={n.split()[1]}"
+                  for n in WIRES.values())
+    assert wires == want
+    assert lines[-1] == ".ends ctrl"
+
+
+@pytest.mark.parametrize("spef", ["netlist_no_unit.spef", "netlist_garbled.spef",
+                                  "netlist_unmapped.spef", "netlist_missing_net.spef",
+                                  "nosuch.spef"])
+def test_spice_bad_spef_fails(spef, tmp_path):
+    out = tmp_path / "x.spice"
+    assert to_spice.main([str(CASES / "netlist_ok.v"), "-o", str(out), "--cells",
+                          str(CASES / "cells.spice"), "--spef", str(CASES / spef)]) == 1
+    assert not out.exists()

@@ -437,3 +437,28 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
 | plain settle: "no such vector xdut.nb1p" at every corner | the booster pins were left unconnected inside ota_plain, and ngspice drops a net that no device touches; settle saves the boosters' outputs | a replica branch on each booster output pin, in place of its booster, which the top joins to the cascode gate as for ota |
 | signoff sim of benches/response.sp: "no line 'name = number' was printed", with exit 0 | the deck only wrote its record | it prints the output's peak-to-peak (vout_pp_v); doc/plots.py fails a run whose output holds that message |
 | plain OTA: integrator 1 to 0.1 % in 35.5 ns at tt against the boosted 26.8, with a tail near 1e-3 of the step from 20 to 40 ns | the cascodes' gate charge in a full-scale transfer moved each replica line (0.6 pF) by 2.9 mV (settle's exc_nb1p_mv), which recovers through the replica's 1/gm | 2.4 pF a line: 0.8 mV, 29.0 ns |
+
+## The top with its logic
+
+1. **The routed ctrl more than doubled the cost of a whole-filter run** (startup, 2.5 us at tt:
+   231 CPU-s against 91 s for the analog part alone, at nearly the same 9,400 time points).
+   Cause: ngspice evaluates every device at every iteration, and the first cut's ctrl (two binary
+   counters, 14 registers) held 686 transistors, more than the analog part's devices. Fix: one
+   7-bit LFSR count with run and ready set on two of its states (11 registers, about 490
+   transistors: 199 s for the same run); filter_ac, settle and the model's tone run at reltol
+   1e-3 (filter_ac at tt on the analog part alone: figures within 0.0014 dB and 0.011 mV of
+   reltol 1e-4, in 3.4 against 6.1 minutes); the OTA benches' clocked transient and settle with
+   the solver's step held to 0.5 ns (records unchanged; ota_dc at tt identical to 0.003 dB,
+   settle 0.15 ns shorter) .
+2. **A 2 ns largest step in startup stopped with 'timestep too small' at node phi1** (tt, 5.45
+   us). Fix: none; startup keeps its 0.5 ns step.
+3. **startup at ff_cold stopped with 'timestep too small'** at a clock edge, at a net of ctrl
+   (5.10 us, xctrl.n03), with the routed ctrl in the top. The same happened to ctrl alone
+   (benches/ctrl_tr.sp, gear, at 6.75 us, node clk). Tried on the whole top at ff_cold: 3 fF on
+   every ctrl net (stopped at 1.70 us, node voutp), that with rshunt off (2.15 us, phi1), rshunt
+   off alone (7.70 us, xctrl.n03), trapezoidal (6.40 us, phi1); on ctrl alone: gmin 1e-15 (1.35
+   us), rshunt off (4.40 us), abstol 1e-10 (0.52 us), cshunt 0.1 fF (3.00 us); gear of first
+   order ran through on ctrl alone but stopped on the whole top (6.70 us, xctrl.n03), as did
+   rshunt off at reltol 1e-4 (9.15 us, phi1). Ran through on ctrl alone: rshunt 1 GOhm (which would load the OTAs' outputs, so not used) and cshunt 1 fF (run on
+   edge 18.004, ready on edge 82.004). Fix: the benches that hold the logic (filter_ac, startup,
+   power) add 1 fF from every node to ground (.options cshunt=1e-15).
