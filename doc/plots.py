@@ -28,6 +28,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import coefficients as co  # noqa: E402
 import measure  # noqa: E402
 from noise_share import read_raw_ascii  # noqa: E402
+import filter_fit  # noqa: E402
 from plain import parse_figures, toml_value  # noqa: E402
 
 FCLK = 10e6
@@ -44,30 +45,11 @@ STARTUP_SIGNALS = ("vdd", "vbn", "vbp", "vbcn", "vbcp", "vcm", "vcmi", "vcmc", "
                    "ncs1n", "fold1p", "fold1n", "ncs2p", "ncs2n", "fold2p", "fold2n", "rdy")
 SETTLE_COLUMNS = 14                  # t v1 and the fold and booster columns (settle.sp's wrdata)
 SIZE = (6.4, 4.0)                    # inches at 100 dpi
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
 
 
-# ---- the response deck and the ideal filter ----
+# the response deck and the ideal filter
 
-def spice_number(text):
-    m = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?",
-                     text.strip().lower())
-    if not m:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
-
-
-def deck_params(path):
-    """The numeric .param values of a deck; raises when it has none."""
-    params = {}
-    for line in Path(path).read_text(encoding="utf-8").splitlines():
-        if line.lower().startswith(".param"):
-            for key, val in re.findall(r"(\w+)\s*=\s*([^\s{}]+)", line[6:]):
-                params[key] = spice_number(val)
-    if not params:
-        raise ValueError(f"{path}: no .param line")
-    return params
+spice_number, deck_params = measure.spice_number, measure.deck_params
 
 
 def tones(p):
@@ -116,11 +98,7 @@ def rest_phases(K, freqs, amp, phases_deg, t_on, t_in=T_IN):
 
 def period_times(t0, t1, t_phase):
     """Times k / FCLK + t_phase in [t0, t1]."""
-    k0 = math.ceil((t0 - t_phase) * FCLK - 1e-9)
-    k1 = math.floor((t1 - t_phase) * FCLK + 1e-9)
-    if k1 < k0:
-        raise ValueError(f"window {t0:.6g} .. {t1:.6g} holds no clock period")
-    return np.arange(k0, k1 + 1) / FCLK + t_phase
+    return filter_fit.period_times(FCLK, t_phase, t0, t1)
 
 
 def fit(t, y, freqs):
@@ -142,7 +120,7 @@ def tone_gains(t, vout, vin, freqs, window):
     return 20 * np.log10(a_out / a_in)
 
 
-# ---- the other records ----
+# the other records
 
 def noise_density(path):
     """Frequencies and input-referred noise density (V/rtHz) of an ASCII noise raw file."""
@@ -179,7 +157,7 @@ def run_folder(out, bench, corner):
     return found[0]
 
 
-# ---- runs ----
+# runs
 
 def write_config(out):
     """The plot runs' configuration and the noise sweep's deck under out; the config's path."""
@@ -234,7 +212,7 @@ def sim(job):
         raise RuntimeError(f"{' '.join(cmd)} failed: see {out}.log")
 
 
-# ---- plots ----
+# plots
 
 def figure(caption):
     import matplotlib

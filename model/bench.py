@@ -42,24 +42,9 @@ SFDR_SETTLE = 1000
 SFDR_AMP = 0.4          # 0.8 Vpp differential
 SIM_MINUTES = 30
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
-def spice_number(text):
-    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not m:
-        raise ValueError(f"not a number: {text!r}")
-    return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
-
-
-def deck_params(path):
-    """The .param values of a deck (plain numbers only)."""
-    out = {}
-    for line in Path(path).read_text(encoding="utf-8").splitlines():
-        if line.lower().startswith(".param"):
-            for key, val in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
-                out[key] = spice_number(val)
-    return out
+spice_number, deck_params = measure.spice_number, measure.deck_params
 
 
 def write_deck(src, dst, header, netlist):

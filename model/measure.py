@@ -5,6 +5,8 @@ short record, NaN, or a figure that is not in the data.  None returns a silent z
 """
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -272,3 +274,35 @@ def period_settling(t, y, edges, finals, band):
         frac = (level - err[last]) / (err[last + 1] - err[last])
         out.append(float(ts[last] + frac * (ts[last + 1] - ts[last]) - edge))
     return np.array(out)
+
+
+SPICE_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+                "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (1.5meg, 0.5n, 10u), nothing after it."""
+    m = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?",
+                     text.strip().lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * SPICE_SUFFIX.get(m.group(2), 1.0)
+
+
+def deck_params(path):
+    """The numeric .param values of a deck (continuation lines joined; {expressions} left out);
+    raises when it has none."""
+    lines = []
+    for line in Path(path).read_text(encoding="utf-8").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    params = {}
+    for line in lines:
+        if line.lower().startswith(".param"):
+            for key, val in re.findall(r"(\w+)\s*=\s*([^\s{}]+)", line[6:]):
+                params[key] = spice_number(val)
+    if not params:
+        raise ValueError(f"{path}: no .param line")
+    return params

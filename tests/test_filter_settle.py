@@ -19,16 +19,7 @@ import measure as ms  # noqa: E402
 FCLK = 10e6
 FULL_SCALE = 0.4                     # differential input peak, V
 FILTER_TOL_DB, OFFSET_TOL_MV = 0.002, 0.01
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    m = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
-                     text.strip().lower())
-    if not m:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
+spice_number = ms.spice_number
 
 
 def deck_lines(name):
@@ -43,12 +34,7 @@ def deck_lines(name):
 
 
 def deck_params(name):
-    params = {}
-    for line in deck_lines(name):
-        if line.lower().startswith(".param"):
-            for key, val in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
-                params[key] = spice_number(val)
-    return params
+    return ms.deck_params(REPO / "benches" / name)
 
 
 def deck_tran(name):

@@ -281,3 +281,24 @@ def test_crossing_margins_below_one_is_empty():
 def test_crossing_margins_garbled_raises(f, T):
     with pytest.raises(ValueError):
         ms.crossing_margins(f, T)
+
+
+def test_spice_number_and_deck_params(tmp_path):
+    assert ms.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert ms.spice_number("0.5n") == pytest.approx(0.5e-9)
+    assert ms.spice_number("2m") == pytest.approx(2e-3)       # milli, not mega
+    assert ms.spice_number("-3e-2") == pytest.approx(-0.03)
+    for bad in ("1x5", "", "u3"):
+        with pytest.raises(ValueError):
+            ms.spice_number(bad)
+    deck = tmp_path / "a.sp"
+    deck.write_text("* x\n.param a=0.05 f1=250k\n+ t_on=1.76u\n.param b={a*2}\n.csparam c={a}\n")
+    assert ms.deck_params(deck) == pytest.approx({"a": 0.05, "f1": 250e3, "t_on": 1.76e-6})
+    deck.write_text("* x\n.param a=0.05 f1=1zz\n")
+    with pytest.raises(ValueError):
+        ms.deck_params(deck)
+    deck.write_text("* x\n")
+    with pytest.raises(ValueError):
+        ms.deck_params(deck)
+    with pytest.raises(OSError):
+        ms.deck_params(tmp_path / "none.sp")

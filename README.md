@@ -178,13 +178,23 @@ $PDK_ROOT, ngspice, Magic, netgen, KLayout, Python 3 and the sign-off tool):
     make          # the main job: every bench at tt side by side, each figure met or missed
     make test     # what CI runs (.ci/run installs what it uses, then calls this)
 
-`make` fails only when a bench cannot run. `make test` runs the project's own tests, draws the
-OTA core and measures two of the kit's rules on it (layout/rules.py), runs
-`signoff run signoff/ota.toml` and `signoff run signoff/ariboost.toml`, prints each bench's CPU
-minutes and signoff/pending. Outside CI: `make sweeps` (switch on-resistance), `make crossings`
-(each block's shortest bench at ss -40 C 1.32 V, ff 85 C 1.08 V and tt with slow and fast
-passives, scratch corners), `make slowramp` (start-up from a 100 us supply ramp at ss_hot),
-`make noise-shares` (ota_noise's device-group shares, schematic, tt and ss_hot).
+`make` draws the OTA core, runs the control logic through its flow and bench, and runs every
+bench at tt side by side (the model and logic benches too); it fails only when a bench cannot
+run. `make test` runs the project's own tests, draws the OTA core and measures two of the kit's
+rules on it (layout/rules.py), runs the control logic through the stock flow (`make logic`),
+runs `signoff run signoff/ota.toml` and `signoff run signoff/ariboost.toml`, prints each bench's
+CPU minutes and signoff/pending. Outside CI:
+
+- `make plain`: the OTA without boosters (cells/ota_plain.spice) against the boosted one, DC
+  gain and integrator 1's settling at tt and ss_hot (build/plain/plain.md);
+- `make plots`: the datasheet's curves (doc/img/, doc/plots.py);
+- `make model`: the model bench at tt;
+- `make ctrl-tr`: ctrl alone as transistors through an enable sequence at ss_hot and ff_cold;
+  `make ctrl-png`: the routed ctrl's picture;
+- `make sweeps` (switch on-resistance), `make crossings` (each block's shortest bench at
+  ss -40 C 1.32 V, ff 85 C 1.08 V and tt with slow and fast passives, scratch corners),
+  `make slowramp` (start-up from a 100 us supply ramp at ss_hot), `make noise-shares`
+  (ota_noise's device-group shares, schematic, tt and ss_hot).
 
 The project needs `signoff`, the sign-off tool installed on these machines (`signoff help`). It
 simulates every bench at every corner of the locked limits and holds each figure to the
