@@ -18,7 +18,7 @@ Prints rail_margin_mv, the least distance to a rail over those signals; below --
 fails and names the distance.
 
 --ready NAME is the ready pin, a vector of the record that is no settling signal: its first rise
-through half the supply (--vdd) is t_ready_pin_us.  It fails when the pin never rises, rises
+through half the supply (--vdd), from --t-valid on when it is given, is t_ready_pin_us.  It fails when the pin never rises, rises
 before t_ready_us (a signal still unsettled), or falls back below half the supply after.
 
     startup_fit.py --names vbn vboost_p vboost_n vcmo --t-phase 95e-9 --band-mv 2 \\
@@ -84,11 +84,15 @@ def rail_margin(y, vdd):
     return float(min(y.min(), np.min(vdd - y)))
 
 
-def ready_rise(t, y, vdd):
-    """First time y rises through vdd/2 (vdd a value or a record beside y), interpolated; raises
-    if it never does or falls back below vdd/2 after."""
+def ready_rise(t, y, vdd, t_valid=None):
+    """First time y rises through vdd/2 (vdd a value or a record beside y), interpolated, judged
+    from t_valid (the supply valid) on; raises if y is high then, never rises, or falls back
+    below vdd/2 after."""
     t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
     half = np.broadcast_to(np.asarray(vdd, dtype=float) / 2, y.shape)
+    if t_valid is not None:
+        keep = t >= t_valid
+        t, y, half = t[keep], y[keep], half[keep]
     if y.size < 2 or not (np.all(np.isfinite(y)) and np.all(np.isfinite(half))):
         raise ValueError("ready: empty record or NaN")
     high = y > half
@@ -182,7 +186,7 @@ def main(argv=None):
     if a.ready is not None:
         upto = t <= t_end
         vdd = (d[upto, 2 * a.names.index(a.vdd) + 1] if a.vdd in a.names else float(a.vdd))
-        t_pin = ready_rise(t[upto], d[upto, 2 * a.names.index(a.ready) + 1], vdd)
+        t_pin = ready_rise(t[upto], d[upto, 2 * a.names.index(a.ready) + 1], vdd, a.t_valid)
         if t_pin < t_ready:
             late = sorted(n for n, ts in settled.items() if ts > t_pin)
             raise ValueError(f"ready rises at {t_pin * 1e6:.6g} us, before {', '.join(late)} "

@@ -133,6 +133,14 @@ def test_startup_ready_rise_is_a_rise():
         startup_fit.ready_rise([0, 1, 2, 3], [1.2, 0.9, 0.3, 0.0], 1.2)
     with pytest.raises(ValueError):
         startup_fit.ready_rise([0, 1], [0.0, float("nan")], 1.2)
+    # during the supply ramp (vdd 0 at t = 0) a picovolt of ready is 'high'; from the time the
+    # supply is valid it is judged low, then rising
+    t, vdd, y = [0, 1, 2, 3, 4], [0.0, 1.2, 1.2, 1.2, 1.2], [1e-12, 0.0, 0.0, 0.9, 1.2]
+    with pytest.raises(ValueError):
+        startup_fit.ready_rise(t, y, vdd)
+    assert startup_fit.ready_rise(t, y, vdd, t_valid=1) == pytest.approx(2 + 0.6 / 0.9)
+    with pytest.raises(ValueError):                 # high once the supply is valid
+        startup_fit.ready_rise(t, [0, 1.2, 1.2, 1.2, 1.2], vdd, t_valid=1)
 
 
 def test_startup_missing_file_fails(tmp_path):

@@ -66,8 +66,39 @@ The OTA's gain rows run at 1.08 V at every corner, whatever the corner's own sup
 
 ## Boosted against plain
 
-@PLAIN@
+`make plain` (benches/plain.py) rebuilds the OTA without boosters at unchanged branch currents
+(cells/ota_plain.spice: the same core, each cascode gate from a replica bias line in place of its
+booster) and runs both in the filter. The boosted OTA is its extracted core, the plain one a
+schematic; runs of `make plain` at commit 5640118 (build/plain/plain.md):
+
+OTA with boosters (cells/ota.spice, its drawn core extracted) against the same core without them (cells/ota_plain.spice, schematic), each in the filter with the other blocks as schematics; ota_dc at 1.08 V, settle at the corner's supply (tt 1.2 V 27 C, ss_hot 1.08 V 85 C).
+
+| figure | corner | boosted (ota extracted) | plain (ota_plain schematic) | boosted - plain |
+|---|---|---|---|---|
+| OTA DC gain at 1.08 V (dB) | tt | 88.50 | 45.70 | +42.80 |
+| OTA DC gain at 1.08 V (dB) | ss_hot | 84.87 | 44.16 | +40.71 |
+| same, outputs at vcm +- 0.2 V a side (dB) | tt | 83.95 | 42.74 | +41.22 |
+| same, outputs at vcm +- 0.2 V a side (dB) | ss_hot | 76.97 | 38.27 | +38.71 |
+| integrator 1 to 0.1 %, worst period (ns) | tt | 26.82 | 29.04 | -2.22 |
+| integrator 1 to 0.1 %, worst period (ns) | ss_hot | 35.06 | 36.30 | -1.25 |
+| integrator 1 to 0.01 %, worst period (ns) | tt | 35.36 | 41.66 | -6.31 |
+| integrator 1 to 0.01 %, worst period (ns) | ss_hot | 42.62 | 43.42 | -0.80 |
+
+The boosters add about 40 dB of DC gain at 1.08 V and keep the gain over 75 dB at full swing,
+where the plain core gives 38 to 43 dB; they also settle integrator 1 slightly faster, since the
+plain core's cascode lines move with each transfer.
 
 ## Curves
 
-@CURVES@
+Made by doc/plots.py (`make plots`) from simulations, never from typed data; each picture's
+caption names its run.
+
+![response against frequency, with the ideal H(z) of the unit counts](img/response.png)
+
+![OTA DC gain against output level, boosted and plain](img/gain_swing.png)
+
+![integrator 1 settling after the full-scale step](img/settle.png)
+
+![OTA input-referred noise density, an estimate from .noise](img/noise.png)
+
+![start-up from the supply ramp, with ready](img/startup.png)
