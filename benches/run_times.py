@@ -3,7 +3,8 @@
 
 Every run is one ngspice thread, so the time from its command file's write to its log's last
 write is its CPU time (within the load of the machine). Reads build/signoff/NAME/spec/BENCH/
-RUN/{run.log.cmd,run.log} and, where a post ran, post.log. Prints a markdown table, one row a
+RUN/{run.log.cmd,run.log} and, where a post ran, post.log; for a command bench
+{command.log.cmd,command.log} (the model bench runs its simulations one after another). Prints a markdown table, one row a
 bench, one column a corner (mismatch samples summed into their corner), and the total.
 """
 
@@ -16,8 +17,11 @@ from pathlib import Path
 
 def run_minutes(folder):
     cmd, log = folder / "run.log.cmd", folder / "run.log"
+    if not (cmd.is_file() or log.is_file()):
+        cmd, log = folder / "command.log.cmd", folder / "command.log"
     if not (cmd.is_file() and log.is_file()):
-        raise ValueError(f"{folder}: no run.log.cmd or run.log")
+        raise ValueError(f"{folder}: no run.log.cmd and run.log, nor command.log.cmd and "
+                         f"command.log")
     end = max(p.stat().st_mtime for p in (log, folder / "post.log") if p.is_file())
     return (end - cmd.stat().st_mtime) / 60
 

@@ -39,3 +39,16 @@ def test_missing_log_or_empty_fails(tmp_path):
     (d / "run.log.cmd").write_text("x")
     with pytest.raises(ValueError):
         run_times.table(tmp_path)
+
+
+def test_command_bench_minutes(tmp_path):
+    # a command bench's folder holds command.log.cmd and command.log in place of run.log*
+    d = tmp_path / "model" / "tt"
+    d.mkdir(parents=True)
+    for name, t in (("command.log.cmd", 1000), ("command.log", 1240)):
+        (d / name).write_text("x")
+        os.utime(d / name, (t, t))
+    assert run_times.table(tmp_path).splitlines()[2] == "| model | 4.0 | 4.0 |"
+    (d / "command.log").unlink()                       # a command with no log fails
+    with pytest.raises(ValueError):
+        run_times.table(tmp_path)
