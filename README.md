@@ -68,70 +68,36 @@ vcmo through it.
 
 ## Results
 
-Figures of the clean-clone CI run of commit 37ad017 (`.ci/run`, empty HOME, 8 cores): the
+Figures of the clean-clone CI run of commit 2aacd71 (`.ci/run`, empty HOME, 8 cores): the
 sign-off runs of signoff/ariboost.toml (build/signoff/ariboost/spec/table.md and values.csv) and
 of signoff/ota.toml. In both the OTA is the extracted core (Magic, capacitance only; in the
-filter with its parallel fingers merged by layout/merge_fingers.py); every other block is
+filter with its parallel fingers merged by layout/merge_fingers.py); ctrl is its routed netlist
+as the kit's transistor cells with each net's routed wire capacitance; every other block is a
 schematic with estimated wire loads. The OTA gain rows run at 1.08 V at every corner, the rest
 at each corner's own supply (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -40 C, ff_cold
-1.32 V -40 C). "met" and "missed" are against the locked limit.
+1.32 V -40 C). signoff's own table calls every figure of this configuration (kind models)
+"schematic"; the drawn core in it is the extraction.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | status | bench |
-|---|---|---|---|---|---|---|---|
-| OTA DC gain at 1.08 V (ota_dc_gain) | >= 75 dB | 88.5 | 84.9 | 91.5 | 92.3 | met, extracted | ota_dc |
-| drawn core alone at 1.08 V (core_dc_gain, signoff/ota.toml) | >= 75 dB | 88.4 | 84.7 | 91.3 | 92.3 | met, extracted | ota_core |
-| OTA gain, 30 mismatch samples (ota_gain_mismatch) | >= 70 dB | - | - | least 90.6 (30 of 30) | - | met, extracted | ota_dc |
-| first integrator to 0.1 %, worst period (settle_0p1) | <= 40 ns | 26.8 | 35.1 | 25.3 | 19.8 | met, extracted | settle |
-| 500 kHz gain relative to DC (filter_gain_500k) | -3.0 +- 0.25 dB | -3.040 | -3.041 | -3.035 | -3.041 | met, extracted | filter_ac |
-| OTA noise at 1 MHz, estimate from .noise (ota_noise) | <= 15 nV/rtHz | 12.2 | 14.8 | 9.3 | 9.5 | met, extracted | ota_noise |
-| power at tt, 1.2 V (power) | <= 2 mW | 1.51 | - | - | - | met | power |
-| function (function_tt, function) | <= 0.25 dB | 0.040 | 0.041 | 0.035 | 0.041 | met, extracted | filter_ac |
-| main-loop margin (main_loop_pm) | >= 60 deg | 92.6 | 94.5 | 93.9 | 90.9 | met, extracted | ota_loop |
-| boost-loop margin (boost_loop_pm) | >= 45 deg | 49.4 | 52.4 | 47.0 | 46.1 | met, extracted | ota_loop |
-| CM-loop margin, reset included (cm_loop_pm) | >= 45 deg | 94.3 | 94.9 | 92.5 | 93.7 | met, extracted | ota_loop |
-| booster UGF over main-loop bandwidth (booster_above_loop) | >= 1 | 1.37 | 1.34 | 1.12 | 1.34 | met, extracted | ota_loop |
-| cascode pole over booster UGF (booster_below_pole) | >= 1 | 8.7 | 8.9 | 7.3 | 8.3 | met, extracted | ota_loop |
-| start-up to settled (startup) | <= 10 us | 3.6 | 4.4 | 4.2 | 3.3 | met, extracted | startup |
-| model against transistors (model_agreement) | <= 0.1 dB | - | - | - | - | not built: pending | - |
-| logic bench, reset, route, setup, hold | 0, 0, 0, >= 0, >= 0 | - | - | - | - | not built: pending | - |
-| stretch: SFDR at 0.8 Vpp (sfdr) | >= 70 dB | - | - | - | - | not built | - |
-| stretch: 0.01 % settling (settle_0p01) | <= 40 ns | 35.4 | 42.6 | 33.5 | 26.3 | missed at ss_hot (gates nothing) | settle |
+@ROWS@
 
-Every binding row is met at every corner on the extracted core; signoff run of
-signoff/ariboost.toml ends SIGNOFF OPEN only for the model and logic rows, which are not built.
 signoff/ota.toml ends SIGNOFF PASS (drc, lvs, pex, the core's gain, the planted layout fault).
+@VERDICT@
 
 More figures of the same run:
 
-| figure | tt | ss_hot | ss_cold | ff_cold | bench |
-|---|---|---|---|---|---|
-| OTA gain with the outputs at vcm +- 0.2 V a side, 1.08 V (gain_swing_db) | 84.0 | 77.0 | 89.9 | 89.9 | ota_dc |
-| frozen operating point from the clocked one (op_diff_mv, limit 5) | 0.15 | 0.20 | 0.18 | 0.10 | ota_dc |
-| switches' frozen against clocked on-resistance (ron_frozen_err_pct, limit 20) | 0.005 | 0.006 | 0.008 | 0.004 | ota_dc |
-| DC gain (dc_gain_db) | 0.011 | 0.009 | 0.007 | 0.012 | filter_ac |
-| 250 kHz gain relative to DC (gain_250k_db) | -0.262 | -0.262 | -0.258 | -0.264 | filter_ac |
-| output offset (offset_mv) | -0.11 | -0.10 | -0.08 | -0.13 | filter_ac |
-| set-point error, booster_n / booster_p (spe_*_mv, mean over the judged periods) | 5.4 / -9.9 | -8.3 / -10.4 | -12.9 / -22.9 | 16.8 / -9.0 | settle |
-| folding nodes' least voltage / largest fall (fold_min_v, fold_drop_mv, limit 150) | 0.92 / 42 | 0.80 / 39 | 0.84 / 43 | 1.06 / 40 | settle |
-| boosters' largest excursion, booster_n / booster_p (mV) | 21 / 37 | 22 / 37 | 15 / 43 | 23 / 34 | settle |
-| output common mode from vcm one period after reset (lv_cm1_mv) | 1.8 | 2.5 | -1.5 | 1.1 | startup |
-| DC gain error after a 3 us reset with a 0.1 V input held (dc_err_pct) | -1.1 | -1.5 | -0.9 | -0.7 | startup |
-| vcmo and vcmi settled (t_vcm_us, t_vcmi_us) | 2.7, 3.6 | 3.2, 4.4 | 3.3, 4.2 | 2.3, 2.9 | startup |
-| boosters and their held nodes from the rails after 1.4 us (rail_margin_mv) | 180 | 194 | 137 | 160 | startup |
+@MORE@
 
 The ideal of the netlist's unit counts gives -3.0267 dB at 500 kHz and -0.250 dB at 250 kHz
 (`make coefficients`). The noise row is judged on the extracted core. Its shares of the output
-noise power at 1 MHz by device group, from `make noise-shares` (schematic, commit 3a66433):
+noise power at 1 MHz by device group, from `make noise-shares` (schematic, commit 3a66433, the
+same OTA and filter):
 
 | corner | vn (nV/rtHz) | pair | PMOS sources | sinks | booster_n | booster_p | cascodes, tail | rest of the filter |
 |---|---|---|---|---|---|---|---|---|
 | tt | 12.24 | 14.3 % | 42.8 % | 19.9 % | 10.1 % | 9.9 % | under 0.01 % | 3.1 % |
 | ss_hot | 14.85 | 13.5 % | 41.4 % | 17.6 % | 11.9 % | 12.6 % | under 0.01 % | 3.1 % |
- The OTA benches freeze
-the clocked filter 3 periods after reset (a 0.7 us transient); against 1 us, ota_dc at ss_cold
-moved by 0.05 dB (91.51 against 91.46) and took 1.9 in place of 2.6 CPU minutes (runs made
-while designing). booster_p's set-point error reaches -22.9 mV at ss_cold, over the 20 mV aimed
-at (signoff/pending).
+
+The boosted OTA against the plain one (`make plain`) is in doc/datasheet.md.
 
 ## CI time
 
