@@ -78,14 +78,61 @@ at each corner's own supply (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -
 1.32 V -40 C). signoff's own table calls every figure of this configuration (kind models)
 "schematic"; the drawn core in it is the extraction.
 
-@ROWS@
+| row | limit | tt | ss_hot | ss_cold | ff_cold | status | netlist | bench |
+|---|---|---|---|---|---|---|---|---|
+| OTA DC gain, differential, at 1.08 V at every corner, loaded as in the filter (extracted once drawn) (ota_dc_gain) | >= 75 dB | 88.5 | 84.9 | 91.5 | 92.3 | met | extracted OTA | ota_dc |
+| least OTA DC gain over 30 fixed-seed mismatch samples at slow, -40 C, 1.08 V (ota_gain_mismatch) | >= 70 dB | - | - | least 90.6 (30 samples) | - | met | extracted OTA | ota_dc |
+| first integrator, in the whole filter, within 0.1% of its final value after the charge-transfer edge, full-scale step (settle_0p1) | <= 40 ns | 26.7 | 35.0 | 25.2 | 19.7 | met | extracted OTA | settle |
+| filter gain at 500 kHz relative to DC: -3.0 dB within 0.25 dB (filter_gain_500k) | >= -3.25 and <= -2.75 dB | -3.042 | -3.041 | -3.037 | -3.043 | met | extracted OTA | filter_ac |
+| OTA input-referred noise density at 1 MHz, an estimate from .noise (ota_noise) | <= 15 nV/rtHz | 12.2 | 14.8 | 9.278 | 9.540 | met | extracted OTA | ota_noise |
+| whole filter from its supply, clocks running, mean over a whole number of clock periods (power) | <= 2 mW | 1.522 | - | - | - | met | extracted OTA | power |
+| largest error against unity DC gain and the Butterworth response (-0.263 dB at 250 kHz, -3.0 dB at 500 kHz) (function_tt) | <= 0.25 dB | 0.042 | - | - | - | met | extracted OTA | filter_ac |
+| the same function at every corner (function) | <= 0.25 dB | 0.042 | 0.041 | 0.037 | 0.043 | met | extracted OTA | filter_ac |
+| phase margin of each integrator's main loop, charge-transfer phase, feedback factor as in the filter (main_loop_pm) | >= 60 deg | 92.6 | 94.5 | 93.9 | 90.9 | met | extracted OTA | ota_loop |
+| phase margin of each gain-boost loop (every booster of the OTA) (boost_loop_pm) | >= 45 deg | 49.4 | 52.4 | 47.0 | 46.1 | met | extracted OTA | ota_loop |
+| phase margin of the common-mode feedback loop (cm_loop_pm) | >= 45 deg | 94.3 | 95.0 | 92.5 | 93.7 | met | extracted OTA | ota_loop |
+| each booster's unity-gain frequency over the main loop's closed-loop bandwidth (booster_above_loop) | >= 1  | 1.368 | 1.336 | 1.123 | 1.337 | met | extracted OTA | ota_loop |
+| each cascode's pole over its booster's unity-gain frequency (booster_below_pole) | >= 1  | 8.719 | 8.938 | 7.254 | 8.313 | met | extracted OTA | ota_loop |
+| from the supply ramp until bias, boost loops and output common mode have settled, clocks running (startup) | <= 10 us | 3.495 | 4.395 | 4.195 | 3.395 | met | extracted OTA | startup |
+| model against the transistor filter: passband gain at 250 kHz, parameters from block runs at the same corner (model_agreement) | <= 0.1 dB | 0.001 | 0.003 | 0.001 | 0.001 | met | model against extracted | model |
+| self-checking bench against the logic's model: mismatched outputs (logic_bench) | <= 0  | 0.000 | - | - | - | met | RTL and routed netlist (Icarus) | logic_tb |
+| reset test in Icarus: output bits unknown after reset (logic_reset) | <= 0  | 0.000 | - | - | - | met | RTL and routed netlist (Icarus) | logic_tb |
+| stock OpenROAD flow: routing violations in the final database (logic_route) | <= 0  | 0.000 | - | - | - | met | stock flow | logic_flow |
+| setup slack at the slow and the fast corner, 5% derate (logic_setup) | >= 0 ns | 9.632 | - | - | - | met | stock flow | logic_flow |
+| hold slack at the slow and the fast corner, 5% derate (logic_hold) | >= 0 ns | 0.096 | - | - | - | met | stock flow | logic_flow |
+| SFDR at 0.8 Vpp differential, from the model's long tone runs (sfdr (stretch)) | >= 70 dB | 87.3 | 81.6 | 89.0 | 88.0 | met | model against extracted | model |
+| first integrator within 0.01% after the charge-transfer edge (settle_0p01 (stretch)) | <= 40 ns | 35.2 | 42.6 | 33.4 | 26.0 | missed (stretch, gates nothing) | extracted OTA | settle |
 
 signoff/ota.toml ends SIGNOFF PASS (drc, lvs, pex, the core's gain, the planted layout fault).
-@VERDICT@
+signoff/ariboost.toml ends SIGNOFF PASS: all 20 rows met at every corner (the stretch row
+settle_0p01 misses at ss_hot and gates nothing), the [[rebuilt]] ctrl netlist equal to the flow's,
+and the three planted faults caught (k4_wrong_phase by function_tt, k6_unit_missing by
+model_agreement, ready_state_early by logic_bench). signoff/pending holds the project's own
+open items only.
 
 More figures of the same run:
 
-@MORE@
+| figure | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|
+| OTA gain with the outputs at vcm +- 0.2 V a side, 1.08 V (gain_swing_db) | 84.0 | 77.0 | 90.1 | 89.9 | ota_dc |
+| frozen operating point from the clocked one (op_diff_mv, limit 5) | 0.15 | 0.20 | 0.18 | 0.10 | ota_dc |
+| DC gain (dc_gain_db) | 0.012 | 0.009 | 0.008 | 0.014 | filter_ac |
+| 250 kHz gain relative to DC (gain_250k_db) | -0.264 | -0.262 | -0.259 | -0.265 | filter_ac |
+| output offset (offset_mv) | -0.13 | -0.11 | -0.10 | -0.15 | filter_ac |
+| set-point error, booster_n / booster_p (spe_n1p_mv / spe_p1p_mv) | 5.4 / -9.7 | -8.0 / -10.1 | -12.7 / -22.8 | 16.8 / -8.9 | settle |
+| folding nodes' least voltage / largest fall (fold_min_v, fold_drop_mv, limit 150) | 0.92 / 43 | 0.79 / 39 | 0.84 / 44 | 1.05 / 41 | settle |
+| output common mode from vcm one period after run rises (lv_cm1_mv) | 1.9 | 2.1 | -1.8 | 1.0 | startup |
+| DC gain error after the reset with a 0.1 V input held (dc_err_pct) | -1.0 | -1.5 | -0.8 | -0.7 | startup |
+| vcmo and vcmi settled (t_vcm_us, t_vcmi_us) | 2.9, 3.5 | 3.3, 4.4 | 3.4, 4.2 | 2.4, 2.9 | startup |
+| ready rises (t_ready_pin_us; en at 1.4 us) | 9.501 | 9.502 | 9.502 | 9.501 | startup |
+| boosters and their held nodes from the rails after 1.4 us (rail_margin_mv) | 181 | 195 | 137 | 161 | startup |
+| model: 250 kHz gain, model / transistors (model_250k_db, tran_250k_db) | -0.2516 / -0.2526 | -0.2578 / -0.2549 | -0.2514 / -0.2528 | -0.2507 / -0.2520 | model |
+| model: integrator 1's settling pole (tau_ns) | 3.86 | 5.07 | 3.58 | 2.85 | model |
+| model: largest harmonic at 0.8 Vpp (hd_dbc) | -93.8 | -81.6 | -95.7 | -94.9 | model |
+| model: sampled output noise, kT/C and the OTA's (noise_uvrms) | 173 | 182 | 142 | 160 | model |
+
+logic_flow: setup slack is the least of slow and fast, hold likewise (5 % derate); ctrl is 11
+registers and 24 other cells, 35 in all (80 x 80 um core), about 490 transistors.
 
 The ideal of the netlist's unit counts gives -3.0267 dB at 500 kHz and -0.250 dB at 250 kHz
 (`make coefficients`). The noise row is judged on the extracted core. Its shares of the output
@@ -101,31 +148,37 @@ The boosted OTA against the plain one (`make plain`) is in doc/datasheet.md.
 
 ## CI time
 
-From the same CI run (commit 37ad017): CI cpu time 8257 s (138 minutes), wall time 1545 s on 8
-cores; the sign-off run of signoff/ariboost.toml 8158 s of CPU and 1517 s of wall time (its
-planted fault, filter_ac at tt on a patched copy, 343 s of that), signoff/ota.toml 27 s. Minutes
-of each simulation by bench and corner, as .ci/run prints them (benches/run_times.py: each run is
-one ngspice thread, timed from its command file to its log, so on a loaded machine a little
-above its CPU time; the fault's rerun is not in the table):
+From the same CI run (commit 2aacd71): CI cpu time 13,706 s (228 minutes), wall time 2,724 s on
+8 cores: over the 200 CPU-minutes aimed at (signoff/pending, ci_cpu_time). The sign-off run of
+signoff/ariboost.toml took 13,540 s of CPU and 2,641 s of wall time, its three planted faults
+678 s of wall time (filter_ac at tt and the model at four corners on patched copies);
+signoff/ota.toml 29 s. Minutes of each simulation by bench and corner, as .ci/run prints them
+(benches/run_times.py: each run is one ngspice thread, timed from its command file to its log;
+the faults' reruns are not in the table):
 
 | bench | tt | ss_hot | ss_cold | ff_cold | all |
 |---|---|---|---|---|---|
-| filter_ac | 7.2 | 7.4 | 7.5 | 7.3 | 29.4 |
-| ota_dc (ss_cold: 30 mismatch samples and the nominal run) | 1.1 | 1.0 | 37.1 | 1.1 | 40.2 |
-| ota_loop | 5.6 | 5.0 | 5.9 | 5.7 | 22.1 |
-| ota_noise | 1.3 | 1.2 | 1.3 | 1.2 | 4.9 |
-| power | 2.4 | - | - | - | 2.4 |
-| settle | 7.0 | 7.0 | 7.2 | 7.2 | 28.5 |
-| startup | 5.3 | 5.2 | 5.1 | 5.1 | 20.8 |
-| ota_core (signoff/ota.toml) | 0.0 | 0.0 | 0.1 | 0.0 | 0.2 |
-| all | 29.9 | 26.8 | 64.0 | 27.7 | 148.6 |
+| filter_ac (whole top with its logic) | 12.2 | 11.5 | 11.9 | 13.1 | 48.8 |
+| startup (whole top with its logic, 9.8 us) | 16.2 | 15.6 | 15.1 | 17.2 | 64.2 |
+| power (whole top with its logic) | 8.5 | - | - | - | 8.5 |
+| ota_dc (ss_cold: 30 mismatch samples and the nominal run) | 0.9 | 0.8 | 28.7 | 0.9 | 31.3 |
+| ota_loop | 5.5 | 4.7 | 5.6 | 5.1 | 20.9 |
+| model | 3.6 | 3.3 | 3.4 | 3.7 | 14.0 |
+| settle | 2.5 | 2.4 | 2.3 | 2.3 | 9.5 |
+| ota_noise | 1.0 | 1.0 | 1.0 | 1.0 | 4.0 |
+| logic_tb, logic_flow (make logic builds the flow: about 1 CPU minute) | 0.0 | - | - | - | 0.0 |
+| all | 50.4 | 39.3 | 68.0 | 43.4 | 201.2 |
 
-On 2 cores the same CPU time is about 70 minutes of wall time, inside CI's 120. While this run
-went, one more simulation of this project's (make slowramp) shared the machine.
+Where the time goes: the routed ctrl (about 490 transistors) roughly doubles the cost of every
+whole-filter run that holds it, and ready rises only 8.1 us after en, so startup alone holds
+9.8 us of the whole top at each corner. On 2 cores the same CPU time is about 115 minutes of
+wall time, inside CI's 120 but with little to spare.
 
 ## Layout
 
 ![the ota core](layout/ota.png)
+
+![ctrl as routed by the stock flow](doc/ctrl_routed.png)
 
 layout/ota.tcl draws the OTA with its four boosters from the kit's Magic device generators:
 an NMOS row over a vss tie and a PMOS row under a vdd tie with one wiring channel between them,

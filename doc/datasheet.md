@@ -62,7 +62,44 @@ The OTA's gain rows run at 1.08 V at every corner, whatever the corner's own sup
 
 ## Figures
 
-@ROWS@
+Every row of the specification at each corner, from the clean-clone CI run of commit 2aacd71
+(`.ci/run`: `signoff run signoff/ariboost.toml`, build/signoff/ariboost/spec/values.csv). The
+netlist column says what each figure is: "extracted OTA" is the transistor circuit with the OTA
+as Magic's extraction of its drawn core (capacitance only) and every other block a schematic
+with estimated wire loads; "model against extracted" is the behavioural model
+(model/ariboost.py), its parameters from that corner's block runs, set against a transistor run;
+the logic rows are ctrl's RTL and routed netlist in Icarus and the stock flow. The noise row is
+an estimate from .noise of the frozen filter (ngspice has no periodic noise analysis, and its
+devices are silent in transient): the OTA's own devices, referred to its input at 1 MHz.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | status | netlist | bench |
+|---|---|---|---|---|---|---|---|---|
+| OTA DC gain, differential, at 1.08 V at every corner, loaded as in the filter (extracted once drawn) (ota_dc_gain) | >= 75 dB | 88.5 | 84.9 | 91.5 | 92.3 | met | extracted OTA | ota_dc |
+| least OTA DC gain over 30 fixed-seed mismatch samples at slow, -40 C, 1.08 V (ota_gain_mismatch) | >= 70 dB | - | - | least 90.6 (30 samples) | - | met | extracted OTA | ota_dc |
+| first integrator, in the whole filter, within 0.1% of its final value after the charge-transfer edge, full-scale step (settle_0p1) | <= 40 ns | 26.7 | 35.0 | 25.2 | 19.7 | met | extracted OTA | settle |
+| filter gain at 500 kHz relative to DC: -3.0 dB within 0.25 dB (filter_gain_500k) | >= -3.25 and <= -2.75 dB | -3.042 | -3.041 | -3.037 | -3.043 | met | extracted OTA | filter_ac |
+| OTA input-referred noise density at 1 MHz, an estimate from .noise (ota_noise) | <= 15 nV/rtHz | 12.2 | 14.8 | 9.278 | 9.540 | met | extracted OTA | ota_noise |
+| whole filter from its supply, clocks running, mean over a whole number of clock periods (power) | <= 2 mW | 1.522 | - | - | - | met | extracted OTA | power |
+| largest error against unity DC gain and the Butterworth response (-0.263 dB at 250 kHz, -3.0 dB at 500 kHz) (function_tt) | <= 0.25 dB | 0.042 | - | - | - | met | extracted OTA | filter_ac |
+| the same function at every corner (function) | <= 0.25 dB | 0.042 | 0.041 | 0.037 | 0.043 | met | extracted OTA | filter_ac |
+| phase margin of each integrator's main loop, charge-transfer phase, feedback factor as in the filter (main_loop_pm) | >= 60 deg | 92.6 | 94.5 | 93.9 | 90.9 | met | extracted OTA | ota_loop |
+| phase margin of each gain-boost loop (every booster of the OTA) (boost_loop_pm) | >= 45 deg | 49.4 | 52.4 | 47.0 | 46.1 | met | extracted OTA | ota_loop |
+| phase margin of the common-mode feedback loop (cm_loop_pm) | >= 45 deg | 94.3 | 95.0 | 92.5 | 93.7 | met | extracted OTA | ota_loop |
+| each booster's unity-gain frequency over the main loop's closed-loop bandwidth (booster_above_loop) | >= 1  | 1.368 | 1.336 | 1.123 | 1.337 | met | extracted OTA | ota_loop |
+| each cascode's pole over its booster's unity-gain frequency (booster_below_pole) | >= 1  | 8.719 | 8.938 | 7.254 | 8.313 | met | extracted OTA | ota_loop |
+| from the supply ramp until bias, boost loops and output common mode have settled, clocks running (startup) | <= 10 us | 3.495 | 4.395 | 4.195 | 3.395 | met | extracted OTA | startup |
+| model against the transistor filter: passband gain at 250 kHz, parameters from block runs at the same corner (model_agreement) | <= 0.1 dB | 0.001 | 0.003 | 0.001 | 0.001 | met | model against extracted | model |
+| self-checking bench against the logic's model: mismatched outputs (logic_bench) | <= 0  | 0.000 | - | - | - | met | RTL and routed netlist (Icarus) | logic_tb |
+| reset test in Icarus: output bits unknown after reset (logic_reset) | <= 0  | 0.000 | - | - | - | met | RTL and routed netlist (Icarus) | logic_tb |
+| stock OpenROAD flow: routing violations in the final database (logic_route) | <= 0  | 0.000 | - | - | - | met | stock flow | logic_flow |
+| setup slack at the slow and the fast corner, 5% derate (logic_setup) | >= 0 ns | 9.632 | - | - | - | met | stock flow | logic_flow |
+| hold slack at the slow and the fast corner, 5% derate (logic_hold) | >= 0 ns | 0.096 | - | - | - | met | stock flow | logic_flow |
+| SFDR at 0.8 Vpp differential, from the model's long tone runs (sfdr (stretch)) | >= 70 dB | 87.3 | 81.6 | 89.0 | 88.0 | met | model against extracted | model |
+| first integrator within 0.01% after the charge-transfer edge (settle_0p01 (stretch)) | <= 40 ns | 35.2 | 42.6 | 33.4 | 26.0 | missed (stretch, gates nothing) | extracted OTA | settle |
+
+Offset is untrimmed: -0.10 to -0.15 mV at the output (filter_ac, same run). Power is at tt,
+1.2 V, zero input, the 10 uA reference counted and the clock sources not. The stretch row
+settle_0p01 misses at ss_hot (42.6 ns against 40); it gates nothing.
 
 ## Boosted against plain
 
