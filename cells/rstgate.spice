@@ -1,5 +1,5 @@
-* reset gating: rst = not run (from ctrl); r1 = p1 and rst, r2 = p2 and rst, so that each output reset
-* switch's bootstrap recharges every other phase through a long reset
+* reset gating: rst = not run (from ctrl); r1 = p1 and rst, r2 = p2 and rst, so that each output
+* reset switch's bootstrap recharges every other phase through a long reset
 .subckt rstgate vdd vss run p1 p2 rst rstb r1 r1b r2 r2b
 XMen_n rst  run vss vss sg13_lv_nmos w=1u l=0.13u
 XMen_p rst  run vdd vdd sg13_lv_pmos w=2u l=0.13u

@@ -114,12 +114,67 @@ WIRES = {"_05_": "n05 2.5f", "clk": "clk 4f", "cnt_0": "cnt_0 1.1f", "en": "en 0
          "ready": "ready 1.3f", "run": "run 0.2f"}
 
 
-@pytest.mark.parametrize("spef", ["netlist_ok.spef", "netlist_ff.spef"])
-def test_spice_wire_loads(spef, tmp_path):
+SPEF_OK = r"""*SPEF "ieee 1481-1999"
+*DESIGN "ctrl"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 _05_
+*2 clk
+*3 cnt\[0\]
+*4 en
+*5 ready
+*6 run
+
+*PORTS
+clk I
+
+*D_NET *1 0.0025
+*CONN
+*END
+
+*D_NET *2 0.004
+*END
+
+*D_NET *3 0.0011
+*END
+
+*D_NET *4 0.0007
+*END
+
+*D_NET *5 0.0013
+*END
+
+*D_NET *6 0.0002
+*END
+"""
+SPEF_FF = (SPEF_OK.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+           .replace("*D_NET *1 0.0025", "*D_NET *1 2.5").replace("0.004", "4")
+           .replace("0.0011", "1.1").replace("0.0007", "0.7").replace("0.0013", "1.3").replace("0.0002", "0.2"))
+SPEF_BAD = {"no_unit": SPEF_OK.replace("*C_UNIT 1 PF\n", ""),
+            "garbled": SPEF_OK.replace("*D_NET *3 0.0011", "*D_NET *3 0.0O11"),
+            "unmapped": SPEF_OK.replace("*3 cnt\\[0\\]\n", ""),
+            "missing_net": SPEF_OK.replace("*D_NET *1 0.0025\n*CONN\n*END\n\n", "")}
+
+
+def spef_file(tmp_path, text):
+    path = tmp_path / "ctrl.spef"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("text", [SPEF_OK, SPEF_FF])
+def test_spice_wire_loads(text, tmp_path):
     # pF and fF units give the same fF; each net's load on its own line, to vss
     out = tmp_path / "ctrl.spice"
     assert to_spice.main([str(CASES / "netlist_ok.v"), "-o", str(out), "--cells",
-                          str(CASES / "cells.spice"), "--spef", str(CASES / spef)]) == 0
+                          str(CASES / "cells.spice"), "--spef",
+                          str(spef_file(tmp_path, text))]) == 0
     lines = out.read_text().splitlines()
     wires = sorted(ln for ln in lines if ln.startswith("XW_"))
     want = sorted(f"XW_{n.split()[0]} {n.split()[0]} vss cparasitic c={n.split()[1]}"
@@ -128,11 +183,11 @@ def test_spice_wire_loads(spef, tmp_path):
     assert lines[-1] == ".ends ctrl"
 
 
-@pytest.mark.parametrize("spef", ["netlist_no_unit.spef", "netlist_garbled.spef",
-                                  "netlist_unmapped.spef", "netlist_missing_net.spef",
-                                  "nosuch.spef"])
-def test_spice_bad_spef_fails(spef, tmp_path):
+@pytest.mark.parametrize("case", sorted(SPEF_BAD) + ["nosuch"])
+def test_spice_bad_spef_fails(case, tmp_path):
     out = tmp_path / "x.spice"
+    spef = tmp_path / "nosuch.spef" if case == "nosuch" else spef_file(tmp_path, SPEF_BAD[case])
+    assert SPEF_BAD.get(case) != SPEF_OK                  # each bad text differs from the good one
     assert to_spice.main([str(CASES / "netlist_ok.v"), "-o", str(out), "--cells",
-                          str(CASES / "cells.spice"), "--spef", str(CASES / spef)]) == 1
+                          str(CASES / "cells.spice"), "--spef", str(spef)]) == 1
     assert not out.exists()
