@@ -18,8 +18,9 @@ Prints rail_margin_mv, the least distance to a rail over those signals; below --
 fails and names the distance.
 
 --ready NAME is the ready pin, a vector of the record that is no settling signal: its first rise
-through half the supply (--vdd), from --t-valid on when it is given, is t_ready_pin_us.  It fails when the pin never rises, rises
-before t_ready_us (a signal still unsettled), or falls back below half the supply after.
+through half the supply (--vdd), from --t-valid on when it is given, is t_ready_pin_us.  It
+fails when the pin never rises, rises before t_ready_us (a signal still unsettled), or falls
+back below half the supply after.
 
     startup_fit.py --names vbn vboost_p vboost_n vcmo --t-phase 95e-9 --band-mv 2 \\
                    --band vboost_p=5 --band vboost_n=5

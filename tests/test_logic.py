@@ -155,7 +155,8 @@ clk I
 """
 SPEF_FF = (SPEF_OK.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
            .replace("*D_NET *1 0.0025", "*D_NET *1 2.5").replace("0.004", "4")
-           .replace("0.0011", "1.1").replace("0.0007", "0.7").replace("0.0013", "1.3").replace("0.0002", "0.2"))
+           .replace("0.0011", "1.1").replace("0.0007", "0.7").replace("0.0013", "1.3")
+           .replace("0.0002", "0.2"))
 SPEF_BAD = {"no_unit": SPEF_OK.replace("*C_UNIT 1 PF\n", ""),
             "garbled": SPEF_OK.replace("*D_NET *3 0.0011", "*D_NET *3 0.0O11"),
             "unmapped": SPEF_OK.replace("*3 cnt\\[0\\]\n", ""),
