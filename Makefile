@@ -118,3 +118,15 @@ plain: layout
 plots: layout
 	@test -f build/plain/plain.md || $(MAKE) plain
 	$(PYTHON) doc/plots.py
+
+# outside ci: the analog part's harmonics at 0.8 vpp differential near 195 khz, a coherent record
+# of 256 output samples (benches/tone_hd.sp), at TONE_CORNER (default ss_hot); figures in
+# build/tone_hd.log
+TONE_CORNER ?= ss_hot
+.PHONY: tone
+tone: layout
+	@mkdir -p build; echo "# written by make tone from signoff/ariboost.toml" > build/tone.toml; \
+	cat $(CONFIG) >> build/tone.toml; \
+	printf '\n[[bench]]\nname = "tone_hd"\ndeck = "benches/tone_hd.sp"\nminutes = 120\npost = "python3 benches/tone_hd.py --t-out 95e-9 --n-rec 256 --tone-bin 5"\n' >> build/tone.toml; \
+	signoff sim build/tone.toml tone_hd --corner $(TONE_CORNER) --samples 0 $(TONE_AT) \
+	  --out build/tone/$(TONE_CORNER) 2>&1 | tee build/tone_hd.log

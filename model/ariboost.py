@@ -7,6 +7,10 @@ Integrator 1 transfers in phase 2, integrator 2 in phase 1:
     (C_A + (C_A + C_1 + C_4) / A(v1)) v1(n) = C_A (1 + 1 / A(v1')) v1(n-1) + C_1 x(n) - C_4 y(n)
     (C_B + C_6 + (C_B + C_5 + C_6) / A(y)) y(n+1) = C_B (1 + 1 / A(y')) y(n) + C_5 v1(n)
 
+A(v) is the secant gain v / e(v), where e(v) is the input that holds the output at v: the
+integral of 1 / a(v) from the operating point, a(v) being the small-signal gain that the OTA
+bench measures at the output levels.
+
 (a side's C_1 and C_5 come from its own side, C_4 from the other side's output), plus on the
 right the sampled kT/C charge of every switched branch and the OTA's input noise times the
 capacitance on its virtual ground.  Each transfer then stops short of the value above by the
@@ -61,6 +65,49 @@ def gain_at(ota, v):
     odd = 0.5 * (ota.a_pos - ota.a_neg)
     even = 0.5 * (ota.a_pos + ota.a_neg) - ota.a0
     return ota.a0 + odd * u + even * u * u
+
+
+SECANT_GRID_V = 1.5        # e(v) tabulated over +-1.5 V differential, the held end gain beyond
+SECANT_POINTS = 3001
+
+
+def input_error(ota, v):
+    """e(v): the OTA's differential input that holds its output at v, V.
+
+    The integral of 1 / gain_at from 0 to v, tabulated once an Ota (trapezoids on a 1 mV grid,
+    the gain held at its end value beyond the grid).
+    """
+    if math.isinf(ota.a0):
+        return 0.0
+    key = (ota.a0, ota.a_pos, ota.a_neg, ota.v_swing)
+    table = _ERROR_TABLES.get(key)
+    if table is None:
+        grid = np.linspace(-SECANT_GRID_V, SECANT_GRID_V, SECANT_POINTS)
+        inv = np.array([1.0 / gain_at(ota, g) for g in grid])
+        cum = np.concatenate([[0.0], np.cumsum(0.5 * (inv[1:] + inv[:-1]) * np.diff(grid))])
+        cum -= np.interp(0.0, grid, cum)
+        table = (grid[0], grid[1] - grid[0], cum.tolist(), inv[0], inv[-1])
+        _ERROR_TABLES[key] = table
+    g0, dg, cum, inv_lo, inv_hi = table
+    x = (v - g0) / dg
+    if x >= len(cum) - 1:
+        return cum[-1] + (x - (len(cum) - 1)) * dg * inv_hi
+    if x <= 0:
+        return cum[0] + x * dg * inv_lo
+    i = int(x)
+    return cum[i] + (x - i) * (cum[i + 1] - cum[i])
+
+
+_ERROR_TABLES = {}
+
+
+def secant_gain(ota, v):
+    """A(v) = v / e(v): the gain that sets the charge a transfer leaves at output v."""
+    if math.isinf(ota.a0):
+        return math.inf
+    if abs(v) < 1e-9:
+        return gain_at(ota, 0.0)
+    return v / input_error(ota, v)
 
 
 def leak(c_fb, c_sum, a):
@@ -141,10 +188,10 @@ class Biquad:
 
     def _transfer(self, held, c_fb, c_hold, c_sum, charge, beta):
         """Both sides' new outputs: the finite-gain solution, then the settling error."""
-        a_prev = gain_at(self.ota, held[0] - held[1])
+        a_prev = secant_gain(self.ota, held[0] - held[1])
         target = list(held)
         for _ in range(50):
-            a = gain_at(self.ota, target[0] - target[1])
+            a = secant_gain(self.ota, target[0] - target[1])
             new = [(leak(c_hold[s], c_hold[s], a_prev) * held[s] + charge[s])
                    / leak(c_fb[s], c_sum[s], a) for s in (0, 1)]
             done = max(abs(new[s] - target[s]) for s in (0, 1)) < 1e-12

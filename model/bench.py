@@ -10,8 +10,9 @@ transistor run's own input samples, and both outputs get the same fit.  Exits no
 simulation fails or a figure cannot be made.
 
 err_250k_db compares nominal capacitors on both sides (the transistor run has no mismatch); the
-long tone runs (sfdr_db, hd_dbc, noise_uvrms) draw every unit with the kit's sigma and carry the
-noise.  model_tran_rms_mv, the rms of the two output sequences' difference in the fit window, holds
+long tone runs (sfdr_db, noise_uvrms) draw every unit with the kit's sigma and carry the noise;
+hd_dbc, the largest harmonic, comes from the same runs without noise, apart from the noise floor.
+hd2_195k_dbc and hd3_195k_dbc are tone_hd's record (nominal capacitors, noiseless).  model_tran_rms_mv, the rms of the two output sequences' difference in the fit window, holds
 the input's sampling lag (its 1 kOhm and switch, about 1 ns), a phase and not a gain.
 """
 
@@ -40,6 +41,7 @@ SFDR_N = 16384
 SFDR_BINS = (79, 163, 317)  # 48.2, 99.5 and 193.5 kHz; prime, so each harmonic has a bin of its own
 SFDR_SETTLE = 1000
 SFDR_AMP = 0.4          # 0.8 Vpp differential
+HD_N, HD_BIN, HD_SETTLE = 256, 5, 64   # benches/tone_hd.sp's record: 195.3 kHz, noiseless
 SIM_MINUTES = 30
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
@@ -183,10 +185,16 @@ def main():
         xs = SFDR_AMP * np.sin(2 * np.pi * b * n / SFDR_N)
         ys = ariboost.Biquad(caps_mm, ota, temp_k, noise=True, seed=seed + b).run(xs)
         sfdr[b] = model_fit.sfdr_db(ys[SFDR_SETTLE:], b)
-        hd[b] = model_fit.harmonics_dbc(ys[SFDR_SETTLE:], b)
+        quiet_tone = ariboost.Biquad(caps_mm, ota, temp_k).run(xs)
+        hd[b] = model_fit.harmonics_dbc(quiet_tone[SFDR_SETTLE:], b)
         out[f"sfdr_{b * ariboost.FS / SFDR_N / 1e3:.0f}k_db"] = sfdr[b]
     out["sfdr_db"] = measure.worst(sfdr.values(), "min")
     out["hd_dbc"] = measure.worst(hd.values(), "max")
+    n = np.arange(HD_SETTLE + HD_N)
+    xs = SFDR_AMP * np.sin(2 * np.pi * HD_BIN * n / HD_N)
+    ys = ariboost.Biquad(ariboost.unit_caps(counts, cu), ota, temp_k).run(xs)[HD_SETTLE:]
+    for k, level in model_fit.harmonic_levels_dbc(ys, HD_BIN, (2, 3)).items():
+        out[f"hd{k}_195k_dbc"] = level
     quiet = ariboost.Biquad(caps_mm, ota, temp_k, noise=True, seed=seed).run(np.zeros(20000))
     out["noise_uvrms"] = float(np.std(quiet[1000:])) * 1e6
     out["sigma_unit_pct"] = sigma_unit * 100

@@ -131,20 +131,26 @@ def sfdr_db(y, bin_tone):
     return float(10 * math.log10(tone / spur))
 
 
-def harmonics_dbc(y, bin_tone, orders=(2, 3, 4, 5)):
-    """Largest harmonic of a coherent record relative to its tone, dBc (rectangular window).
+def harmonic_levels_dbc(y, bin_tone, orders=(2, 3, 4, 5)):
+    """Each harmonic of a coherent record relative to its tone, dBc: {order: level}.
 
-    Harmonic k of bin b falls in bin k b folded into 0 .. len(y)/2.  Raises as sfdr_db does.
+    Harmonic k of bin b falls in bin k b folded into 0 .. len(y)/2 (rectangular window).  Raises
+    as sfdr_db does, and where a harmonic falls on DC or on the tone.
     """
     sfdr_db(y, bin_tone)
     (y,) = _finite(y)
     n = len(y)
     p = np.abs(np.fft.rfft(y - y.mean())) ** 2
-    worst = -math.inf
+    out = {}
     for k in orders:
         b = (k * bin_tone) % n
         b = min(b, n - b)
         if b in (0, bin_tone):
             raise ValueError(f"harmonic {k} of bin {bin_tone} falls on DC or the tone")
-        worst = max(worst, 10 * math.log10(max(p[b], 1e-300) / p[bin_tone]))
-    return worst
+        out[k] = 10 * math.log10(max(p[b], 1e-300) / p[bin_tone])
+    return out
+
+
+def harmonics_dbc(y, bin_tone, orders=(2, 3, 4, 5)):
+    """Largest harmonic of a coherent record relative to its tone, dBc (rectangular window)."""
+    return max(harmonic_levels_dbc(y, bin_tone, orders).values())

@@ -50,6 +50,36 @@ def test_level_dependent_gain_points():
     assert ariboost.gain_at(ota, -0.8) == pytest.approx(2e3)   # held beyond the measured points
 
 
+def test_secant_gain_even_known_answer():
+    # a(v) = a0 + c (v / vs)^2 with c < 0: e(v) = vs / sqrt(a0 |c|) atanh(sqrt(|c| / a0) v / vs)
+    a0, a_end, vs = 1e4, 2.5e3, 0.4
+    ota = ariboost.Ota(a0=a0, a_pos=a_end, a_neg=a_end, v_swing=vs)
+    c = a0 - a_end
+    e = vs / math.sqrt(a0 * c) * math.atanh(math.sqrt(c / a0))
+    assert ariboost.input_error(ota, vs) == pytest.approx(e, rel=1e-5)
+    assert ariboost.input_error(ota, -vs) == pytest.approx(-e, rel=1e-5)
+    assert ariboost.secant_gain(ota, vs) == pytest.approx(vs / e, rel=1e-5)   # 6576, not 2500
+    assert ariboost.secant_gain(ota, 0.0) == pytest.approx(a0)
+
+
+def test_secant_gain_departs_a_third_as_far():
+    a0 = 1e4
+    ota = ariboost.Ota(a0=a0, a_pos=0.99 * a0, a_neg=0.99 * a0)
+    assert a0 - ariboost.secant_gain(ota, 0.4) == pytest.approx(0.01 * a0 / 3, rel=0.01)
+
+
+@pytest.mark.parametrize("a_pos, a_neg", [(5e3, 2e3), (2e3, 5e3)])
+def test_secant_gain_follows_its_own_side(a_pos, a_neg):
+    ota = ariboost.Ota(a0=1e4, a_pos=a_pos, a_neg=a_neg)
+    hi, lo = ariboost.secant_gain(ota, 0.4), ariboost.secant_gain(ota, -0.4)
+    assert a_pos < hi < 1e4 and a_neg < lo < 1e4
+    assert (hi > lo) == (a_pos > a_neg)
+    assert ariboost.input_error(ota, 0.4) > 0 > ariboost.input_error(ota, -0.4)
+    # held beyond the grid: the end gain carries on
+    e2, e3 = ariboost.input_error(ota, 2.0), ariboost.input_error(ota, 3.0)
+    assert e3 - e2 == pytest.approx(1.0 / a_pos, rel=1e-6)
+
+
 def test_settling_error():
     ota = ariboost.Ota(tau=4e-9, slew=20e6, t_transfer=40e-9)
     # linear: 0.05 V < slew x tau = 0.08 V
