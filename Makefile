@@ -61,7 +61,7 @@ slowramp:
 	  sed -e 's/--t-valid 1.4e-6/--t-valid 100.4e-6/' \
 	      -e '/^name = "startup"$$/a minutes = 240' $(CONFIG); } > build/slowramp.toml
 	signoff sim build/slowramp.toml startup --corner ss_hot --samples 0 --at t_ramp=100u \
-	  --at t_en=100.4u --at t_stop=108.8u --out build/slowramp 2>&1 | tee build/slowramp.log
+	  --at t_en=100.4u --at t_stop=105.6u --out build/slowramp 2>&1 | tee build/slowramp.log
 
 # ota_noise's share of each device group at 1 mhz, on the schematic, at tt and ss_hot
 NOISE_GROUPS := --group 'pair=xi1.xota.xm[12][.]' --group 'tail=xi1.xota.xmt[.]' \

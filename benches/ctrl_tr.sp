@@ -1,7 +1,7 @@
 * ctrl as the kit's transistor-level cells: run and ready after an enable, in clock periods
 * en rises at 0.12 us, drops at 0.52 us (during the reset count), rises again at 0.62 us;
 * the rising clk edge at 0.65 us is the first to sample it: run due on edge 18 from there
-* (2.35 us), ready on edge 82 (8.75 us)
+* (2.35 us), ready on edge 50 (5.55 us)
 .param t_en1=0.12u t_off=0.52u t_en2=0.62u t_edge1=0.65u trap=0
 .csparam trap={trap}
 .csparam t_off={t_off}
@@ -32,7 +32,7 @@ set num_threads = 1
 if trap > 0
   option method=trap
 end
-tran 2n 8.9u 0 20n
+tran 2n 5.7u 0 20n
 meas tran t_run when v(run)=half rise=1
 meas tran t_ready when v(ready)=half rise=1
 meas tran run_before_v max v(run) from=0 to=$&t_en2

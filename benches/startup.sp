@@ -1,8 +1,8 @@
 * start-up from a supply ramp, clocks and reference running, the whole top with its logic, an
 * input offset held through the reset: en low until t_en (vdd valid, then four periods), ctrl
-* holding the reset 17 periods more (run at 3.1 us), ready 64 after that (9.5 us); the post
+* holding the reset 17 periods more (run at 3.1 us), ready 32 after that (6.3 us); the post
 * script fails if ready rises before every watched signal has settled
-.param t_en=1.4u t_ramp=1u t_stop=9.8u vin_dc=0.1
+.param t_en=1.4u t_ramp=1u t_stop=6.6u vin_dc=0.1
 .csparam t_stop={t_stop}
 .csparam half={vdd/2}
 * 1 ff from every node to ground: the routed logic's cells alone stopped with 'timestep too small'

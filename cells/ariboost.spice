@@ -258,7 +258,7 @@ Xcore vdd vss iref phi1 phi2 vinp vinn voutp voutn vcm run vcmi v1p v1n
 .ends ariboost_an
 
 * the filter; ctrl holds it in reset (run low) while en is low and 17 phase-1 periods after en
-* rises, and raises ready 64 periods after run
+* rises, and raises ready 32 periods after run
 .subckt ariboost vdd vss iref phi1 phi2 vinp vinn voutp voutn vcm en ready
 Xctrl vdd vss phi1 en run ready ctrl
 Xcore vdd vss iref phi1 phi2 vinp vinn voutp voutn vcm run vcmi v1p v1n

@@ -12,16 +12,16 @@ module ctrl (
 
   // the count: a 7-bit maximal-length lfsr (x^7 + x^6 + 1, xnor feedback, so that its reset
   // state, all zeros, lies in the sequence), one register and one gate where a binary counter
-  // needs a carry chain; its states after 15 and 79 steps from reset
+  // needs a carry chain; its states after 15 and 47 steps from reset
   localparam logic [6:0] STEP15 = 7'b1111001;
-  localparam logic [6:0] STEP79 = 7'b0010010;
+  localparam logic [6:0] STEP47 = 7'b0001010;
 
   // release synchroniser
   always_ff @(posedge clk or negedge en)
     if (!en) {en_s2, en_s1} <= 2'b00;
     else     {en_s2, en_s1} <= {en_s1, 1'b1};
 
-  // count from the edge after en_s2 rises; run after 16 periods of it, ready 64 after run
+  // count from the edge after en_s2 rises; run after 16 periods of it, ready 32 after run
   always_ff @(posedge clk or negedge en_s2)
     if (!en_s2) begin
       count <= '0;
@@ -30,7 +30,7 @@ module ctrl (
     end else begin
       count <= {count[5:0], ~(count[6] ^ count[5])};
       run   <= run | (count == STEP15);
-      ready <= ready | (count == STEP79);
+      ready <= ready | (count == STEP47);
     end
 
 endmodule

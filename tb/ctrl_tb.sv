@@ -5,9 +5,9 @@ module ctrl_tb;
   // cycle counts, from the first rising clk edge that samples en high
   localparam int SYNC_EDGES  = 2;                      // en_s1, en_s2
   localparam int RESET_EDGES = 16;                     // run low after en_s2 rises
-  localparam int READY_EDGES = 64;                     // ready low after run rises
+  localparam int READY_EDGES = 32;                     // ready low after run rises
   localparam int RUN_EDGE    = SYNC_EDGES + RESET_EDGES;   // 18th edge
-  localparam int READY_EDGE  = RUN_EDGE + READY_EDGES;     // 82nd edge
+  localparam int READY_EDGE  = RUN_EDGE + READY_EDGES;     // 50th edge
   localparam real PERIOD = 100.0;
 
   logic clk = 1'b0;
@@ -91,7 +91,7 @@ module ctrl_tb;
 
   int unsigned seed = 32'd2026;
   real offset, len;
-  real drops [9] = '{1.5, 2.5, 10.5, 17.5, 18.5, 19.5, 50.5, 81.5, 82.5};
+  real drops [9] = '{1.5, 2.5, 10.5, 17.5, 18.5, 19.5, 34.5, 49.5, 50.5};
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
