@@ -1,6 +1,8 @@
 """Tests of the logic's own scripts: tb/run_tb.py, flow/figures.py, flow/to_spice.py."""
 
 import importlib.util
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -192,3 +194,40 @@ def test_spice_bad_spef_fails(case, tmp_path):
     assert to_spice.main([str(CASES / "netlist_ok.v"), "-o", str(out), "--cells",
                           str(CASES / "cells.spice"), "--spef", str(spef)]) == 1
     assert not out.exists()
+
+
+# the d_cosim view of ctrl that filter_ac runs: its two vectors keep their pins' order
+COSIM_DECK = """* ctrl through d_cosim
+Vck clk 0 pulse(0 1.2 49.75n 0.5n 0.5n 49.5n 100n)
+Ven en 0 pwl(0 1.2 0.2u 1.2 0.202u 0 0.62u 0 0.622u 1.2)
+Ain [clk en] [clk_d en_d] cin
+.model cin adc_bridge(in_low=0.6 in_high=0.6)
+Actrl [clk_d en_d] [run_d ready_d] ctrl_sim
+.model ctrl_sim d_cosim simulation="ivlng" sim_args=["ctrl.vvp"]
+Aout [run_d ready_d] [run ready] cout
+.model cout dac_bridge(out_low=0 out_high=1.2)
+.control
+tran 1n 5.8u
+meas tran t_run when v(run)=0.6 rise=1
+meas tran t_ready when v(ready)=0.6 rise=1
+let run_edge = floor(1.5 + (t_run - 0.65u)/100n)
+let ready_edge = floor(1.5 + (t_ready - 0.65u)/100n)
+print run_edge ready_edge
+.endc
+.end
+"""
+
+
+def test_cosim_pin_order(tmp_path):
+    # the rtl in place of the routed netlist (its registers start unknown until en falls): run on
+    # edge 18, ready on edge 50 from the first rising clk edge that samples en high (0.65 us)
+    comp = subprocess.run(["iverilog", "-g2012", "-s", "ctrl_io", "-o", "ctrl.vvp",
+                           str(REPO / "benches" / "ctrl_io.v"), str(REPO / "rtl" / "ctrl.sv")],
+                          cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert comp.returncode == 0, comp.stderr
+    (tmp_path / "cosim.sp").write_text(COSIM_DECK)
+    sim = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    edges = dict(re.findall(r"(?m)^(run_edge|ready_edge) = (\S+)", sim.stdout))
+    assert {k: float(v) for k, v in edges.items()} == {"run_edge": 18, "ready_edge": 50}, \
+        sim.stdout[-2000:] + sim.stderr[-2000:]
