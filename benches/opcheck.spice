@@ -1,5 +1,5 @@
 * the ota benches' operating point: the filter frozen in state $st (0 reset, 1 phase 1, 2 phase 2)
-* and held to the clocked transient there; needs t_en = 300n and benches/probes.spice
+* and held to the clocked transient there; needs t_en = 200n and benches/probes.spice
 .control
 set num_threads = 1
 * operating points judged to 5 mv: 0.6 mv of reltol 1e-3 is enough
@@ -10,10 +10,10 @@ if $?trplot
 else
 * the solver's step held to 0.5 ns, the record at 0.2 ns: against a 0.2 ns step ota_dc at tt gave
 * the same gain (88.501 db) and op_diff (0.152 mv) in two thirds of the time
-  tran 0.2n 0.7u 0 0.5n
+  tran 0.2n 0.6u 0 0.5n
   let tend = time[length(time) - 1]
-  if tend < 0.699u
-    echo "Error: the clocked transient stopped at $&tend s, short of 0.7 us"
+  if tend < 0.599u
+    echo "Error: the clocked transient stopped at $&tend s, short of 0.6 us"
     quit 1
   end
   linearize
@@ -23,9 +23,10 @@ else
 end
 
 * clocked levels (time index of the linearized 0.2 ns record): reset at the end of phase 1
-* (246 ns), then 3 periods out of reset at the end of phase 1 (646 ns) and of phase 2 (696 ns)
+* (146 ns), then 3 periods out of reset at the end of phase 1 (546 ns) and of phase 2 (596 ns).
+* two periods of reset in place of three: ota_dc at tt within 0.05 db, noise 0.002 nv, 15 % less time
 if $st = 0
-  set ik = 1230
+  set ik = 730
   alter @vu1[dc] = 1
   alter @vu2[dc] = 0
   alter @vue[dc] = 0
@@ -33,14 +34,14 @@ if $st = 0
   set rdc = 1e15
 end
 if $st = 1
-  set ik = 3230
+  set ik = 2730
   alter @vu1[dc] = 1
   alter @vu2[dc] = 0
   alter @vue[dc] = 1
   set rdc = 1
 end
 if $st = 2
-  set ik = 3480
+  set ik = 2980
   alter @vu1[dc] = 0
   alter @vu2[dc] = 1
   alter @vue[dc] = 1

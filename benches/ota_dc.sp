@@ -1,5 +1,5 @@
 * ota dc gain, integrator 1 frozen in charge transfer, loaded as in the filter
-.param t_en=300n
+.param t_en=200n
 Vsup vdd 0 {vdd}
 Vsig vd 0 0
 .include clock10m.spice

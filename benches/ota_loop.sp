@@ -1,5 +1,5 @@
 * stability of every loop of both otas, in reset, phase 1 and phase 2
-.param t_en=300n
+.param t_en=200n
 Vsup vdd 0 {vdd}
 Vsig vd 0 0
 .include clock10m.spice

@@ -1,5 +1,5 @@
 * ota input-referred noise at 1 mhz, an estimate from .noise, integrator 1 frozen in charge transfer
-.param t_en=300n
+.param t_en=200n
 Vsup vdd 0 {vdd}
 Vsig vd 0 0
 .include clock10m.spice
