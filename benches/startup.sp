@@ -5,10 +5,11 @@
 .param t_en=1.4u t_ramp=1u t_stop=6.6u vin_dc=0.1
 .csparam t_stop={t_stop}
 .csparam half={vdd/2}
-* 1 ff from every node to ground: the routed logic's cells alone stopped with 'timestep too small'
-* at a clock edge at ff_cold (gear or trapezoidal, rshunt on or off, reltol 1e-4 or 1e-3); with
-* it they ran through (doc/failures.md, the top with its logic)
-.options cshunt=1e-15
+* 2 ff from every node to ground: the routed logic's cells alone stopped with 'timestep too small'
+* at a clock edge at ff_cold (gear or trapezoidal, rshunt on or off, reltol 1e-4 or 1e-3), and
+* with the 32-period count the whole top at 1 ff did too (doc/failures.md, the top with its logic
+* and ci cost)
+.options cshunt=2e-15
 Vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
 Vsig vd 0 {vin_dc}
 .include clock10m.spice

@@ -462,3 +462,24 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
    rshunt off at reltol 1e-4 (9.15 us, phi1). Ran through on ctrl alone: rshunt 1 GOhm (which would load the OTAs' outputs, so not used) and cshunt 1 fF (run on
    edge 18.004, ready on edge 82.004). Fix: the benches that hold the logic (filter_ac, startup,
    power) add 1 fF from every node to ground (.options cshunt=1e-15).
+
+## CI cost
+
+1. **One period out of reset in the OTA benches' clocked transient** (0.4 us in place of 0.7:
+   en at 0.2 us, the frozen states 1.5 periods after the reset in place of 3.5) moved ota_dc at
+   tt, 1.08 V, 85 C by 0.18 dB (81.44 against 81.26) and gain_swing_db by 1.8 dB. Cause: the
+   integrators and the CMFB have not reached the state of three periods out of reset. Fix: the
+   same three periods out of reset after two periods of reset in place of three (0.6 us): 81.31
+   and 91.97 dB against 81.26 and 91.95, noise 9.411 and 15.002 nV/rtHz against 9.408 and 15.001,
+   ota_loop at tt as in the README's run, 15 % less time.
+2. **d_cosim: run never rose in the pin-order test on the RTL.** Cause: benches/ctrl_io.v had no
+   timescale, so Icarus took 1 s units and every event fell at one instant; and the RTL's
+   registers stay unknown until en falls, which en low from t = 0 is not. Fix: `timescale 1ns/10ps
+   in ctrl_io.v; the test drops en once. The routed netlist, on the kit's cell models, clears its
+   registers while en is low.
+3. **startup at ff_cold stopped with 'timestep too small' at node phi1** (4.05 us, a falling
+   phi1 edge, during the ready count) once the stock flow had placed and routed the 32-period
+   count; the 64-period netlist ran through with 1 fF from every node. Cause: not found; as
+   before, the routed cells at ff_cold. Tried, each ran through (t_ready_us 3.395 as before,
+   10.5 CPU-minutes): 2 fF from every node; 20 fF of wire on phi1 in the top. Fix: startup adds
+   2 fF from every node (cshunt), a bench change only.
