@@ -39,6 +39,8 @@ set num_threads = 1
 * reltol 1e-3: against 1e-4 the figures moved by 0.0014 db at most and the offset by 0.011 mv (tt,
 * analog part alone), for 45 % less time
 option reltol=1e-3
+* ngspice sets trtol to 1 where a deck holds xspice devices; its 7, as without them
+set xtrtol = 7
 tran 0.5n 6.56u
 * the logic ran: run on edge 18 after en (2.1 us)
 meas tran t_run when v(run)=half rise=1
