@@ -174,6 +174,39 @@ whole-filter run that holds it, and ready rises only 8.1 us after en, so startup
 9.8 us of the whole top at each corner. On 2 cores the same CPU time is about 115 minutes of
 wall time, inside CI's 120 but with little to spare.
 
+### CI levers since that run
+
+Each lever against the slower way, one bench at one corner on the same machine (8 cores shared
+with other runs), in CPU minutes of the ngspice run:
+
+| lever | slower way | this way | figures |
+|---|---|---|---|
+| ready 32 periods after run in place of 64: startup 6.6 us in place of 9.8 | 15.6 at ss_hot (the run above, 2aacd71) | 10.2 at ss_hot (067ae2f); with 2 fF from every node 10.1, 10.0, 9.6, 10.5 at tt, ss_hot, ss_cold, ff_cold (c988923) | t_ready_us 3.595, 4.395, 4.195, 3.395 (3.495 at tt before); ready at 6.30 us, 1.9 us after the last signal settled (ss_hot); rail margin 182, 195, 137, 162 mV |
+| filter_ac with ctrl's routed netlist in Icarus (d_cosim) in place of its transistors | 10.95 at tt (067ae2f) | 5.2 at tt, 5.1 at ff_cold (8.2 at tt before trtol was set back to 7) | tt: response_err_db 0.0420 against 0.0418, gain_500k_db -3.0420 against -3.0418, offset_mv -0.134 against -0.135 |
+| k4_wrong_phase's row | settle_0p1, settle at four corners: about 9.6, caught by 2.6 ns (42.6 ns at tt, 43.0 at ss_hot) | function_tt, filter_ac at tt: 4.7, caught by 15.2 dB (response_err_db 15.5) | the fault stays on function_tt |
+| the OTA benches' clocked transient 0.6 us in place of 0.7 | ota_dc at tt, both temperatures: 1.67 (b75e03b) | 1.42 (c079d31) | ota_dc 91.97 and 81.31 dB against 91.95 and 81.26; ota_noise 9.411 and 15.002 nV/rtHz against 9.408 and 15.001; ota_loop at tt as in the run above |
+
+Estimate of make test from these runs and the table above (the same machine speed: ota_loop at tt
+took 5.35 minutes here against 5.5; ss_hot and ss_cold of filter_ac and the model estimated), with the locked rows as they stand (ota_dc and ota_noise at
+-40 and 85 C at 1.08 V at every corner):
+
+| bench | eb76538 | this branch |
+|---|---|---|
+| startup | 64.2 | 40.2 |
+| filter_ac | 48.8 | 20.3 |
+| power (8.0 at tt here, the ctrl unchanged in size) | 8.5 | 8.5 |
+| ota_loop | 20.9 | 20.5 |
+| model | 14.0 | 13.6 |
+| settle | 9.5 | 9.5 |
+| ota_noise (8 runs) | 6.3 | 5.9 |
+| ota_dc (8 runs and 31 at ss_cold) | 35.5 | 30.1 |
+| faults (k4_wrong_phase, k6_unit_missing) | 26.2 | 18.3 |
+| the rest (make logic, layout, unit tests, ota.toml) | 2.8 | 2.8 |
+| all | 237 | 170 (72 %) |
+
+Packed in the rows' order on 8 workers, then the faults side by side: about 25 to 30 minutes of
+wall time on 8 cores (40 to 45 before), about 90 on 2; 60 % of eb76538 would be about 142.
+
 ## Layout
 
 ![the ota core](layout/ota.png)
