@@ -483,3 +483,8 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
    before, the routed cells at ff_cold. Tried, each ran through (t_ready_us 3.395 as before,
    10.5 CPU-minutes): 2 fF from every node; 20 fF of wire on phi1 in the top. Fix: startup adds
    2 fF from every node (cshunt), a bench change only.
+4. **filter_ac with ctrl in Icarus took 8.2 CPU-minutes at tt, not the half of 10.95 expected.**
+   Cause: ngspice sets trtol to 1 in a deck that holds XSPICE devices ('Reducing trtol to 1 for
+   xspice 'A' devices'), seven times tighter a truncation error than the other benches run at.
+   Fix: `set xtrtol = 7` before the transient: 5.2 CPU-minutes, figures within 0.0004 dB and
+   0.0013 mV of the transistor ctrl's run.
