@@ -2,9 +2,9 @@
 * and held to the clocked transient there; needs t_en = 200n and benches/probes.spice
 .control
 set num_threads = 1
-* operating points judged to 5 mv: reltol 3e-3 moved ota_dc at tt and ss_cold by 0.03 db at most,
-* noise 0.002 nv and the loops' margins 0.04 deg against 1e-3, for 15 % less time
-option reltol=3e-3
+* operating points judged to 5 mv: 0.6 mv of reltol 1e-3 is enough (3e-3 stopped mismatch samples at
+* a clock edge at ss_cold)
+option reltol=1e-3
 set bsw = ( xi1.xs1p xi1.xs1n xi1.xs1cp xi1.xs1cn xi1.xs4p xi1.xs4n xi1.xs4cp xi1.xs4cn xi1.xsdp xi1.xsdn xi1.xso1 xi1.xso2 xi1.xcmfb.xs1p xi1.xcmfb.xs1n xi1.xcmfb.xs3p xi1.xcmfb.xs3n xi2.xs5p xi2.xs5n xi2.xs5cp xi2.xs5cn xi2.xs6p xi2.xs6n xi2.xs6cp xi2.xs6cn xi2.xsdp xi2.xsdn xi2.xso1 xi2.xso2 xi2.xcmfb.xs1p xi2.xcmfb.xs1n xi2.xcmfb.xs3p xi2.xcmfb.xs3n )
 set pins = ( o1p o1n v1p v1n co1 o2p o2n voutp voutn co2 )
 if $?trplot

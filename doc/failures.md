@@ -488,3 +488,7 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
    xspice 'A' devices'), seven times tighter a truncation error than the other benches run at.
    Fix: `set xtrtol = 7` before the transient: 5.2 CPU-minutes, figures within 0.0004 dB and
    0.0013 mV of the transistor ctrl's run.
+5. **The OTA benches' clocked transient at reltol 3e-3 stopped with 'timestep too small'** in
+   both mismatch samples tried at ss_cold (at 598 ns, node phi2, and 549 ns, node phi1, clock
+   edges), though the nominal runs had moved by 0.03 dB at most for 15 % less time. Fix: none;
+   reltol stays 1e-3 (both samples ran through, 91.41 and 90.83 dB).
