@@ -84,8 +84,8 @@ model:
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model
 
 # control logic: the stock flow, the routed netlist as the kit's transistor-level cells
-# (build/flow/ctrl.spice) and as an icarus simulation for filter_ac's d_cosim (build/flow/ctrl.vvp),
-# the bench on the rtl and the routed netlist; about 1 cpu-minute.
+# (build/flow/ctrl.spice) and as an icarus simulation for filter_ac's d_cosim
+# (build/flow/ctrl.vvp), the bench on the rtl and the routed netlist; about 1 cpu-minute.
 # signoff reads the flow's reports and netlist, so it runs after this.
 .PHONY: logic ctrl-tr ctrl-png
 logic:

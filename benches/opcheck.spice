@@ -25,7 +25,7 @@ end
 
 * clocked levels (time index of the linearized 0.2 ns record): reset at the end of phase 1
 * (146 ns), then 3 periods out of reset at the end of phase 1 (546 ns) and of phase 2 (596 ns).
-* two periods of reset in place of three: ota_dc at tt within 0.05 db, noise 0.002 nv, 15 % less time
+* two periods of reset in place of three: ota_dc at tt within 0.05 db, noise 0.002 nv, 15 % faster
 if $st = 0
   set ik = 730
   alter @vu1[dc] = 1
