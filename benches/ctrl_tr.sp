@@ -1,7 +1,4 @@
 * ctrl as the kit's transistor-level cells: run and ready after an enable, in clock periods
-* en rises at 0.12 us, drops at 0.52 us (during the reset count), rises again at 0.62 us;
-* the rising clk edge at 0.65 us is the first to sample it: run due on edge 18 from there
-* (2.35 us), ready on edge 50 (5.55 us)
 .param t_en1=0.12u t_off=0.52u t_en2=0.62u t_edge1=0.65u trap=0
 .csparam trap={trap}
 .csparam t_off={t_off}

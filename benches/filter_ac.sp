@@ -1,11 +1,4 @@
 * filter_ac: whole filter, offset, dc gain and gain at 250 and 500 khz
-* the whole top, its logic as the routed netlist in icarus: en low four periods, then ctrl holds
-* the reset 17 more (run at 2.1 us); no input until t_on, then a dc level and two tones together
-* start phases: at t_on the ideal filter's steady-state response to them is zero (y at the first
-* input sample, v1 a period before), so it starts without a free response of its own
-* windows (post line): offset 0.8 to 1.4 us after reset, where an offset building up from reset
-* has reached 99 %; fit from 1 us after t_on, where a circuit 0.2 % off the ideal coefficients
-* has left its free response 0.001 dB behind
 .param t_en=400n t_on=3.56u
 .csparam half={vdd/2}
 .param vdc=0.1 a1=0.1 f1=250k ph1=13.234 a2=0.1 f2=500k ph2=317.231

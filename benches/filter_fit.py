@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of filter_ac: offset, DC gain, gain at the two tones relative to DC, response error.
-
-Reads filter_ac.txt from $SIGNOFF_DIR (or the current folder), written by
-    wrdata filter_ac.txt v(voutp)-v(voutn) v(vinp)-v(vinn)
-so its columns are t, vout, t, vin.  Output and input are sampled once a clock period (at
---t-out and --t-in within the period), the sequence the next stage sees.  The offset is the
-output's mean in the offset window, where the input must be absent.  In the fit window, where the
-input is a DC level and the tones together, a sine fit of both gives each tone's amplitude and
-the DC terms; the DC gain is (output DC term - offset) / (input DC term - input mean in the
-offset window).
-
-Prints dc_gain_db, gain_<f>k_db for each tone (output over input amplitude, minus dc_gain_db),
-offset_mv and response_err_db = max(|dc_gain_db|, |gain - target| for each tone).  Exits
-non-zero on any failure.
-"""
+"""Post script of filter_ac: offset, DC gain, gain at the two tones relative to DC, response error."""
 
 import argparse
 import math

@@ -1,30 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of ota_loop: phase margin and unity-gain frequency of each probed loop.
-
-Each --pair NAME FILE names a `wrdata` file of a Tian loop gain, written as
-    wrdata FILE re(T) im(T)
-so its columns are f, re(T), f, im(T); T is the return ratio, positive at DC for negative
-feedback.  Relative paths are read from $SIGNOFF_DIR (or the current folder).  Prints
-pm_<NAME>_deg and fu_<NAME>_hz for each pair, then for each --group PREFIX=FIGURE the least
-margin over the pairs whose NAME starts with PREFIX, as FIGURE.
-
-Each --ratio FIGURE NUM DEN is value(NUM) / value(DEN); FIGURE, printed after the groups, is the
-least over all --ratio lines of that FIGURE.  A name's value is the pair's fu in Hz, or a
-frequency computed elsewhere: --fixed NAME=VALUE, or a line `NAME = VALUE` of a --fixed-file
-(read from $SIGNOFF_DIR; blank lines and lines starting with '*' or '#' skipped), as written by
-    echo "pole_p = $&fp" >> poles.txt        or        print pole_p > poles.txt
-Every value must be positive and every name given once.  Each --below-one NAME FILE is a loop
-that a switch breaks: it prints tpeak_NAME, the largest |T|, and fails unless |T| < 1 at every
-frequency.  Each --band NAME FILE is a loop whose |T| may rise above 1 in a band (a common-mode
-loop held by a switch): it prints pm_NAME_deg, the least margin over its unity crossings (180 -
-|angle T| at each), which joins the groups like a pair's margin, or tpeak_NAME when |T| stays
-below 1.  Figures are printed only once all are in hand; exits non-zero on any failure.
-
-    loop_fit.py --pair main_t1 loop_main_t1.txt --pair main_t2 loop_main_t2.txt \\
-                --group main=pm_main_deg
-    loop_fit.py --pair main loop_main.txt --pair boost_p loop_bp.txt --fixed-file poles.txt \\
-                --ratio boost_ugf_ratio boost_p main --ratio pole_ugf_ratio pole_p boost_p
-"""
+"""Post script of ota_loop: phase margin and unity-gain frequency of each probed loop."""
 
 import argparse
 import math

@@ -1,26 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of ota_noise: each device group's share of the output noise, and vn_in_nv.
-
-Reads an ngspice ASCII raw file of a noise analysis from $SIGNOFF_DIR (or the current folder),
-written after `noise v(out) vsrc lin 1 1meg 1meg 1` (the last 1, points per summary, makes
-ngspice keep each generator's contribution) by
-    setplot noise1
-    set filetype=ascii
-    write noise.raw
-At the file's frequency nearest --freq (within 1 %), each device total onoise_<device> (a name
-that is no other onoise name plus '_' plus a suffix; the components onoise_<device>_thermal,
-_flicker, ... are left out) goes to the first --group NAME=REGEX whose regular expression finds
-<device> (re.search, without the 'onoise_' prefix), or else to 'other'.  The totals' squares
-must add up to onoise_spectrum squared within 1 %.  Prints share_<NAME>_pct for each group and
-share_other_pct, in percent of onoise_spectrum squared, then vn_in_nv, inoise_spectrum in
-nV/rtHz, and for each --vn FIGURE=REGEX the input-referred density of the devices the expression
-finds alone, inoise_spectrum * sqrt(their part of onoise squared), as FIGURE in nV/rtHz.  An
-expression that finds no device fails (a typo); a group whose devices all went to earlier
-groups prints 0.  Exits non-zero on any failure.
-
-    noise_share.py --file noise.raw --freq 1e6 --group pair='\\.xm[12]\\.' \\
-                   --group load='\\.xm[56]\\.' --vn vn_1mhz_nv='^n\\.xdut\\.xi1\\.'
-"""
+"""Post script of ota_noise: each device group's share of the output noise, and vn_in_nv."""
 
 import argparse
 import math

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""make plain: the OTA with its boosters against the same core without them (cells/ota_plain.spice).
-
-Runs ota_dc (at 1.08 V) and settle, one bench at one corner a run, at most two at once, for both
-versions, and prints the figures side by side (also written to build/plain/plain.md).  The
-boosted OTA runs through signoff/ariboost.toml as it is (its drawn core extracted); the plain one
-through a configuration written under build/plain, with copies of the filter netlist and of the
-two decks in which the OTA's subcircuit name is swapped (its schematic).  Nothing in the product
-is edited.  Exits non-zero when a run fails or a figure is missing.
-"""
+"""make plain: the OTA with its boosters against the same core without them (cells/ota_plain.spice)."""
 
 import argparse
 import json

@@ -1,10 +1,4 @@
-* response: whole filter, six tones at once, 100 khz to 1.5 mhz, 0.05 v each, for the datasheet
-* reset until t_en, no input until t_on, then the tones together, each a whole number of cycles
-* in the 10 us fit window (2.06 to 12.06 us, doc/plots.py)
-* start phases: at t_on the ideal filter's steady-state response to them is zero (y at the first
-* input sample, v1 a period before), as in filter_ac; doc/plots.py solves them, a test holds them
-* the analog part alone (ariboost_an), its reset driven by the bench's enable source through 50 ohm
-* with real edges, not by the control logic
+* response: the analog part, six tones at once from 100 khz to 1.5 mhz, for the datasheet
 .param t_en=300n t_on=1.06u t_stop=12.06u a=0.05
 .param f1=100k f2=300k f3=500k f4=700k f5=900k f6=1.5meg
 .param ph1=32.357 ph2=279.868 ph3=191.469 ph4=344.271 ph5=129.651 ph6=187.061

@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
 """Each simulation's time in a sign-off run folder, by bench and corner, in CPU minutes.
 
-Every run is one ngspice thread, so the time from its command file's write to its log's last
-write is its CPU time (within the load of the machine). Reads build/signoff/NAME/spec/BENCH/
-RUN/{run.log.cmd,run.log} and, where a post ran, post.log; for a command bench
-{command.log.cmd,command.log} (the model bench runs its simulations one after another). Prints a markdown table, one row a
-bench, one column a corner (mismatch samples summed into their corner), and the total.
+Wall time from a run's command file to its log: CPU time only on a machine with a core a run.
 """
 
 import argparse

@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of settle: integrator 1's settling in every judged period, the worst printed.
-
-Reads settle.txt from $SIGNOFF_DIR (or the current folder), written by
-    wrdata settle.txt v1d <fold nodes> <booster outputs>
-so its columns are t, v1, then t, v for each of --folds and --boosters in that order.  The
-judged periods are those whose charge-transfer edge (--t-edge within the period) lies in
---window.  In each, v1 must stay within tol times --step-fs (v1's full-scale step in one period)
-of its final value: 0.1 % for t_0p1_ns, 0.01 % for t_0p01_ns, in ns after the edge.
-
-The final value of a period is v1 at --t-final, the end of the phase before the early phase
-opens, not the asymptote: what the tail has still to move is left out of it.  For the worst
-period the script estimates it as the largest distance from the final value in the phase times
-e^(-(t_final - t_edge)/tau), tau = (t_0p01 - t_0p1) / ln 10, and prints tau_ns and resid_uv.
-
-Also prints worst_edge_us (the worst period's edge), fold_min_v (the least voltage of the fold
-nodes from the first judged edge to the last final) and exc_<name>_mv for each booster output
-(its largest excursion in a judged phase from its level at that phase's edge).  With --folds,
-fold_drop_mv is the largest fall of a fold node below its level at the first judged edge; above
---fold-drop-max-mv a folding node is running dry, and the script fails.  Exits non-zero on any
-failure, and when no judged period steps by half of --step-fs.
-"""
+"""Post script of settle: integrator 1's settling in every judged period, the worst printed."""
 
 import argparse
 import math

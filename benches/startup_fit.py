@@ -1,30 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of startup: each signal's start-up time and t_ready_us, the latest of them.
-
-Reads startup.txt from $SIGNOFF_DIR (or the current folder), written by
-    wrdata startup.txt v(a) v(b) ...
-so its columns are t, a, t, b, ...; --names gives one name a vector, in column order.  Each
-signal is sampled once a clock period, at k / fclk + --t-phase, from the record's start to
---t-end (default: the record's end).  Its final value is the last sample, and its start-up time
-is the time of the first sample of the last run of samples within its band of final (--band-mv,
-or --band NAME=MV for that signal); a signal within its band from the first sample has time 0.
-Prints t_<NAME>_us for each signal, then t_ready_us, the largest.  Exits non-zero on any
-failure, and when a signal is still outside its band one period before --t-end.
-
---off-rails NAME ... are signals that must stay off both rails once the supply is valid (booster
-outputs, and the nodes the boosters hold: a booster that sits railed or dead shows there): every
-point of the record from --t-valid to --t-end lies at least --rail-mv from 0 and from --vdd.
-Prints rail_margin_mv, the least distance to a rail over those signals; below --rail-mv it
-fails and names the distance.
-
---ready NAME is the ready pin, a vector of the record that is no settling signal: its first rise
-through half the supply (--vdd), from --t-valid on when it is given, is t_ready_pin_us.  It
-fails when the pin never rises, rises before t_ready_us (a signal still unsettled), or falls
-back below half the supply after.
-
-    startup_fit.py --names vbn vboost_p vboost_n vcmo --t-phase 95e-9 --band-mv 2 \\
-                   --band vboost_p=5 --band vboost_n=5
-"""
+"""Post script of startup: each signal's start-up time and t_ready_us, the latest of them."""
 
 import argparse
 import math

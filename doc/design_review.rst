@@ -254,3 +254,101 @@ Every block works and meets its rows at each crossing; the OTA's gain at ff, 85 
 0.6 dB to spare, the least of any corner or crossing, and is the case to add to the locked
 corners if the limits are revised.
 
+
+Benches: sequences, windows and measurements
+--------------------------------------------
+
+What each bench drives, where it reads, and what its post script does; the decks and scripts
+carry only their title lines.
+
+settle (benches/settle.sp, settle_fit.py)
+   The analog part, its reset (run) driven from the bench through 50 Ohm with real edges. The
+   input holds -0.4 V from reset; v1 reaches its negative peak (-0.39 V, ideal) in period 13,
+   where the input steps to +0.4 V (sampled in period 14's phase 2): a full-scale step, after
+   which v1 overshoots to its positive peak (+0.42 V, periods 23 to 25) while integrator 2
+   samples it. Periods whose charge-transfer edge (50 ns into the period) lies in 0.85 to
+   2.75 us are judged (8 to 27). In each, v1 must stay within 0.1 % (t_0p1_ns) or 0.01 %
+   (t_0p01_ns) of v1's full-scale step in one period, k1 x 0.8 V = 0.16 V, of its final value,
+   in ns after the edge; the worst period is printed with worst_edge_us. The final value is v1
+   at 95 ns, the end of the phase before the early phase opens, not the asymptote; for the
+   worst period the script estimates what the tail still had to move as the largest distance
+   from the final value in the phase times exp(-(t_final - t_edge)/tau), tau = (t_0p01 -
+   t_0p1)/ln 10 (tau_ns, resid_uv). fold_min_v is the folding nodes' least voltage from the
+   first judged edge to the last final; fold_drop_mv their largest fall below their level at the
+   first judged edge (above 150 mV a folding node is running dry and the script fails);
+   exc_<booster>_mv each booster output's largest excursion in a judged phase from its level
+   at the phase's edge; spe_<booster>_mv each booster's set-point error (the node it holds
+   against its set-point line, mean over the judged periods). It fails when no judged period
+   steps by half the full-scale step.
+
+filter_ac (benches/filter_ac.sp, filter_fit.py)
+   The whole top with its logic as the routed netlist in Icarus: en low four periods, then ctrl
+   holds the reset 17 more (run at 2.1 us, printed as t_run_us); no input until t_on (3.56 us),
+   then a DC level (0.1 V) and two tones (250 and 500 kHz, 0.1 V each) together, their start
+   phases chosen so that at t_on the ideal filter's steady-state response is zero (y at the
+   first input sample, v1 a period before), so the run starts without a free response of its
+   own. Output and input are sampled once a period (at 95 and 47 ns), the sequence the next
+   stage sees. The offset is the output's mean 0.8 to 1.4 us after reset (2.9 to 3.5 us), where
+   an offset building up from reset has reached 99 %, with no input; the fit window starts 1 us
+   after t_on (4.56 to 6.56 us), where a circuit 0.2 % off the ideal coefficients has left its
+   free response 0.001 dB behind. A sine fit of both gives each tone's amplitude and the DC
+   terms; dc_gain_db is (output DC term - offset) / (input DC term - input mean in the offset
+   window); gain_<f>k_db each tone's output over input amplitude less dc_gain_db;
+   response_err_db the largest of |dc_gain_db| and |gain - target| (-0.263 dB at 250 kHz,
+   -3.0 dB at 500 kHz).
+
+startup (benches/startup.sp, startup_fit.py)
+   The whole top with its logic as the kit's transistor cells, from a 1 us supply ramp, clocks
+   and reference running, an input offset of 0.1 V held through the reset: en low until 1.4 us
+   (vdd valid, then four periods), ctrl holding the reset 17 periods more (run at 3.1 us), ready
+   32 periods after that (6.3 us). Each watched signal is sampled once a period at the end of
+   phase 2; its final value is the last sample, and its start-up time the first sample of the
+   last run of samples within its band of that (2 mV, 1 mV for the bias lines and common-mode
+   references); t_ready_us is the latest. It fails when a signal is still outside its band one
+   period before the record's end. The booster outputs and the nodes they hold must stay at
+   least 50 mV from both rails from 1.4 us on (rail_margin_mv); a booster that sits railed or dead
+   shows there. The ready pin's first rise through half the supply after 1.4 us is
+   t_ready_pin_us; the script fails when it never rises, rises before t_ready_us, or falls back.
+
+ota_dc, ota_noise, ota_loop (benches/opcheck.spice, probes.spice, loop_ac.spice, loop_fit.py,
+noise_share.py)
+   The filter with its probe pairs opened runs a clocked transient, then is frozen in reset,
+   phase 1 or phase 2 and held to the transient's levels there (DR-5, DR-19): the operating
+   point fails above 5 mV from the clocked one. ota_loop's post reads each loop as a Tian return
+   ratio (positive at DC for negative feedback) and prints each pair's margin and unity-gain
+   frequency, the least margin of each group (main, boost, CM), boost_ugf_ratio (each
+   booster's unity-gain frequency over its OTA's main-loop crossover in the same state) and
+   pole_ugf_ratio (each cascode's pole over its booster's unity-gain frequency). In reset the
+   switches break each main loop (outputs shorted, virtual grounds on vcmi): it never reaches
+   |T| = 1, the script prints its largest |T| and fails should it reach 1; the CM loop in reset
+   may stay under 1 at low frequency, so its margin is the least over its crossings. ota_noise's
+   post sorts each device's total output noise into groups by name at 1 MHz (the totals'
+   squares must add to the output noise within 1 %) and refers the devices of a group to the
+   input alone (vn_1mhz_nv: the OTA of integrator 1).
+
+response (benches/response.sp, doc/plots.py)
+   The analog part, reset until 0.3 us, no input until 1.06 us, then six tones of 0.05 V
+   (100 kHz to 1.5 MHz) together, each a whole number of cycles in the 10 us fit window (2.06 to
+   12.06 us), their start phases solved, as in filter_ac, so the ideal filter starts at rest.
+
+ota_core (benches/ota_core.sp)
+   The drawn core alone with the bias cell: 2 pF integrating capacitors over 0.86 pF on the
+   input side (a feedback factor of 0.7 less the pair's own gate capacitance), 1.8 pF a side of
+   load; the DC loops close through 1 TH inductors, open at 10 Hz.
+
+ctrl_tr (benches/ctrl_tr.sp, make ctrl-tr)
+   en rises at 0.12 us, falls at 0.52 us (during the reset count) and rises again at 0.62 us;
+   the rising clk edge at 0.65 us is the first to sample it, so run is due on edge 18 from there
+   (2.35 us) and ready on edge 50 (5.55 us).
+
+run_times (benches/run_times.py)
+   Reads each run's command file and log (post.log where a post ran; command.log for a command
+   bench, whose simulations run one after another) and prints one row a bench, one column a
+   corner, mismatch samples summed into their corner, and the total.
+
+plain (benches/plain.py, make plain)
+   ota_dc at 1.08 V and settle, one bench at one corner a run, at most two at once, for both
+   OTAs: the boosted one through signoff/ariboost.toml (its drawn core extracted), the plain one
+   through a configuration under build/plain with copies of the filter netlist and the two decks
+   in which the OTA's subcircuit name is swapped (its schematic); nothing in the product is
+   edited.
