@@ -18,8 +18,8 @@ XMK1  vbcn vcmc vss vss sg13_lv_nmos w=4u  l=1u ng=1
 * a cascode holds one low-density diode below vdd
 XMP3  vbcp vbp  vdd vdd sg13_lv_pmos w=5u   l=1u ng=1    ; pmos source density, 4.75 ua
 XMP3c vss  vbcpc vbcp vdd sg13_lv_pmos w=5u  l=1u ng=1
-XMP3d vbcpc vbcpc vdd vdd sg13_lv_pmos w=1.2u l=4u ng=1 ; width sets vdd - vbcp (1.52u: knee + 40 mv)
-XMN3  vbcpc iref vss vss sg13_lv_nmos w=0.5u l=1u ng=1   ; 2.5 ua
+XMP3d vbcpc vbcpc vdd vdd sg13_lv_pmos w=0.58u l=1u ng=2 ; width sets vdd - vbcp; l = 1 um as the source, so that it tracks over process
+XMN3  vbcpc iref vss vss sg13_lv_nmos w=1u   l=1u ng=1   ; 5 ua
 * vcmi: input-pair replica plus a drop, about 0.85 v; 28.5 ua so that it recovers from the
 * switched capacitors' charge within the start-up row (9.5 ua took 8.9 us at ss_hot)
 XMP5  vcmi vbp  vdd vdd sg13_lv_pmos w=30u  l=1u ng=3

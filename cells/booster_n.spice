@@ -1,16 +1,16 @@
-* booster for the ota's nmos cascodes, about 16 ua
+* booster for the ota's nmos cascodes, about 18 ua
 .subckt booster_n vdd vss in out vbcn vbp vbn
 * mirrors from vbp (bias diode 10u/1u at 9.5 ua, 0.95 ua/um) and vbn (iref diode 2u/1u at 10 ua)
-XMt   s    vbp  vdd  vdd sg13_lv_pmos w=10.5u l=1u ng=1   ; tail 10 ua, twice the input's share
+XMt   s    vbp  vdd  vdd sg13_lv_pmos w=13.2u l=1u ng=2   ; tail 13 ua: the replica 1.5 times the input
 XMl   out  vbp  vdd  vdd sg13_lv_pmos w=14.7u l=4u ng=1   ; load 3.5 ua, l = 4 um for ro
 XMb   cg   vbp  vdd  vdd sg13_lv_pmos w=4.2u l=4u ng=1    ; 1 ua into the common gate's bias
 * common gate's bias: its source, the fold node, one weak-inversion vgs up
 XMcd  cg   cg   e    vss sg13_lv_nmos w=1.2u l=0.5u ng=1  ; the common gate's density
-XMnd  e    e    vss  vss sg13_lv_nmos w=4u   l=4u ng=1
+XMnd  e    e    vss  vss sg13_lv_nmos w=2u   l=4u ng=1    ; fold node near 0.27 v, the fold sink out of triode
 * input: its gate on the sink drain; replica: gate on the set point, same density
 XM1   d    in   s    s   sg13_lv_pmos w=16u  l=0.5u ng=4
-XMr   rd   vbcn s    s   sg13_lv_pmos w=16u  l=0.5u ng=4
-XMrd  rd   rd   vss  vss sg13_lv_nmos w=10u  l=1u ng=2    ; the replica's drain near the fold node, for equal dibl
+XMr   rd   vbcn s    s   sg13_lv_pmos w=24u  l=0.5u ng=6    ; 1.5 times the input: less degeneration, less noise
+XMrd  rd   rd   vss  vss sg13_lv_nmos w=15u  l=1u ng=3    ; the replica's drain near the fold node, for equal dibl
 * fold: about 9.5 ua sink (the input's half of the tail plus the load), common gate at the load's 3.5 ua;
 * the sink on vbn, a line shared by both sides, so that its gate noise is common mode
 XMf   d    vbn  f1   vss sg13_lv_nmos w=3.65u l=1u ng=1   ; two in series for ro, each at the iref diode's l

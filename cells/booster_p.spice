@@ -3,7 +3,7 @@
 * mirrors: vbp 0.95 ua/um, vbn 5 ua/um, l = 1 um as in bias
 XMt   x    vbp  vdd  vdd sg13_lv_pmos w=9.6u  l=1u ng=3   ; 10.1 ua: 3.2 um fingers run 7 % above the 10 um diode
 XMb   ls   vbn  vss  vss sg13_lv_nmos w=2.98u l=1u ng=1   ; 17 ua
-XMl   out  vbn  vss  vss sg13_lv_nmos w=1.33u l=6u ng=1   ; 1.6 ua at l = 6 um: r_out sets the gain
+XMl   out  vbn  vss  vss sg13_lv_nmos w=2.66u l=12u ng=1  ; 1.6 ua at l = 12 um: r_out sets the gain
 * input on the folding node, and its level-shift replica on the set point: one density, weak
 * inversion (0.5 ua/um) for gm/id; the replica at the input's current, since below about 30 mhz
 * the bypass is open and the input is referred through 1/gm_in + 1/gm_r
@@ -18,7 +18,7 @@ XMdc  vcg  vcg  vdd  vdd sg13_lv_pmos w=0.3u  l=4u  ng=1  ; x about 0.3 v below 
 XMnc  vcg  vbn  vss  vss sg13_lv_nmos w=0.3u  l=5u  ng=1  ; 0.3 ua
 XMccg vdd  vcg  vdd  vdd sg13_lv_pmos w=10u   l=8u  ng=1  ; filters the diode's noise above 0.5 mhz
 * range: a follower each way, about 0.23 v below and 0.3 v above the rest level
-XMcll vdd  ls   out  vss sg13_lv_nmos w=4u    l=0.13u ng=1
+XMcll vdd  ls   out  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 ; narrow: 4 um leaked 0.1 ua at ff 85 c
 XMclh vss  vch  out  vdd sg13_lv_pmos w=8u    l=0.2u ng=2
 XMdh1 vhm  vhm  vdd  vdd sg13_lv_pmos w=1u    l=2u  ng=1
 XMdh2 vch  vch  vhm  vdd sg13_lv_pmos w=4u    l=0.5u ng=1 ; vch about vdd - 0.9 v

@@ -11,7 +11,7 @@ tool box
 
 set gap 1.8
 set pitch 0.7
-set ntracks 18
+set ntracks 19
 set vw 0.2
 set pad 0.3
 
@@ -240,11 +240,11 @@ set sink  [mosinfo n 4 1 20]    ;# xmns: 80u/1u ng=20
 proc booster_n {} {
     set n [list \
         Mcd  [mosinfo n 1.2 0.5 1]  {d cg g cg s e} \
-        Mnd  [mosinfo n 4 4 1]      {d e g e s vss} \
+        Mnd  [mosinfo n 2 4 1]      {d e g e s vss} \
         Cs   [make cap_cmim {w 17 l 17} {C1 C2}] {c {s vdd}} \
-        Mrd  [mosinfo n 5 1 2]      {d rd g rd s vss} \
+        Mrd  [mosinfo n 5 1 3]      {d rd g rd s vss} \
         M1   [mosinfo p 4 0.5 4 1]  {d d g in s s} \
-        Mr   [mosinfo p 4 0.5 4 1]  {d rd g vbcn s s} \
+        Mr   [mosinfo p 4 0.5 6 1]  {d rd g vbcn s s} \
         Mf2  [mosinfo n 3.65 1 1]   {d f1 g vbn s vss} \
         Mf   [mosinfo n 3.65 1 1]   {d d g vbn s f1} \
         Mcg  [mosinfo n 4 0.5 1]    {d out g cg s d} \
@@ -252,7 +252,7 @@ proc booster_n {} {
         Cc   [make cap_cmim {w 2 l 2} {C1 C2}] {c {out vss}}]
     set p [list \
         Mb   [mosinfo p 4.2 4 1]    {d cg g vbp s vdd} \
-        Mt   [mosinfo p 10.5 1 1]   {d s g vbp s vdd} \
+        Mt   [mosinfo p 6.6 1 2]   {d s g vbp s vdd} \
         Ml   [mosinfo p 14.7 4 1]   {d out g vbp s vdd}]
     return [list $n $p]
 }
@@ -261,9 +261,9 @@ proc booster_p {} {
     set n [list \
         Mnh  [mosinfo n 0.3 5 1]    {d vch g vbn s vss} \
         Mnc  [mosinfo n 0.3 5 1]    {d vcg g vbn s vss} \
-        Ml   [mosinfo n 1.33 6 1]   {d out g vbn s vss} \
+        Ml   [mosinfo n 2.66 12 1]   {d out g vbn s vss} \
         Mb   [mosinfo n 2.98 1 1]   {d ls g vbn s vss} \
-        Mcll [mosinfo n 4 0.13 1]   {d vdd g ls s out} \
+        Mcll [mosinfo n 0.3 0.13 1]   {d vdd g ls s out} \
         Mr   [mosinfo n 2 0.5 8]    {d dr g vbcp s ls} \
         Min  [mosinfo n 2 0.5 8]    {d x g in s ls}]
     set p [list \
