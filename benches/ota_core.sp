@@ -24,8 +24,10 @@ Ldp dp inp 1e12
 Ldn dn inn 1e12
 Bcm cm 0 V = v(vcmc) + 10*(0.5*(v(outp) + v(outn)) - v(vcmo))
 Lcm cm cmc 1e12
-* outputs start at mid-supply: from zero the extracted core's first solve failed at ss_cold
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+* outputs start at mid-supply: from zero the extracted core's first solve failed at ss_cold; the
+* cascode gates near their rest levels: with booster_p's replica at twice the input's current the
+* first solve failed at tt and ff, -40 c
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(nbp)=0.55 v(nbn)=0.55 v(pbp)=0.3 v(pbn)=0.3
 
 .include ../cells/bias.spice
 

@@ -261,10 +261,10 @@ proc booster_p {} {
     set n [list \
         Mnh  [mosinfo n 0.3 5 1]    {d vch g vbn s vss} \
         Mnc  [mosinfo n 0.3 5 1]    {d vcg g vbn s vss} \
-        Ml   [mosinfo n 2.66 12 1]   {d out g vbn s vss} \
-        Mb   [mosinfo n 2.98 1 1]   {d ls g vbn s vss} \
+        Ml   [mosinfo n 2 6 1]   {d out g vbn s vss} \
+        Mb   [mosinfo n 4.46 1 1]   {d ls g vbn s vss} \
         Mcll [mosinfo n 0.3 0.13 1]   {d vdd g ls s out} \
-        Mr   [mosinfo n 2 0.5 8]    {d dr g vbcp s ls} \
+        Mr   [mosinfo n 2 0.5 16]    {d dr g vbcp s ls} \
         Min  [mosinfo n 2 0.5 8]    {d x g in s ls}]
     set p [list \
         Mdh1 [mosinfo p 1 2 1]      {d vhm g vhm s vdd} \
@@ -273,8 +273,8 @@ proc booster_p {} {
         Mccg [mosinfo p 10 8 1]     {d vdd g vcg s vdd} \
         Mdc  [mosinfo p 0.3 4 1]    {d vcg g vcg s vdd} \
         Mcls [mosinfo p 10 8 1]     {d vdd g ls s vdd} \
-        Mdr  [mosinfo p 10 0.3 2]   {d dr g dr s vdd} \
-        Mt   [mosinfo p 3.2 1 3]    {d x g vbp s vdd} \
+        Mdr  [mosinfo p 10 0.3 4]   {d dr g dr s vdd} \
+        Mt   [mosinfo p 3.45 1 3]    {d x g vbp s vdd} \
         Mcg  [mosinfo p 4 0.3 1]    {d out g vcg s x}]
     return [list $n $p]
 }
