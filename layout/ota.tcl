@@ -261,7 +261,7 @@ proc booster_p {} {
     set n [list \
         Mnh  [mosinfo n 0.3 5 1]    {d vch g vbn s vss} \
         Mnc  [mosinfo n 0.3 5 1]    {d vcg g vbn s vss} \
-        Ml   [mosinfo n 2 6 1]   {d out g vbn s vss} \
+        Ml   [mosinfo n 2.5 6 1]   {d out g vbn s vss} \
         Mb   [mosinfo n 4.46 1 1]   {d ls g vbn s vss} \
         Mcll [mosinfo n 0.3 0.13 1]   {d vdd g ls s out} \
         Mr   [mosinfo n 2 0.5 16]    {d dr g vbcp s ls} \
@@ -274,7 +274,7 @@ proc booster_p {} {
         Mdc  [mosinfo p 0.3 4 1]    {d vcg g vcg s vdd} \
         Mcls [mosinfo p 10 8 1]     {d vdd g ls s vdd} \
         Mdr  [mosinfo p 10 0.3 4]   {d dr g dr s vdd} \
-        Mt   [mosinfo p 3.45 1 3]    {d x g vbp s vdd} \
+        Mt   [mosinfo p 3.64 1 3]    {d x g vbp s vdd} \
         Mcg  [mosinfo p 4 0.3 1]    {d out g vcg s x}]
     return [list $n $p]
 }
@@ -320,8 +320,8 @@ proc half {s} {
               [list xmns$i $sink m [list d ncs$s g cmc s vss]] \
               [list xmt$i $tail m [list d tail g vbn s vss]]]]
     set prow [concat \
-        [group xbn$bi [dict get $bn $s] $bnp] \
         [group xbp$bi [dict get $bp $s] $bpp] \
+        [group xbn$bi [dict get $bn $s] $bnp] \
         [list [list xmpc$i $pcas m [list d out$s g pcg_$s s fold$s]] \
               [list xmps$i $psrc m [list d fold$s g vbp s vdd]]]]
     return [list $nrow $prow]
