@@ -1,4 +1,4 @@
-* fully differential gain-boosted folded cascode, nmos input, about 0.54 ma with its boosters
+* fully differential gain-boosted folded cascode, nmos input, about 0.6 ma with its boosters (tt)
 .subckt ota vdd vss inp inn outp outn cmc vbn vbp vbcn vbcp nbo_p nbo_n ncg_p ncg_n pbo_p pbo_n pcg_p pcg_n
 * input pair: 0.8 ua/um for gm/id about 19, gm1 1.9 ma/v; l = 1 um halves its gds at the fold;
 * 120 um2 each for flicker; two instances so that the halves mismatch apart

@@ -146,6 +146,45 @@ same OTA and filter):
 
 The boosted OTA against the plain one (`make plain`) is in doc/datasheet.md.
 
+## Margins
+
+Targets beyond the locked rows, at every locked corner and, for the OTA's gain and noise, at
+1.08 V and -40 and 85 C at each process corner (ff at 85 C and 1.08 V is the crossing that the
+fast corner missed). Figures of commit 55062be on the extracted core, one `signoff sim` run of
+one bench at one corner each (ota_dc and ota_noise at the six process and temperature points;
+ota_loop at the four corners; settle at ss_hot; power at tt), against the CI run of 2aacd71 and
+the runs of 732d96f before this work. The margin is the distance from the target in percent of
+the target; a negative margin is a target missed.
+
+| figure | target | before (worst, where) | now (worst, where) | margin |
+|---|---|---|---|---|
+| OTA DC gain at 1.08 V (ota_dc gain_db) | >= 78 dB | 75.6, ff 85 C | 84.8, ff 85 C | +8.8 % |
+| OTA gain at vcm +- 0.2 V a side, 1.08 V (ota_dc gain_swing_db) | >= 75 dB | 58.8, ff 85 C | 75.4, ss 85 C | +0.6 % |
+| input-referred noise at 1 MHz (ota_noise vn_1mhz_nv) | <= 13.5 nV/rtHz | 15.33, ff 85 C (over the locked 15) | 14.83, ff 85 C | -9.8 % (missed; +1.1 % on the locked 15) |
+| boost-loop phase margin (ota_loop pm_boost_deg) | >= 50 deg | 46.1, ff_cold | 50.2, ff_cold (52.5 ss_cold, 52.6 tt, 55.1 ss_hot) | +0.3 % |
+| booster UGF over the main loop's closed-loop bandwidth (boost_ugf_ratio) | >= 1.2 | 1.12, ss_cold | 1.26, ss_cold (1.40 ff_cold, 1.61 tt and ss_hot) | +4.9 % |
+| integrator 1 to 0.1 % (settle t_0p1_ns) | <= 36 ns | 35.0, ss_hot | 34.9, ss_hot | +3.0 % |
+| power at tt (power power_mw) | <= 1.8 mW | 1.52 | 1.60 | +11.3 % |
+
+What each change took, at tt 1.2 V (the OTA's supply current from its own pin in the core's
+bench: 568.5 uA before, 598.4 uA now, each of two OTAs; the power bench: +0.074 mW):
+
+| change | what it answered | current |
+|---|---|---|
+| booster_p's lower range clamp 0.3 um wide in place of 4 um | it leaked 0.1 uA at ff 85 C and held booster_p to 27 dB: the swing figure there | none |
+| vbcp's set-point diode at L = 1 um, as the PMOS source | the set point followed the thresholds' spread, not the source's knee: the folding node 33 mV higher at ff 85 C | +2.5 uA, once, in bias |
+| booster_n's common-gate bias diode narrower (fold node 0.27 V) | its fold sink was in triode at ff 85 C: +2 dB of booster gain | none |
+| booster_n's replica at 1.5 times its input | less degeneration of the input at low frequency: gain and noise | about +2.7 uA a booster_n (about 18 uA each) |
+| booster_p's replica at twice its input | noise of the fold-side source referred to the input: the locked noise row at ff 85 C | about +8.7 uA a booster_p |
+| booster_p's common gate and load at 3 uA (1.6 before) | the common gate's pole near the booster's UGF: boost-loop margin | about +1.4 uA a booster_p (about 30 uA each) |
+| booster_p's pmos devices drawn over its nmos devices | 10 % less wiring on its internal nets: boost-loop margin | none |
+
+booster_p is over the 20 uA of its budget and the OTA over its 0.55 mA (already 0.569 mA at tt
+before): the noise row at ff 85 C took it (doc/failures.md, Margins, item 5). The noise target is
+missed: the core alone (pair, PMOS sources, sinks) is about 80 % of the noise power at ff 85 C,
+13.3 nV/rtHz, so 13.5 needs core current or area. Not rerun for this work: the SFDR runs of the
+model.
+
 ## CI time
 
 From the same CI run (commit 2aacd71): CI cpu time 13,706 s (228 minutes), wall time 2,724 s on

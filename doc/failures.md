@@ -462,3 +462,73 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
    rshunt off at reltol 1e-4 (9.15 us, phi1). Ran through on ctrl alone: rshunt 1 GOhm (which would load the OTAs' outputs, so not used) and cshunt 1 fF (run on
    edge 18.004, ready on edge 82.004). Fix: the benches that hold the logic (filter_ac, startup,
    power) add 1 fF from every node to ground (.options cshunt=1e-15).
+
+## Margins
+
+OTA figures are `signoff sim` runs of one bench at one corner on the extracted core unless
+marked schematic; "ff 85 C" is ff_cold at 85 C and 1.08 V, the crossing that the locked gain and
+noise rows now run. The frozen-state sweeps of the output level are ota_dc's deck with the swing
+sources stepped from -0.2 to +0.2 V a side and every device's operating point printed.
+
+1. **Gain at vcm +- 0.2 V a side 58.8 dB at ff 85 C** (DC gain 75.6). Cause, from the sweep
+   (schematic): at either end one half has its PMOS cascode 88 mV under its Vdsat (output at
+   0.73 V, folding node at 0.82 V) and the other its NMOS cascode 47 mV under, so each half's
+   output resistance rests on its booster alone, and booster_p's loop gain there was 27 dB at
+   rest and 23 dB at the end (43 dB at ss_hot): its lower range clamp, an NMOS follower 4u/0.13u
+   from ls, conducted 89 nA at rest (gm 2.1 uS, four times the booster's output conductance).
+   With ideal 60 dB boosters the same core gives 98.9 and 90.4 dB. Fix: the clamp 0.3 um wide
+   (3.5 nA): 83.5 and 72.9 dB (schematic). No current.
+2. **booster_p's set point tracked process the wrong way.** vdd - vbcp was 0.236, 0.251 and
+   0.267 V at ss, tt and ff 85 C, while the PMOS source's knee (the Vds where its gds is twice
+   its value at 0.5 V) is 0.308 V at all three: the set point's diode at L = 4 um against a
+   source at L = 1 um, whose thresholds part over process. Fix: the diode at L = 1 um (0.58u in
+   two fingers at 5 uA, 2.5 uA more in bias): 0.240, 0.239, 0.234 V at 85 C and 0.182, 0.183,
+   0.180 V at -40 C; the folding node 33 mV higher at ff 85 C.
+3. **booster_n's fold sink in triode at ff 85 C** (26 mV under its Vdsat, the fold node at
+   0.22 V; gain 40 dB). Fix: the common gate's bias diode XMnd 2 um wide (fold node 0.27 V):
+   42 dB. Tried: 1 um (fold node 0.33 V): the common gate and the input came within 30 mV of
+   triode; not kept.
+4. **booster_p's gain, attempts that failed** (schematic, ff 85 C):
+   - input and replica at L = 1 um (32 um): ls rose 33 mV (the threshold falls with L) and the
+     input's Vds fell to 0.20 V: 41.6 against 43.0 dB; not kept.
+   - the common gate's bias lowered (XMdc 0.15 to 0.25 um wide) to give the input more Vds: the
+     input's Vds fell instead (x is its drain); at 0.15 um vcg fell 146 mV (narrow-width shift)
+     and the input went into triode; not kept.
+   - the load at L = 12 um (2.66 um): +0.5 dB at ff 85 C, but the load mirrors an L = 1 um diode
+     and carried 20 % more at ss_hot than at ff; back at L = 6 um.
+   - the replica at twice the input's current with its sink at 4.8 um: the replica ran 11 % above
+     the input's density and the folding node sat 17 mV low: gain at the swing's ends -1.3 dB.
+     Fix: the sink at 4.46 um (equal densities).
+5. **Noise target 13.5 nV/rtHz not met** (locked row 15; before: 15.33 at ff 85 C, 14.78 at
+   ss_hot, extracted). The boosters carried 21 % of the output noise power at ff 85 C, booster_p's
+   fold-side PMOS source (10 uA, gm/Id about 10, no headroom to degenerate) 5.4 % alone, since
+   at 1 MHz the level-shift bypass is open and the input is referred through gm_in gm_r /
+   (gm_in + gm_r). Attempts:
+   - 1: booster_n's replica at 1.5 times its input (18 uA) and booster_p's as before, both within
+     their 20 uA: 14.52 at ss_hot and 15.36 at ff 85 C (schematic), over the locked row at
+     ff 85 C once item 2 raised the folding node there (booster_p 12.7 %).
+   - 2: with booster_p's replica at twice its input (booster_p 30 uA with item 6): 14.09 at
+     ss_hot, 14.80 at ff 85 C (extracted, 4d177d8); kept, for the locked row. booster_p is over
+     the 20 uA of its budget and the OTA about 0.6 mA against 0.55 mA.
+   - 3: booster_n's replica at twice its input as well (21 uA): 14.04 at ss_hot (schematic),
+     0.3 % of the noise power for 3 uA a booster; not kept.
+   Where it stands: the core alone (pair, PMOS sources, sinks) is 80 % of the noise power at
+   ff 85 C, 13.3 nV/rtHz; 13.5 there needs core current or area (the PMOS sources' flicker is
+   22 % of their noise at 1 MHz).
+6. **Boost-loop margin 45 to 47 deg on the extracted core** (46.9 at ss_cold, 45.5 at ff_cold
+   with booster_p's common gate at 2.4 uA; 56 and 54 on the schematic). Cause: the common gate's
+   pole at x (35 fF of wiring of about 70 fF) near the booster's unity-gain frequency, and
+   booster_p's pmos devices drawn beside booster_n's, away from its nmos devices. Fix: booster_p's
+   pmos devices over its nmos devices (x 10 % less wiring): 49.9 and 48.5 deg; then 3 uA in the
+   common gate and the load: 52.5 and 50.2 deg. Tried: 3.2 uA: the gain at vcm +- 0.2 V fell to
+   74.9 dB at ss_hot; 2.8 uA: 49.6 deg at ff_cold.
+7. **The core's own bench gave no figure at tt and ff, -40 C** (first solve: gmin and source
+   stepping, then the transient start, failed) with booster_p's replica doubled. Fix: ota_core
+   sets the cascode gates near their rest levels (.nodeset), as it already did the outputs.
+8. **Not fixed: booster_p's set point moved further from its line** (settle's spe_p1n_mv, -33.0 mV
+   at ss_cold and -21.2 at ss_hot, against -22.9 and -10.1 before; limit of the plan 20 mV).
+   Cause: with the replica at twice the input and 3 uA in the common gate, the input's current
+   (the fold-side PMOS source less the NMOS load) is a smaller difference of two mirror types
+   and moves more over process, and the replica's share of the sink moves with it. Not trimmed:
+   a narrower sink moves ff the other way and raises the noise there, where the locked row has
+   1 % to spare. Open on signoff/pending (booster_p_setpoint).
