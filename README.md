@@ -223,7 +223,7 @@ layout/ota.tcl draws the OTA with its four boosters from the kit's Magic device 
 an NMOS row over a vss tie and a PMOS row under a vdd tie with one wiring channel between them,
 a two-dimensional common-centroid input pair with dummies (15 fingers a side as units of 8 and
 7), mirrored halves, each booster beside its cascode, and every port labelled on metal, the
-boost-loop pin pairs included. 378.6 x 55.0 um (20,883 um2), 1246 fF of extracted wiring.
+boost-loop pin pairs included. 399.0 x 55.7 um (22,282 um2), 1278 fF of extracted wiring (commit 55062be).
 layout/rules.py measures two of the kit's rules on the GDS (LU.b: 9.28 um worst against 20; the
 space beside wide lines: no violation). The planted fault tests/faults/pair_drain_swap.patch
 (one pair unit's drain on the other folding node) fails LVS.
