@@ -182,8 +182,18 @@ bench: 568.5 uA before, 598.4 uA now, each of two OTAs; the power bench: +0.074 
 booster_p is over the 20 uA of its budget and the OTA over its 0.55 mA (already 0.569 mA at tt
 before): the noise row at ff 85 C took it (doc/failures.md, Margins, item 5). The noise target is
 missed: the core alone (pair, PMOS sources, sinks) is about 80 % of the noise power at ff 85 C,
-13.3 nV/rtHz, so 13.5 needs core current or area. Not rerun for this work: the SFDR runs of the
-model.
+13.3 nV/rtHz, so 13.5 needs core current or area. The gain at the swing's ends fell at ss_hot
+(77.0 to 75.4 dB, booster_p's common gate at 3 uA for the boost loop's margin), and with it the
+model's SFDR there: 79.6 dB against 81.6 (model at ss_hot, 55062be; the other corners not rerun).
+
+The locked rows in the same runs of 55062be: main_loop_pm at least 91.7 deg (ff_cold),
+cm_loop_pm 92.2 (ss_cold), booster_below_pole 6.31 (ss_cold), ota_dc_gain at least 84.8 dB (ff
+85 C), ota_noise at most 14.83 nV/rtHz (ff 85 C), ota_gain_mismatch least 89.3 dB over 30 samples
+at ss_cold, settle_0p1 34.9 ns (ss_hot) and 25.3 ns (ss_cold), startup 4.40 us (ss_hot),
+model_agreement 0.003 dB (ss_hot), function 0.041 dB and filter_gain_500k -3.041 dB
+(filter_ac at ss_hot); power and SFDR above; the core's own configuration (signoff/ota.toml:
+DRC, LVS, extraction, core_dc_gain at every corner and temperature point, the planted fault)
+ends SIGNOFF PASS.
 
 ## CI time
 
