@@ -54,14 +54,22 @@ crossings:
 	  signoff sim build/crossings.toml ota_dc switch_ron power --corner $$c --samples 0 -j $(NPROC) \
 	    --out build/crossings/$$c; done 2>&1 | tee build/crossings.log
 
-# the startup bench after a 100 us ramp: en low 0.4 us past it, the rail check from then, and
-# four hours for the run (signoff's default is 30 minutes)
+# the analog part after a 100 us supply ramp at ss_hot, its reset held by the bench through the ramp
+# and released where ctrl would release it (benches/slowramp.sp; the whole top holds about 150
+# cpu-minutes); settling of each signal, the rail check from en (0.4 us after the ramp) and four
+# hours for the run (signoff's default is 30 minutes)
+SLOWRAMP_POST := python3 benches/startup_fit.py --file slowramp.txt --t-phase 95e-9 --band-mv 2 \
+  --names vdd vbn vbp vbcn vbcp vcm vcmi vcmc nb1p nb1n pb1p pb1n nb2p nb2n pb2p pb2n cm1 cm2 \
+  ncs1p ncs1n fold1p fold1n ncs2p ncs2n fold2p fold2n \
+  --band vbn=1 --band vbp=1 --band vbcn=1 --band vbcp=1 --band vcm=1 --band vcmi=1 --band vcmc=1 \
+  --off-rails nb1p nb1n pb1p pb1n nb2p nb2n pb2p pb2n ncs1p ncs1n fold1p fold1n ncs2p ncs2n \
+  fold2p fold2n --t-valid 100.4e-6 --vdd vdd --rail-mv 50
 slowramp:
-	@mkdir -p build; { echo "# written by make slowramp from signoff/ariboost.toml"; \
-	  sed -e 's/--t-valid 1.4e-6/--t-valid 100.4e-6/' \
-	      -e '/^name = "startup"$$/a minutes = 240' $(CONFIG); } > build/slowramp.toml
-	signoff sim build/slowramp.toml startup --corner ss_hot --samples 0 --at t_ramp=100u \
-	  --at t_en=100.4u --at t_stop=108.8u --out build/slowramp 2>&1 | tee build/slowramp.log
+	@mkdir -p build; { echo "# written by make slowramp from signoff/ariboost.toml"; cat $(CONFIG); \
+	  printf '\n[[bench]]\nname = "slowramp"\ndeck = "benches/slowramp.sp"\nminutes = 240\n'; \
+	  printf 'post = """%s"""\n' "$(SLOWRAMP_POST)"; } > build/slowramp.toml
+	signoff sim build/slowramp.toml slowramp --corner ss_hot --samples 0 -j 1 \
+	  --out $(or $(OUT),build/slowramp) 2>&1 | tee build/slowramp.log
 
 # ota_noise's share of each device group at 1 mhz, on the schematic, at tt and ss_hot
 NOISE_GROUPS := --group 'pair=xi1.xota.xm[12][.]' --group 'tail=xi1.xota.xmt[.]' \

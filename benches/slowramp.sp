@@ -1,0 +1,39 @@
+* slow-ramp start-up: the supply ramps in t_ramp (100 us), clocks and reference running, the
+* analog part alone with its reset (run) held low by the bench through the ramp and released
+* where ctrl would release it: en 0.4 us after the ramp, run on edge 18 (1.7 us later); ready
+* would rise on edge 82 (8.1 us after en). The whole top holds about 150 cpu-minutes here, the
+* analog part about half
+.param t_ramp=100u t_en=102.1u t_stop=108.8u vin_dc=0.1
+.csparam t_stop={t_stop}
+Vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
+Vsig vd 0 {vin_dc}
+.include clock10m.spice
+.include drive.spice
+.include ../cells/ariboost.spice
+Xdut vdd 0 iref phi1 phi2 vinp vinn voutp voutn vcm en ariboost_an
+.save v(vdd) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbcn) v(xdut.xcore.vbcp) v(vcm)
++ v(xdut.vcmi) v(xdut.xcore.vcmc) v(xdut.nb1p) v(xdut.nb1n) v(xdut.pb1p) v(xdut.pb1n)
++ v(xdut.nb2p) v(xdut.nb2n) v(xdut.pb2p) v(xdut.pb2n) v(xdut.v1p) v(xdut.v1n) v(voutp) v(voutn)
++ v(xdut.xcore.xi1.xota.ncsp) v(xdut.xcore.xi1.xota.ncsn) v(xdut.xcore.xi1.xota.foldp)
++ v(xdut.xcore.xi1.xota.foldn) v(xdut.xcore.xi2.xota.ncsp) v(xdut.xcore.xi2.xota.ncsn)
++ v(xdut.xcore.xi2.xota.foldp) v(xdut.xcore.xi2.xota.foldn) v(vinp) v(vinn)
+.control
+set num_threads = 1
+* bands of 1 mv: reltol 1e-3 is enough
+option reltol=1e-3
+let tstop = t_stop
+tran 0.5n $&tstop
+let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2
+let cm2 = (v(voutp) + v(voutn))/2
+let vod = v(voutp) - v(voutn)
+let vid = v(vinp) - v(vinn)
+set sig = ( v(vdd) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbcn) v(xdut.xcore.vbcp) v(vcm) v(xdut.vcmi) v(xdut.xcore.vcmc) v(xdut.nb1p) v(xdut.nb1n) v(xdut.pb1p) v(xdut.pb1n) v(xdut.nb2p) v(xdut.nb2n) v(xdut.pb2p) v(xdut.pb2n) cm1 cm2 v(xdut.xcore.xi1.xota.ncsp) v(xdut.xcore.xi1.xota.ncsn) v(xdut.xcore.xi1.xota.foldp) v(xdut.xcore.xi1.xota.foldn) v(xdut.xcore.xi2.xota.ncsp) v(xdut.xcore.xi2.xota.ncsn) v(xdut.xcore.xi2.xota.foldp) v(xdut.xcore.xi2.xota.foldn) )
+wrdata slowramp.txt $sig
+* the filter works after the ramp: unity dc gain on the held offset, last microsecond
+let t1 = t_stop - 1u
+meas tran vo_dc avg vod from=$&t1 to=$&tstop
+meas tran vi_dc avg vid from=$&t1 to=$&tstop
+let dc_err_pct = (vo_dc/vi_dc - 1)*100
+print dc_err_pct
+.endc
+.end
