@@ -4,7 +4,8 @@ CONFIG := signoff/ariboost.toml
 NPROC := $(shell nproc)
 TT_BENCHES := filter_ac settle power startup ota_dc ota_noise ota_loop model logic_tb logic_flow
 
-.PHONY: all coefficients test unit layout signoff pending sweeps crossings slowramp noise-shares clean
+.PHONY: all coefficients test unit layout signoff pending sweeps crossings behaviour slowramp noise-shares clean
+comma := ,
 
 # main job: every bench at tt side by side, every figure with met or missed; fails only when a
 # bench cannot run
@@ -44,15 +45,39 @@ sweeps:
 	signoff sim $(CONFIG) switch_ron --corner ss_cold --samples 0
 	signoff sim $(CONFIG) switch_ron --corner tt --samples 0
 
-# outside ci: each block's shortest bench at the crossings of the ranges (scratch corners), and a
-# 100 us supply ramp at ss_hot; figures land in build/crossings.log and build/slowramp.log
+# outside ci: every bench of each block at the crossings of the ranges (scratch corners,
+# signoff/crossings.toml.in), two runs at a time; make crossings BENCHES="ota_dc ota_noise" runs a
+# subset; figures land in build/crossings.log
 CROSSINGS := ss_cold_hv ff_hot_lv tt_cap_slow tt_cap_fast
+CROSSING_BENCHES := filter_ac power startup settle switch_ron ota_dc ota_noise ota_loop model
+crossings: BENCHES ?= $(CROSSING_BENCHES)
 crossings:
-	@mkdir -p build; echo "# written by make crossings from signoff/crossings.toml.in" > build/crossings.toml; \
-	cat signoff/crossings.toml.in >> build/crossings.toml; \
-	for c in $(CROSSINGS); do \
-	  signoff sim build/crossings.toml ota_dc switch_ron power --corner $$c --samples 0 -j $(NPROC) \
-	    --out build/crossings/$$c; done 2>&1 | tee build/crossings.log
+	@mkdir -p build; { echo "# written by make crossings from signoff/crossings.toml.in and $(CONFIG)"; \
+	  cat signoff/crossings.toml.in; grep -v '^include' $(CONFIG) | \
+	  awk '/^\[/ { skip = ($$0 == "[[fault]]") } !skip'; } > build/crossings.toml; \
+	signoff sim build/crossings.toml $(BENCHES) --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) \
+	  --samples 0 -j 2 --out $(or $(OUT),build/crossings) 2>&1 | tee build/crossings.log
+
+# outside ci: the datasheet's behaviour benches (signoff/behaviour.toml.in): supply rejection at
+# tt, nominal and over mismatch samples; overload recovery at tt and ss_hot; re-enable of the
+# whole top at tt; the hold-phase kick on v1 at ss_hot; two runs at a time; make behaviour
+# BENCHES="overload" runs a subset; figures land in build/behaviour.log
+BEHAVIOUR_BENCHES := supply_rej overload reenable kick
+BEHAVIOUR_SAMPLES := 6
+behaviour: BENCHES ?= $(BEHAVIOUR_BENCHES)
+behaviour:
+	@mkdir -p build; { echo "# written by make behaviour from signoff/ariboost.toml and signoff/behaviour.toml.in"; \
+	  cat $(CONFIG) signoff/behaviour.toml.in; } > build/behaviour.toml; \
+	out=$(or $(OUT),build/behaviour); status=0; \
+	( for b in $(BENCHES); do case $$b in \
+	  supply_rej) signoff sim build/behaviour.toml $$b --corner tt --samples 0 -j 2 --out $$out/$$b || status=1; \
+	    signoff sim build/behaviour.toml $$b --corner tt --samples $(BEHAVIOUR_SAMPLES) -j 2 \
+	      --out $$out/$${b}_mismatch || status=1;; \
+	  overload) signoff sim build/behaviour.toml $$b --corner tt,ss_hot --samples 0 -j 2 --out $$out/$$b || status=1;; \
+	  reenable) signoff sim build/behaviour.toml $$b --corner tt --samples 0 -j 1 --out $$out/$$b || status=1;; \
+	  kick) signoff sim build/behaviour.toml $$b --corner ss_hot --samples 0 -j 1 --out $$out/$$b || status=1;; \
+	  *) echo "make behaviour: no bench $$b"; status=1;; \
+	esac; done; exit $$status ) 2>&1 | tee build/behaviour.log; exit $${PIPESTATUS[0]}
 
 # the analog part after a 100 us supply ramp at ss_hot, its reset held by the bench through the ramp
 # and released where ctrl would release it (benches/slowramp.sp; the whole top holds about 150
