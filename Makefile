@@ -46,8 +46,8 @@ sweeps:
 	signoff sim $(CONFIG) switch_ron --corner tt --samples 0
 
 # outside ci: every bench of each block at the crossings of the ranges (scratch corners,
-# signoff/crossings.toml.in), two runs at a time; make crossings BENCHES="ota_dc ota_noise" runs a
-# subset; figures land in build/crossings.log
+# signoff/crossings.toml.in), two runs at a time (J=1 for one); make crossings BENCHES="ota_dc
+# ota_noise" runs a subset; figures land in build/crossings.log
 CROSSINGS := ss_cold_hv ff_hot_lv tt_cap_slow tt_cap_fast
 CROSSING_BENCHES := filter_ac power startup settle switch_ron ota_dc ota_noise ota_loop model
 crossings: BENCHES ?= $(CROSSING_BENCHES)
@@ -56,7 +56,7 @@ crossings:
 	  cat signoff/crossings.toml.in; grep -v '^include' $(CONFIG) | \
 	  awk '/^\[/ { skip = ($$0 == "[[fault]]") } !skip'; } > build/crossings.toml; \
 	signoff sim build/crossings.toml $(BENCHES) --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) \
-	  --samples 0 -j 2 --out $(or $(OUT),build/crossings) 2>&1 | tee build/crossings.log
+	  --samples 0 -j $(or $(J),2) --out $(or $(OUT),build/crossings) 2>&1 | tee build/crossings.log
 
 # outside ci: the datasheet's behaviour benches (signoff/behaviour.toml.in): supply rejection at
 # tt, nominal and over mismatch samples; overload recovery at tt and ss_hot; re-enable of the
