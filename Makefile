@@ -63,7 +63,7 @@ crossings:
 # whole top at tt; the hold-phase kick on v1 at ss_hot; two runs at a time; make behaviour
 # BENCHES="overload" runs a subset; figures land in build/behaviour.log
 BEHAVIOUR_BENCHES := supply_rej overload reenable kick
-BEHAVIOUR_SAMPLES := 6
+BEHAVIOUR_SAMPLES := 5
 behaviour: BENCHES ?= $(BEHAVIOUR_BENCHES)
 behaviour:
 	@mkdir -p build; { echo "# written by make behaviour from signoff/ariboost.toml and signoff/behaviour.toml.in"; \

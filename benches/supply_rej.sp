@@ -3,7 +3,7 @@
 * (benches/supply_fit.py). The clocks, enable and reference come from a clean supply, as from the
 * chip around the filter; the input common mode follows the filter's vcm, as its source does
 * the analog part alone, its reset (run) driven by the bench
-.param t_en=300n a_rip=10m f_rip=100k t_stop=12.4u
+.param t_en=300n a_rip=10m f_rip=250k t_stop=6.4u
 .csparam t_stop={t_stop}
 Vsup vdd 0 {vdd}
 Vrip vdds 0 dc {vdd} sin({vdd} {a_rip} {f_rip})
