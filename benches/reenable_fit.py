@@ -10,7 +10,9 @@ counts them: edge 1 is the first rising phi1 edge after en rises, and an output 
 edge last before it.  The edges the datasheet states ('the reset ends on edge N and ready rises on
 edge M', read from --stated) must hold after every rise that lasts long enough.  At each fall of
 en, run and a high ready must fall before the next phi1 edge, and while en is low the filter is
-held in reset: vod and v1d within --reset-mv of zero over the second half of the low time.
+held in reset: vod and v1d within --reset-mv of zero at the end of phase 2 (--t-out in each
+period, where the next stage samples) over the second half of the low time; the switches' edges
+kick both for a few ns inside each phase.
 
 Prints run1_edge, run2_edge, ready2_edge, fall1_run_ns, fall2_run_ns, fall2_ready_ns and
 reset_mv (the largest |vod| or |v1d| judged in reset).  Exits non-zero on any failure.
@@ -24,6 +26,9 @@ import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.dont_write_bytecode = True      # no __pycache__ among the benches
+from filter_fit import period_times  # noqa: E402  (this script's own folder)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import measure  # noqa: E402
@@ -74,9 +79,13 @@ def main(argv=None):
     p.add_argument("--file", default="reenable.txt")
     p.add_argument("--stated", required=True, help="document that states the edges")
     p.add_argument("--reset-mv", type=float, default=5.0, help="reset band, mV")
+    p.add_argument("--fclk", type=float, default=10e6)
+    p.add_argument("--t-out", type=float, default=95e-9, help="end of phase 2 in a period, s")
     a = p.parse_args(argv)
     if not (math.isfinite(a.reset_mv) and a.reset_mv > 0):
         raise ValueError("--reset-mv must be positive")
+    if not (math.isfinite(a.fclk) and a.fclk > 0 and 0 <= a.t_out < 1 / a.fclk):
+        raise ValueError("--fclk must be positive and --t-out within one clock period")
     run_edge, ready_edge = stated_edges(a.stated)
 
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / a.file
@@ -114,10 +123,11 @@ def main(argv=None):
     if not 0 <= fall1 < period:
         raise ValueError(f"run falls {fall1 * 1e9:.4g} ns after en's first fall: not at once")
     # the filter in reset while en is low
-    low = (t >= (en_down[0] + en_up[1]) / 2) & (t <= en_up[1])
-    if low.sum() < 10:
-        raise ValueError("under 10 points of the record while en is low")
-    reset = max(np.max(np.abs(v["vod"][low])), np.max(np.abs(v["v1d"][low])))
+    low = period_times(a.fclk, a.t_out, (en_down[0] + en_up[1]) / 2, en_up[1])
+    if low.size < 2:
+        raise ValueError(f"{low.size} periods in the second half of en's low time, need 2")
+    reset = max(np.max(np.abs(measure.sample(t, v["vod"], low))),
+                np.max(np.abs(measure.sample(t, v["v1d"], low))))
     before = abs(level_at(t, v["vod"], en_down[0]))
     if before < 2 * a.reset_mv * 1e-3:
         raise ValueError(f"vod is {before * 1e3:.4g} mV when en falls: no signal to reset")

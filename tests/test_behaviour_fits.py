@@ -246,7 +246,9 @@ def reenable_record(folder, run_edge=18, ready_edge=82, ready2_edge=None, fall_d
                    | ((t >= run_on[1]) & (t < EN[3] + fall_delay)), 1.2, 0.0)
     ready = np.where((t >= rdy_on) & (t < EN[3] + fall_delay), 1.2, 0.0)
     in_reset = (run < 0.6) & (t > 1e-6)
-    vod = np.where(in_reset, reset, 0.1)
+    # in reset, a 10 mV kick in the first 5 ns of each phase, gone by the phase's end
+    glitch = np.where((ph % 50e-9) < 5e-9, 0.01, 0.0)
+    vod = np.where(in_reset, reset + glitch, 0.1)
     write(folder / "reenable.txt", t, [1.2, en, phi1, run, ready, vod, 0.5 * vod])
     (folder / "stated.md").write_text(STATED)
 

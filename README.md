@@ -210,10 +210,13 @@ CPU minutes and signoff/pending. Outside CI:
 - `make model`: the model bench at tt;
 - `make ctrl-tr`: ctrl alone as transistors through an enable sequence at ss_hot and ff_cold;
   `make ctrl-png`: the routed ctrl's picture;
-- `make sweeps` (switch on-resistance), `make crossings` (each block's shortest bench at
-  ss -40 C 1.32 V, ff 85 C 1.08 V and tt with slow and fast passives, scratch corners),
-  `make slowramp` (start-up from a 100 us supply ramp at ss_hot), `make noise-shares`
-  (ota_noise's device-group shares, schematic, tt and ss_hot).
+- `make sweeps` (switch on-resistance), `make crossings` (every block's benches at
+  ss -40 C 1.32 V, ff 85 C 1.08 V and tt with slow and fast passives, scratch corners; a subset
+  with BENCHES="..."), `make slowramp` (the analog part's start-up from a 100 us supply ramp at
+  ss_hot), `make noise-shares` (ota_noise's device-group shares, schematic, tt and ss_hot);
+- `make behaviour`: the datasheet's behaviour benches (supply rejection with mismatch samples,
+  overload recovery, re-enable of the whole top, the hold-phase kick on v1; a subset with
+  BENCHES="...").
 
 The project needs `signoff`, the sign-off tool installed on these machines (`signoff help`). It
 simulates every bench at every corner of the locked limits and holds each figure to the

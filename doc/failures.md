@@ -462,3 +462,28 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
    rshunt off at reltol 1e-4 (9.15 us, phi1). Ran through on ctrl alone: rshunt 1 GOhm (which would load the OTAs' outputs, so not used) and cshunt 1 fF (run on
    edge 18.004, ready on edge 82.004). Fix: the benches that hold the logic (filter_ac, startup,
    power) add 1 fF from every node to ground (.options cshunt=1e-15).
+
+## Datasheet benches and crossings
+
+1. **make crossings had benches for three of its rows only** (ota_dc, switch_ron, power, copied
+   into signoff/crossings.toml.in). Fix: the file holds only the scratch corners, and the target
+   appends signoff/ariboost.toml's cells and benches (its include of the locked limits and its
+   faults left out), so every bench runs at the crossings with the post lines CI uses; BENCHES
+   picks a subset.
+2. **supply_rej at 100 kHz took 16 minutes a run at tt** (12.4 us of the analog part at reltol
+   1e-4, the machine shared), so the nominal run and the mismatch samples would have held about
+   1.6 hours. Fix: the sine at 250 kHz, still in the passband, fitted over one of its periods (40
+   clock periods): 6.4 us a run. The 100 kHz run is kept in the datasheet as the nominal figure
+   at that frequency.
+3. **kick_fit read a 28 ns recovery from the end of phase 2** (settle at ss_hot), where the kick
+   comes only at phi1's rising edge, 5.5 ns later plus the clock driver's delay. Fix: judged from
+   phi1's edge (--t-hold 0.5e-9 in the next period).
+4. **kick_fit's first window (from 0.85 us) needed v1 at 0.795 us**, before settle's record
+   starts (0.8 us): every run would have failed. Found by its test. Fix: the window from 0.9 us.
+5. **overload_fit first took a watched node's level as its mean over the whole reference
+   window**, which holds the start from reset; a node still settling there read as drift after
+   the overload. Found by its test. Fix: the mean over the last 10 periods before the overload.
+6. **reenable_fit failed the reset with 10.8 mV on v1d** (tt): it judged every point while en
+   was low, and in reset each phase edge kicks v1d and vod by a few mV for about 5 ns (the
+   output-shorting switches' charge), gone to 1 uV by the phase's end. Fix: the reset judged at
+   the end of phase 2, where the next stage samples; the post rerun on the same record.
