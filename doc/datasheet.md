@@ -17,6 +17,18 @@ squares of 8.12 um (about 100 fF), so the DC gain is exactly 1 and the ideal of 
 gives -3.027 dB at 500 kHz and -0.250 dB at 250 kHz (`make coefficients`). Every switch is
 bottom-plate sampled; switches that pass the signal have bootstrapped NMOS gates.
 
+Each integrator keeps a load on its output in the phase in which it holds (integrator 1 in phase
+1, integrator 2 in phase 2): 2 pF whose bottom plate is tied to vcmo in the hold phase and left
+open in the transfer, so that the OTA's crossover in hold stays under its boosters' (DR-6). The
+open plate follows the output through the transfer and returns to vcmo at the next hold-phase
+edge, which kicks the output back against the step it has just made, by about 0.44 of it; the
+OTA pulls it back long before integrator 2 samples v1 in phase 2. In the settle run at ss_hot
+(commit 69f54f2, benches/kick_fit.py of commit 9c15d6f on its record, `make behaviour
+BENCHES=kick`), v1 moves by -71.2 mV at phi1's rising edge after its full-scale step of 161.6 mV
+(kick over step -0.429 to -0.443 in every period with a step of 20 mV or more), is back within
+1 mV 17.5 ns after the edge and within 0.16 mV (0.1 % of the step) after 23.7 ns, and ends the
+hold phase 0.02 mV from where the transfer left it.
+
 Each integrator's OTA is a folded cascode with an NMOS input pair (tail 200 uA) whose four
 cascodes are each held by a gain booster. Each booster is a level-shifted folded common-source
 amplifier whose input is a gate on the node it holds (a PMOS input on the sink's drain for the
@@ -124,6 +136,105 @@ OTA with boosters (cells/ota.spice, its drawn core extracted) against the same c
 The boosters add about 40 dB of DC gain at 1.08 V and keep the gain over 75 dB at full swing,
 where the plain core gives 38 to 43 dB; they also settle integrator 1 slightly faster, since the
 plain core's cascode lines move with each transfer.
+
+## Supply rejection
+
+A 10 mV sine on the filter's supply at a frequency coherent with the clock, zero input, the
+analog part alone (benches/supply_rej.sp, `make behaviour BENCHES=supply_rej`); the clocks,
+reference and enable come from a clean supply, and the input common mode follows vcm as its
+source does. The outputs are sampled at the end of phase 2, once a period, and fitted with a sine
+at the ripple's frequency over a whole number of its periods (benches/supply_fit.py). The
+rejection is the supply's amplitude over the output's, in dB.
+
+| figure | 100 kHz, tt | 250 kHz, tt | 250 kHz, tt, mismatch |
+|---|---|---|---|
+| differential (psrr_diff_db) | 80.1 | @PSRR250@ | @PSRRMC@ |
+| output common mode (psrr_cm_db) | 6.43 | @CM250@ | @CMMC@ |
+| output common mode's phase against the supply (cm_phase_deg) | -12.1 | @PH250@ | - |
+| vcm pin over the supply (vcm_ratio) | 0.476 | @VCM250@ | - |
+
+Runs: supply_rej at tt, 100 kHz at commit d253fe9 (12.4 us, fitted from 2.3 to 12.3 us) and
+250 kHz at commit @C250@ (6.4 us, fitted from 2.3 to 6.3 us); the mismatch column is the least
+and largest over @NMC@ fixed-seed mismatch samples (signoff's samples, seeds 1 to @NMC@) at the same commit.
+The symmetric circuit rejects a supply sine at its differential output only as far as its two
+halves differ: the nominal run's 80 dB comes from the drawn core's small asymmetry, and the
+mismatch samples give the spread that a part shows. vcm, the output common mode, is half the
+supply by design (a resistive divider, benches and stage ahead referred to it), so the outputs'
+common mode carries about half of any supply ripple: the CM figure near 6 dB is that design
+choice, not a fault, and a stage ahead that takes its common mode from vcm sees the same half.
+
+## Overload recovery
+
+The input at full scale (0.4 V differential, DC), then twice full scale (0.8 V, 1.6 Vpp as a
+sine's peak) for 2 us, then back to full scale; the analog part alone (benches/overload.sp,
+`make behaviour BENCHES=overload`). benches/overload_fit.py runs the ideal biquad of the unit
+counts on the sampled input from the circuit's own state before the overload and reports the
+time after the input's return until the output stays within 4 mV (1 % of full scale) of that
+normal response, and the time until the circuit follows its own difference equations again
+from period to period within 1 mV. Every folding node, booster output and both output common
+modes must come back within 2 mV of their levels before the overload.
+
+| figure | tt | ss_hot |
+|---|---|---|
+| output peak in the overload, against the ideal's (V differential) | 0.810 / 0.818 | @VPSS@ / @IPSS@ |
+| back within 4 mV of the normal response (t_rec_us, us) | 0.7 | @TRECSS@ |
+| period-to-period prediction within 1 mV again (t_step_us, us) | 0.3 | @TSTEPSS@ |
+| latest watched node back within 2 mV (us) | 0.9 (nb2n, pb2p) | @TNODESS@ |
+| largest distance of a watched node from its level at the end (drift_max_mv, mV) | 0.047 | @DRIFTSS@ |
+
+Runs: overload at tt at commit 69f54f2 and at ss_hot at commit 557b785 (the same circuit). No
+node latches: each is back at its level within a microsecond of the overload's end, and the
+output then follows the ideal response to within 4 mV.
+
+## Re-enable
+
+en rises, falls in the middle of ctrl's count (run high, ready not yet), rises again 0.6 us
+later and falls once more after ready has risen; the whole top with its logic at tt, an input of
+0.1 V held (benches/reenable.sp, `make behaviour BENCHES=reenable`; benches/reenable_fit.py
+counts the edges as the ports table does and reads the stated edges from it).
+
+| figure | tt |
+|---|---|
+| run's edge after the first rise of en (run1_edge) | 18 |
+| run's and ready's edges after the second rise (run2_edge, ready2_edge) | 18, 82 |
+| run falling after en falls in the count (fall1_run_ns, ns) | 1.08 |
+| run and ready falling after en falls with ready high (fall2_run_ns, fall2_ready_ns, ns) | 1.06, 0.86 |
+| vod and v1d at the end of phase 2 while en is low (reset_mv, mV) | 0.0003 |
+
+Run: reenable at tt, simulated at commit 557b785, its post of commit 7611aa8 on that record.
+When en falls, run and ready fall within about a nanosecond, before the next phi1 edge, and the
+filter is held in reset (its outputs shorted, vod 99.8 mV before the fall, 0.3 uV at the end of
+phase 2 in reset); ready does not rise from the interrupted count, and after the second rise the
+count starts again from zero: run on edge 18 and ready on edge 82, as after the first.
+
+## Start-up from a slow supply ramp
+
+The supply ramps from 0 to 1.08 V in 100 us at ss_hot, clocks and reference running and 0.1 V
+held at the input; the analog part alone, its reset held low by the bench through the ramp and
+released where ctrl would release it: en 0.4 us after the ramp (100.4 us), run on edge 18 (102.1
+us), ready on edge 82 (108.5 us) (benches/slowramp.sp, `make slowramp`; the whole top with its
+logic holds about 150 CPU-minutes here and was not run). benches/startup_fit.py gives each
+signal's settling time (within 1 mV for bias lines and vcm levels, 2 mV for the rest, sampled at
+the end of phase 2) and the least distance to a rail of the boosters' outputs, folding nodes and
+the NMOS cascodes' sources from 100.4 us on.
+
+| signals | settled (us, from t = 0; the ramp ends at 100 us) |
+|---|---|
+| bias lines vbn, vbp, vbcn, vbcp | 99.2, 99.9, 98.0, 100.0 |
+| vcm, vcmi, vcmc | 100.0, 100.2, 99.2 |
+| booster outputs nb1, nb2 (NMOS cascodes), pb1, pb2 (PMOS cascodes) | 102.3 to 102.6; 99.6 to 100.0 |
+| output common modes cm1, cm2 | 99.9 |
+| folding nodes, NMOS cascodes' sources | 99.9; 98.3 |
+| latest (t_ready_us) | 102.6 (nb2p, nb2n) |
+| least distance to a rail from 100.4 us (rail_margin_mv) | 195.7 mV |
+| DC gain error on the held 0.1 V, last microsecond (dc_err_pct) | -1.44 % |
+
+Run: slowramp at ss_hot at commit a53c3b3 (52 minutes). Every bias line, reference level and
+common mode tracks the ramp and is settled when it ends; the NMOS cascodes' boosters move once
+more when the reset is released and settle 0.5 us after it, 2.6 us after the ramp, about 6 us
+before ready would rise. No watched node comes within 195 mV of a rail once the supply is valid.
+The DC gain error is the measurement's, as in startup (-0.7 to -1.5 %, the input's mean
+including the sampling switches' charge).
 
 ## Curves
 
