@@ -145,6 +145,10 @@ same OTA and filter):
 | ss_hot | 14.85 | 13.5 % | 41.4 % | 17.6 % | 11.9 % | 12.6 % | under 0.01 % | 3.1 % |
 
 The boosted OTA against the plain one (`make plain`) is in doc/datasheet.md.
+Beyond the rows, doc/datasheet.md gives supply rejection (nominal and over mismatch samples),
+overload recovery, re-enable of the whole top, the slow-ramp start-up and the hold-phase kick on
+v1, each with the run that made it (`make behaviour`, `make slowramp`); the review table
+(doc/design_review.rst) gives every bench at the crossings of the ranges (`make crossings`).
 
 ## CI time
 
@@ -235,7 +239,8 @@ model/      the coefficient design and unit-count search; the measurement primit
 rtl/        ctrl in SystemVerilog
 tb/         ctrl's self-checking bench and reset test (Icarus)
 flow/       ctrl through the stock OpenROAD flow; the routed netlist as transistor-level cells
-signoff/    the locked limits, the two configurations, the pending list
+signoff/    the locked limits, the two configurations, the pending list; crossings.toml.in and
+            behaviour.toml.in, from which make crossings and make behaviour write their own
 tests/      tests of the project's own code; cases/ (written here), faults/ (planted bugs)
 doc/        datasheet.md and its plots (doc/plots.py), design_review.rst (the review table),
             failures.md

@@ -176,15 +176,17 @@ modes must come back within 2 mV of their levels before the overload.
 
 | figure | tt | ss_hot |
 |---|---|---|
-| output peak in the overload, against the ideal's (V differential) | 0.810 / 0.818 | @VPSS@ / @IPSS@ |
-| back within 4 mV of the normal response (t_rec_us, us) | 0.7 | @TRECSS@ |
-| period-to-period prediction within 1 mV again (t_step_us, us) | 0.3 | @TSTEPSS@ |
-| latest watched node back within 2 mV (us) | 0.9 (nb2n, pb2p) | @TNODESS@ |
-| largest distance of a watched node from its level at the end (drift_max_mv, mV) | 0.047 | @DRIFTSS@ |
+| output peak in the overload, against the ideal's (V differential) | 0.810 / 0.818 | 0.775 / 0.818 |
+| back within 4 mV of the normal response (t_rec_us, us) | 0.7 | 1.4 |
+| period-to-period prediction within 1 mV again (t_step_us, us) | 0.3 | 0.6 |
+| latest watched node back within 2 mV (us) | 0.9 (nb2n, pb2p) | 1.1 (nb2n, pb2p) |
+| largest distance of a watched node from its level at the end (drift_max_mv, mV) | 0.047 | 0.114 |
 
-Runs: overload at tt at commit 69f54f2 and at ss_hot at commit 557b785 (the same circuit). No
-node latches: each is back at its level within a microsecond of the overload's end, and the
-output then follows the ideal response to within 4 mV.
+Runs: overload at tt at commit 69f54f2 and at ss_hot at commit 557b785 (the same circuit). At
+1.2 V the outputs all but reach the doubled level; at ss_hot, 1.08 V, they clip 43 mV short of
+the ideal's peak, and the output is back within 4 mV of the normal response 1.4 us after the
+input returns, the time the filter's own poles take to forget the clipped state. No node
+latches: each is back at its level within 1.1 us, and none ends more than 0.12 mV from it.
 
 ## Re-enable
 
@@ -203,7 +205,7 @@ counts the edges as the ports table does and reads the stated edges from it).
 
 Run: reenable at tt, simulated at commit 557b785, its post of commit 7611aa8 on that record.
 When en falls, run and ready fall within about a nanosecond, before the next phi1 edge, and the
-filter is held in reset (its outputs shorted, vod 99.8 mV before the fall, 0.3 uV at the end of
+filter is held in reset (its outputs shorted, vod 99.5 mV before the fall, 0.3 uV at the end of
 phase 2 in reset); ready does not rise from the interrupted count, and after the second rise the
 count starts again from zero: run on edge 18 and ready on edge 82, as after the first.
 
