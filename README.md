@@ -240,7 +240,7 @@ rtl/        ctrl in SystemVerilog
 tb/         ctrl's self-checking bench and reset test (Icarus)
 flow/       ctrl through the stock OpenROAD flow; the routed netlist as transistor-level cells
 signoff/    the locked limits, the two configurations, the pending list; crossings.toml.in and
-            behaviour.toml.in, from which make crossings and make behaviour write their own
+            behaviour.toml.in, from which make crossings and make behaviour write theirs
 tests/      tests of the project's own code; cases/ (written here), faults/ (planted bugs)
 doc/        datasheet.md and its plots (doc/plots.py), design_review.rst (the review table),
             failures.md
