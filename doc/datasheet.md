@@ -148,20 +148,24 @@ rejection is the supply's amplitude over the output's, in dB.
 
 | figure | 100 kHz, tt | 250 kHz, tt | 250 kHz, tt, mismatch |
 |---|---|---|---|
-| differential (psrr_diff_db) | 80.1 | @PSRR250@ | @PSRRMC@ |
-| output common mode (psrr_cm_db) | 6.43 | @CM250@ | @CMMC@ |
-| output common mode's phase against the supply (cm_phase_deg) | -12.1 | @PH250@ | - |
-| vcm pin over the supply (vcm_ratio) | 0.476 | @VCM250@ | - |
+| differential (psrr_diff_db) | 80.1 | 66.0 | 52.9 to 69.7 (61.3, 56.4, 52.9, 69.7, 54.9) |
+| output common mode (psrr_cm_db) | 6.43 | 7.22 | 6.98 to 7.49 |
+| output common mode's phase against the supply (cm_phase_deg) | -12.1 | -30.4 | - |
+| vcm pin over the supply (vcm_ratio) | 0.476 | 0.461 | - |
 
 Runs: supply_rej at tt, 100 kHz at commit d253fe9 (12.4 us, fitted from 2.3 to 12.3 us) and
-250 kHz at commit @C250@ (6.4 us, fitted from 2.3 to 6.3 us); the mismatch column is the least
-and largest over @NMC@ fixed-seed mismatch samples (signoff's samples, seeds 1 to @NMC@) at the same commit.
-The symmetric circuit rejects a supply sine at its differential output only as far as its two
-halves differ: the nominal run's 80 dB comes from the drawn core's small asymmetry, and the
-mismatch samples give the spread that a part shows. vcm, the output common mode, is half the
-supply by design (a resistive divider, benches and stage ahead referred to it), so the outputs'
-common mode carries about half of any supply ripple: the CM figure near 6 dB is that design
-choice, not a fault, and a stage ahead that takes its common mode from vcm sees the same half.
+250 kHz at commit fe7899c (6.4 us, fitted from 2.3 to 6.3 us); the mismatch column is the least
+and largest over 5 fixed-seed mismatch samples (seeds 1 to 5, the kit's mismatch libraries, the
+same extracted OTA; `make behaviour`'s stretch row supply_rej_mismatch, no bound) at the same
+commit, each sample's figure in brackets. The symmetric circuit rejects a supply sine at its
+differential output only as far as its two halves differ: the nominal runs' 80 and 66 dB come
+from the drawn core's small asymmetry, and the mismatch samples give the spread that a part
+shows, 53 dB at the least of five. vcm, the output common mode, is half the supply by design (a
+resistive divider, to which the stage ahead refers its input), so the outputs' common mode
+carries about half of any supply ripple: the common-mode figure near 6 dB is that design choice,
+not a fault, and a stage ahead that takes its common mode from vcm sees the same half. The
+divider's filtering puts the ripple on vcm 12 degrees behind the supply's at 100 kHz and 30 at
+250 kHz, a little under half.
 
 ## Overload recovery
 
