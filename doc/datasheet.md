@@ -158,14 +158,14 @@ Runs: supply_rej at tt, 100 kHz at commit d253fe9 (12.4 us, fitted from 2.3 to 1
 and largest over 5 fixed-seed mismatch samples (seeds 1 to 5, the kit's mismatch libraries, the
 same extracted OTA; `make behaviour`'s stretch row supply_rej_mismatch, no bound) at the same
 commit, each sample's figure in brackets. The symmetric circuit rejects a supply sine at its
-differential output only as far as its two halves differ: the nominal runs' 80 and 66 dB come
-from the drawn core's small asymmetry, and the mismatch samples give the spread that a part
-shows, 53 dB at the least of five. vcm, the output common mode, is half the supply by design (a
+differential output only as far as its two halves differ: the nominal runs' 80 and 66 dB are what the
+nominal circuit leaves (its drawn core's extraction is not exactly symmetric), and the mismatch
+samples give the spread that a part shows, 53 dB at the least of five. vcm, the output common mode, is half the supply by design (a
 resistive divider, to which the stage ahead refers its input), so the outputs' common mode
 carries about half of any supply ripple: the common-mode figure near 6 dB is that design choice,
 not a fault, and a stage ahead that takes its common mode from vcm sees the same half. The
-divider's filtering puts the ripple on vcm 12 degrees behind the supply's at 100 kHz and 30 at
-250 kHz, a little under half.
+divider's filtering puts the output common mode's ripple 12 degrees behind the supply's at 100
+kHz and 30 at 250 kHz, at a little under half its amplitude.
 
 ## Overload recovery
 
