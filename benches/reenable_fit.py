@@ -110,12 +110,14 @@ def main(argv=None):
 
     # first enable, cut in the middle of the count
     if len(run_up) != 2 or len(run_down) != 2:
-        raise ValueError(f"run rises {len(run_up)} and falls {len(run_down)} times, expected 2 each")
+        raise ValueError(f"run rises {len(run_up)} and falls {len(run_down)} times, expected 2 "
+                         "each")
     if not en_up[0] < run_up[0] < en_down[0]:
         raise ValueError("run does not rise while en is first high")
     run1 = edge_of(run_up[0], en_up[0], clk)
     if len(rdy_up) != 1 or len(rdy_down) != 1:
-        raise ValueError(f"ready rises {len(rdy_up)} and falls {len(rdy_down)} times, expected once")
+        raise ValueError(f"ready rises {len(rdy_up)} and falls {len(rdy_down)} times, expected "
+                         "once")
     if not rdy_up[0] > en_up[1]:
         raise ValueError(f"ready rises at {rdy_up[0] * 1e6:.6g} us, before en's second rise: the "
                          "count went on through en's fall")

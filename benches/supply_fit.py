@@ -68,7 +68,8 @@ def main(argv=None):
 
     sup, ph_sup = ripple(t, d[:, 1], times, a.f_rip)
     if sup < MIN_RIPPLE_V:
-        raise ValueError(f"supply sine {sup * 1e3:.3g} mV at {a.f_rip:g} Hz: no ripple in the record")
+        raise ValueError(f"supply sine {sup * 1e3:.3g} mV at {a.f_rip:g} Hz: no ripple in the "
+                         "record")
     y = measure.sample(t, d[:, 1], times)
     dc, amp, ph = measure.sine_fit(times, y, [a.f_rip])
     resid = np.sqrt(np.mean((y - dc - amp[0] * np.cos(2 * np.pi * a.f_rip * times + ph[0])) ** 2))

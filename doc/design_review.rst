@@ -213,8 +213,73 @@ another run.
 Crossings
 ---------
 
-``make crossings`` (commit after 37ad017 with the same circuits, extracted OTA, scratch corners
-outside CI): each block's shortest bench once at each crossing the ranges allow.
+``make crossings`` (scratch corners outside CI, signoff/crossings.toml.in with the benches of
+``signoff/ariboost.toml``, extracted OTA; the circuits of commit 732d96f): the whole filter's
+benches at each crossing the ranges allow, run at commits 7611aa8 (startup) and @CROSSC@ (filter_ac,
+power, switch_ron), which change no circuit, bench or post script of these rows. Each figure is at
+the crossing's own supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - filter_ac response_err_db
+     - gain_500k_db
+     - offset_mv
+     - power (mW)
+     - startup t_ready_us (latest signal)
+     - ready pin (us)
+     - rail margin (mV)
+     - tgate_bs largest Ron (Ohm)
+     - tgate Ron at vcmi (Ohm)
+   * - ss, -40 C, 1.32 V
+     - @FA_SC@
+     - @G5_SC@
+     - @OF_SC@
+     - @PW_SC@
+     - 5.20 (vcmi)
+     - 9.50
+     - 150.9
+     - @RB_SC@
+     - @RT_SC@
+   * - ff, 85 C, 1.08 V
+     - @FA_FH@
+     - @G5_FH@
+     - @OF_FH@
+     - @PW_FH@
+     - 3.60 (nb2p, nb2n)
+     - 9.50
+     - 205.2
+     - @RB_FH@
+     - @RT_FH@
+   * - tt, slow passives
+     - @FA_TS@
+     - @G5_TS@
+     - @OF_TS@
+     - @PW_TS@
+     - 4.70 (vcmi)
+     - 9.50
+     - 181.3
+     - @RB_TS@
+     - @RT_TS@
+   * - tt, fast passives
+     - @FA_TF@
+     - @G5_TF@
+     - @OF_TF@
+     - @PW_TF@
+     - 3.50 (nb2p, nb2n)
+     - 9.50
+     - 181.3
+     - @RB_TF@
+     - @RT_TF@
+
+@CROSS_TEXT@
+
+The OTA's benches (ota_dc, ota_noise, ota_loop, settle) and the model were not run at the
+crossings in this pass: the OTA is being changed, and they are to be run on the final circuit
+with ``make crossings BENCHES="ota_dc ota_noise ota_loop settle model"``. The earlier run below
+(commit after 37ad017, each block's shortest bench) holds the OTA's last figures there.
+
 
 .. list-table::
    :header-rows: 1
