@@ -487,3 +487,8 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
    was low, and in reset each phase edge kicks v1d and vod by a few mV for about 5 ns (the
    output-shorting switches' charge), gone to 1 uV by the phase's end. Fix: the reset judged at
    the end of phase 2, where the next stage samples; the post rerun on the same record.
+7. **filter_ac at the crossing ss, -40 C, 1.32 V stopped with 'timestep too small' at node phi1**
+   (3.30 us, the whole top with its logic, reltol 1e-3 and 1 fF from every node, as at ff_cold
+   before, item 3 of the top with its logic); startup (9.8 us) and power ran through at the same
+   crossing. Not fixed: no second setting was tried in this pass, so the crossing has no
+   filter_ac figures.
