@@ -233,19 +233,19 @@ the crossing's own supply.
      - tgate_bs largest Ron (Ohm)
      - tgate Ron at vcmi (Ohm)
    * - ss, -40 C, 1.32 V
-     - @FA_SC@
-     - @G5_SC@
-     - @OF_SC@
-     - @PW_SC@
+     - stopped at 3.30 us ('timestep too small', node phi1; doc/failures.md)
+     - -
+     - -
+     - 1.632
      - 5.20 (vcmi)
      - 9.50
      - 150.9
      - @RB_SC@
      - @RT_SC@
    * - ff, 85 C, 1.08 V
-     - @FA_FH@
-     - @G5_FH@
-     - @OF_FH@
+     - 0.049
+     - -3.049
+     - -0.109
      - @PW_FH@
      - 3.60 (nb2p, nb2n)
      - 9.50
@@ -253,9 +253,9 @@ the crossing's own supply.
      - @RB_FH@
      - @RT_FH@
    * - tt, slow passives
-     - @FA_TS@
-     - @G5_TS@
-     - @OF_TS@
+     - 0.043
+     - -3.043
+     - -0.154
      - @PW_TS@
      - 4.70 (vcmi)
      - 9.50
@@ -263,9 +263,9 @@ the crossing's own supply.
      - @RB_TS@
      - @RT_TS@
    * - tt, fast passives
-     - @FA_TF@
-     - @G5_TF@
-     - @OF_TF@
+     - 0.039
+     - -3.039
+     - -0.090
      - @PW_TF@
      - 3.50 (nb2p, nb2n)
      - 9.50

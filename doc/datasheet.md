@@ -156,8 +156,8 @@ rejection is the supply's amplitude over the output's, in dB.
 Runs: supply_rej at tt, 100 kHz at commit d253fe9 (12.4 us, fitted from 2.3 to 12.3 us) and
 250 kHz at commit fe7899c (6.4 us, fitted from 2.3 to 6.3 us); the mismatch column is the least
 and largest over 5 fixed-seed mismatch samples (seeds 1 to 5, the kit's mismatch libraries, the
-same extracted OTA; `make behaviour`'s stretch row supply_rej_mismatch, no bound) at the same
-commit, each sample's figure in brackets. The symmetric circuit rejects a supply sine at its
+same extracted OTA; `make behaviour`'s stretch row supply_rej_mismatch, no bound) at commit
+0f1fc63 (the same benches), each sample's figure in brackets. The symmetric circuit rejects a supply sine at its
 differential output only as far as its two halves differ: the nominal runs' 80 and 66 dB are what the
 nominal circuit leaves (its drawn core's extraction is not exactly symmetric), and the mismatch
 samples give the spread that a part shows, 53 dB at the least of five. vcm, the output common mode, is half the supply by design (a
