@@ -215,9 +215,10 @@ Crossings
 
 ``make crossings`` (scratch corners outside CI, signoff/crossings.toml.in with the benches of
 ``signoff/ariboost.toml``, extracted OTA; the circuits of commit 732d96f): the whole filter's
-benches at each crossing the ranges allow, run at commits 7611aa8 (startup) and @CROSSC@ (filter_ac,
-power, switch_ron), which change no circuit, bench or post script of these rows. Each figure is at
-the crossing's own supply.
+benches at each crossing the ranges allow, run at commits 7611aa8 (startup), 0f1fc63 (filter_ac and
+power at ss -40 C 1.32 V and ff 85 C 1.08 V), 32488c4 (the same at tt) and d8d5481 (switch_ron),
+none of which changes a circuit, bench or post script of these rows. Each figure is at the
+crossing's own supply.
 
 .. list-table::
    :header-rows: 1
@@ -240,45 +241,82 @@ the crossing's own supply.
      - 5.20 (vcmi)
      - 9.50
      - 150.9
-     - @RB_SC@
-     - @RT_SC@
+     - 373
+     - 965
    * - ff, 85 C, 1.08 V
      - 0.049
      - -3.049
      - -0.109
-     - @PW_FH@
+     - 1.406
      - 3.60 (nb2p, nb2n)
      - 9.50
      - 205.2
-     - @RB_FH@
-     - @RT_FH@
+     - 546
+     - 493
    * - tt, slow passives
      - 0.043
      - -3.043
      - -0.154
-     - @PW_TS@
+     - 1.511
      - 4.70 (vcmi)
      - 9.50
      - 181.3
-     - @RB_TS@
-     - @RT_TS@
+     - 438
+     - 683
    * - tt, fast passives
      - 0.039
      - -3.039
      - -0.090
-     - @PW_TF@
+     - 1.539
      - 3.50 (nb2p, nb2n)
      - 9.50
      - 181.3
-     - @RB_TF@
-     - @RT_TF@
+     - 455
+     - 683
 
-@CROSS_TEXT@
+The whole filter meets at every crossing what its rows ask at the locked corners, where it
+ran: the response within 0.049 dB of the ideal (limit 0.25), the gain at 500 kHz -3.039 to
+-3.049 dB, the untrimmed offset -0.09 to -0.15 mV; start-up settles in 3.5 to 5.2 us (vcmi last
+where the passives or the cold slow process are slowest; limit 10 us) and ready rises at 9.50 us
+at each crossing, after every watched signal, with 151 mV or more between every watched node and
+a rail; the bootstrapped switches stay at or under 546 Ohm. Power is 1.41 to 1.63 mW, the most at
+1.32 V. filter_ac could not be simulated at ss -40 C 1.32 V (doc/failures.md, datasheet benches
+and crossings, item 7), so the response there is open.
 
-The OTA's benches (ota_dc, ota_noise, ota_loop, settle) and the model were not run at the
-crossings in this pass: the OTA is being changed, and they are to be run on the final circuit
-with ``make crossings BENCHES="ota_dc ota_noise ota_loop settle model"``. The earlier run below
-(commit after 37ad017, each block's shortest bench) holds the OTA's last figures there.
+Of the OTA's benches, ota_dc and ota_noise ran at the crossings in this pass (commit d8d5481,
+each at the crossing's own supply):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - ota_dc gain_db
+     - gain_swing_db
+     - ota_noise vn_1mhz_nv (nV/rtHz)
+   * - ss, -40 C, 1.32 V
+     - 95.0
+     - 94.5
+     - 9.19
+   * - ff, 85 C, 1.08 V
+     - 75.6
+     - 58.8
+     - 15.33
+   * - tt, slow passives
+     - 90.6
+     - 89.0
+     - 11.84
+   * - tt, fast passives
+     - 90.5
+     - 88.6
+     - 12.60
+
+At ff, 85 C, 1.08 V the OTA's gain has 0.6 dB over the locked 75 dB, its gain at vcm +- 0.2 V a
+side is 17 dB under its DC gain, and its noise is 15.3 nV/rtHz, over the 15 that the locked noise
+row asks at the corners (the noise row's 85 C point at ff_cold covers this crossing in CI). ota_loop,
+settle and the model were not run at the crossings in this pass: the OTA is being changed, and
+they are to be run with the OTA benches on the final circuit (``make crossings BENCHES="ota_dc
+ota_noise ota_loop settle model"``). The earlier run below (commit after 37ad017, each block's
+shortest bench) is kept for comparison.
 
 
 .. list-table::
