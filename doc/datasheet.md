@@ -169,8 +169,8 @@ kHz and 30 at 250 kHz, at a little under half its amplitude.
 
 ## Overload recovery
 
-The input at full scale (0.4 V differential, DC), then twice full scale (0.8 V, 1.6 Vpp as a
-sine's peak) for 2 us, then back to full scale; the analog part alone (benches/overload.sp,
+The input at full scale (0.4 V differential, DC), then twice full scale (0.8 V, the peak of a
+1.6 Vpp sine) for 2 us, then back to full scale; the analog part alone (benches/overload.sp,
 `make behaviour BENCHES=overload`). benches/overload_fit.py runs the ideal biquad of the unit
 counts on the sampled input from the circuit's own state before the overload and reports the
 time after the input's return until the output stays within 4 mV (1 % of full scale) of that
