@@ -146,6 +146,10 @@ same OTA and filter):
 | ss_hot | 14.85 | 13.5 % | 41.4 % | 17.6 % | 11.9 % | 12.6 % | under 0.01 % | 3.1 % |
 
 The boosted OTA against the plain one (`make plain`) is in doc/datasheet.md.
+Beyond the rows, doc/datasheet.md gives supply rejection (nominal and over mismatch samples),
+overload recovery, re-enable of the whole top, the slow-ramp start-up and the hold-phase kick on
+v1, each with the run that made it (`make behaviour`, `make slowramp`); the review table
+(doc/design_review.rst) gives every bench at the crossings of the ranges (`make crossings`).
 
 ## Margins
 
@@ -295,10 +299,13 @@ CPU minutes and signoff/pending. Outside CI:
 - `make model`: the model bench at tt;
 - `make ctrl-tr`: ctrl alone as transistors through an enable sequence at ss_hot and ff_cold;
   `make ctrl-png`: the routed ctrl's picture;
-- `make sweeps` (switch on-resistance), `make crossings` (each block's shortest bench at
-  ss -40 C 1.32 V, ff 85 C 1.08 V and tt with slow and fast passives, scratch corners),
-  `make slowramp` (start-up from a 100 us supply ramp at ss_hot), `make noise-shares`
-  (ota_noise's device-group shares, schematic, tt and ss_hot).
+- `make sweeps` (switch on-resistance), `make crossings` (every block's benches at
+  ss -40 C 1.32 V, ff 85 C 1.08 V and tt with slow and fast passives, scratch corners; a subset
+  with BENCHES="..."), `make slowramp` (the analog part's start-up from a 100 us supply ramp at
+  ss_hot), `make noise-shares` (ota_noise's device-group shares, schematic, tt and ss_hot);
+- `make behaviour`: the datasheet's behaviour benches (supply rejection with mismatch samples,
+  overload recovery, re-enable of the whole top, the hold-phase kick on v1; a subset with
+  BENCHES="...").
 
 The project needs `signoff`, the sign-off tool installed on these machines (`signoff help`). It
 simulates every bench at every corner of the locked limits and holds each figure to the
@@ -317,7 +324,8 @@ model/      the coefficient design and unit-count search; the measurement primit
 rtl/        ctrl in SystemVerilog
 tb/         ctrl's self-checking bench and reset test (Icarus)
 flow/       ctrl through the stock OpenROAD flow; the routed netlist as transistor-level cells
-signoff/    the locked limits, the two configurations, the pending list
+signoff/    the locked limits, the two configurations, the pending list; crossings.toml.in and
+            behaviour.toml.in, from which make crossings and make behaviour write theirs
 tests/      tests of the project's own code; cases/ (written here), faults/ (planted bugs)
 doc/        datasheet.md and its plots (doc/plots.py), design_review.rst (the review table),
             failures.md
