@@ -114,6 +114,11 @@ foreach n $pins
   let k = k + 1
 end
 echo "state $st: pin differences in mv, $pins: $dlist"
+* a failed solve leaves no frozen values: the bench fails, never reads a difference of zero
+if $#dlist <> $#pins
+  echo "Error: the frozen operating point of state $st did not solve"
+  quit 1
+end
 if $dst > $opdiff
   set opdiff = $dst
 end

@@ -186,6 +186,8 @@ with other runs), in CPU minutes of the ngspice run:
 | filter_ac with ctrl's routed netlist in Icarus (d_cosim) in place of its transistors | 10.95 at tt (067ae2f) | 5.2, 5.0, 4.8, 5.1 at tt, ss_hot, ss_cold, ff_cold (8.2 at tt before trtol was set back to 7) (6320068) | tt: response_err_db 0.0420 against 0.0418, gain_500k_db -3.0420 against -3.0418, offset_mv -0.134 against -0.135; response_err_db 0.041, 0.038, 0.044 at ss_hot, ss_cold, ff_cold (0.041, 0.037, 0.043 in the run above) |
 | k4_wrong_phase's row | settle_0p1, settle at four corners: about 9.6, caught by 2.6 ns (42.6 ns at tt, 43.0 at ss_hot) | function_tt, filter_ac at tt: 4.7, caught by 15.2 dB (response_err_db 15.5) | the fault stays on function_tt |
 | the OTA benches' clocked transient 0.6 us in place of 0.7 | ota_dc at tt, both temperatures: 1.67; at ss_cold with two mismatch samples 3.13 (b75e03b) | 1.42; 2.85 (c079d31) | against eb76538: ota_dc 91.97 and 81.31 dB against 91.95 and 81.26 at tt, 91.52 and 84.89 against 91.51 and 84.87 at ss_cold, samples 1 and 2 91.41 and 90.83 against 91.40 and 90.82, all 30 from 90.62 dB (sample 8; 26.3 CPU-minutes for the 32 runs at ss_cold); ota_noise 9.411 and 15.002 nV/rtHz against 9.408 and 15.001 at tt; ota_loop at tt: margins 92.66, 49.39, 94.33 deg against 92.60, 49.43, 94.33, booster ratio 1.370 against 1.368 |
+| the OTA benches' clocked transient with the solver's step held to 1 ns in place of 0.5 (not kept) | ota_dc at tt, 85 C, 1.08 V: 45.2 CPU-s, 11,924 Newton iterations; ota_noise there 48.3 CPU-s (5befb12) | 41.5 CPU-s, 10,484 iterations; 40.2 | ota_dc 81.30985 against 81.30962 dB, at ss_cold 91.52044 both ways, samples 91.411 and 90.834; ota_noise 15.0015 against 15.0016 nV/rtHz; but ota_loop's frozen state 0 at tt did not solve (Design failures, CI cost, item 9) |
+| ota_loop's AC sweeps at 10 points a decade in place of 20 (not kept) | 343.6 CPU-s at tt (5befb12) | 336.3 | margins 92.60, 49.387, 94.337 deg against 92.66, 49.387, 94.334, booster ratio 1.366 against 1.370: 2 % of the time, since each sweep's own operating point (gmin stepping, about 4.3 s) costs more than its points |
 
 Estimate of make test in CPU minutes, from these runs and the table above (the same machine speed:
 ota_loop at tt took 5.35 minutes here against 5.5; eb76538's own CI run on this machine lost startup
@@ -209,6 +211,17 @@ three corners scaled from tt:
 
 Packed in the rows' order on 8 workers, then the faults side by side: about 25 to 30 minutes of
 wall time on 8 cores (40 to 45 before), about 90 on 2; 60 % of eb76538 would be about 142.
+Packed run by run from the times above (startup and filter_ac first, one worker each, then power,
+ota_loop, the model, settle, ota_noise and ota_dc's 39 runs; then k4_wrong_phase's filter_ac at tt
+beside k6_unit_missing's four model runs): the rows end at about 19 minutes on 8 workers and the
+faults add 5 (24); on 2 workers 75 and 9 (84), and on a 2-core machine 1.5 times slower about 126,
+over CI's 120 before make logic and the layout.
+
+Where an OTA bench's time goes (ota_loop at tt, one run with a time stamp after each analysis):
+the clocked transient about 40 s; every `op` and every `ac` solves the frozen operating point anew,
+each by dynamic gmin stepping after its direct Newton iterations fail (about 4.3 s and 1,100
+iterations); a sweep's 147 points add about 0.6 s. ota_loop makes 76 such solves a corner, ota_dc
+five a run (the four after the transient: 4,344 of its 11,924 Newton iterations at tt, 85 C), ota_noise three.
 
 ## Layout
 

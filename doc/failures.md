@@ -492,3 +492,36 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
    both mismatch samples tried at ss_cold (at 598 ns, node phi2, and 549 ns, node phi1, clock
    edges), though the nominal runs had moved by 0.03 dB at most for 15 % less time. Fix: none;
    reltol stays 1e-3 (both samples ran through, 91.41 and 90.83 dB).
+6. **ota_loop at 10 points a decade in place of 20 saved 2 %** (336 against 344 CPU-s at tt, one
+   run each on the loaded machine; pm_main_deg 92.60 against 92.66, pm_boost_deg 49.387 both,
+   boost_ugf_ratio 1.366 against 1.370). Cause: an AC point costs little (an `ac` of one point
+   took 4.9 s, of 147 points 5.5 s); each `ac` solves the frozen operating point again, and that
+   solve fails its direct Newton iterations and converges by dynamic gmin stepping, about 4.3 s
+   and 1,100 Newton iterations at tt. ota_loop makes 76 such solves (72 sweeps, three `op`, the
+   transient's), about 90 % of its time; ota_dc makes five (the four after its transient:
+   4,344 of 11,924 Newton iterations at tt, 85 C).
+   Fix: none; 20 points a decade kept. The lever left is that solve, not the sweeps.
+7. **option noopiter in the OTA benches** (no direct Newton iterations before gmin stepping):
+   ota_dc at tt, 85 C, 1.08 V 40.7 against 45.2 CPU-s with the same figures, ota_loop at tt 335.5
+   against 343.6 (with gminfactor 100 as well, 333.0). But in ngspice 45 noopiter skipped gmin
+   stepping too: in ota_loop's first frozen state an `op` went to source stepping, which failed,
+   then to a transient operating point, which stopped with 'timestep too small', and ngspice
+   went on ('The operating point could not be simulated successfully') with values 2e-10 V from
+   the previous solve. A failed solve that the bench does not see. Fix: not used.
+8. **KLU in place of Sparse in ota_loop** (`.options klu`): the transient's operating point
+   failed ('timestep too small'), and every measurement after it. Fix: none; Sparse kept. With
+   itl1 = 1000 the direct Newton iterations still failed and gmin stepping followed (4.4 s for
+   the op against 2.7 s at itl1 = 100, the same solution).
+9. **The OTA benches' clocked transient with the solver's step held to 1 ns in place of 0.5 ns**
+   saved time and kept the figures of ota_dc and ota_noise: ota_dc at tt, 85 C, 1.08 V (commit
+   5befb12's deck, the same run folder) 10,484 Newton iterations against 11,924 (1,771 time points
+   against 2,304), 41.5 against 45.2 CPU-s, gain_db 81.30985 against 81.30962, op_diff_mv 0.173
+   against 0.174; at ss_cold 91.52044 dB at -40 C both ways, 84.891 at 85 C, samples 1 and 2
+   91.411 and 90.834 dB (91.41 and 90.83 before), both through; ota_noise at tt, 85 C 15.0015
+   against 15.0016 nV/rtHz, 40.2 against 48.3 CPU-s. But ota_loop at tt failed: in state 0
+   (reset) the frozen operating point did not solve (dynamic and true gmin stepping, source
+   stepping and the transient operating point all failed), and the bench went on with no frozen
+   values, printed op_diff_mv = 0 and passed its 5 mV check. Cause: the frozen state's solve is
+   sensitive to the clocked levels it is held at, which moved with the step. Fix: the step stays
+   0.5 ns; opcheck.spice now fails the bench when a frozen state leaves fewer pin differences than
+   pins (the failed solve above now stops the run with an error).
