@@ -217,11 +217,12 @@ beside k6_unit_missing's four model runs): the rows end at about 19 minutes on 8
 faults add 5 (24); on 2 workers 75 and 9 (84), and on a 2-core machine 1.5 times slower about 126,
 over CI's 120 before make logic and the layout.
 
-Where an OTA bench's time goes (ota_loop at tt, one run with a time stamp after each analysis):
+Where an OTA bench's time goes (ota_loop's deck at tt on 5befb12, a time stamp after each analysis):
 the clocked transient about 40 s; every `op` and every `ac` solves the frozen operating point anew,
 each by dynamic gmin stepping after its direct Newton iterations fail (about 4.3 s and 1,100
 iterations); a sweep's 147 points add about 0.6 s. ota_loop makes 76 such solves a corner, ota_dc
-five a run (the four after the transient: 4,344 of its 11,924 Newton iterations at tt, 85 C), ota_noise three.
+five a run (the four after the transient: 4,344 of its 11,924 Newton iterations at tt, 85 C,
+1.08 V), ota_noise three.
 
 ## Layout
 

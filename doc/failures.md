@@ -511,7 +511,8 @@ Block bench benches/booster_p.sp, plain ngspice around one PMOS source and casco
 8. **KLU in place of Sparse in ota_loop** (`.options klu`): the transient's operating point
    failed ('timestep too small'), and every measurement after it. Fix: none; Sparse kept. With
    itl1 = 1000 the direct Newton iterations still failed and gmin stepping followed (4.4 s for
-   the op against 2.7 s at itl1 = 100, the same solution).
+   the op against 2.7 s at itl1 = 100, the same solution). gminfactor 100 or 3 in place of 10:
+   1,339 and 1,213 Newton iterations for the op against 1,215, the same solution.
 9. **The OTA benches' clocked transient with the solver's step held to 1 ns in place of 0.5 ns**
    saved time and kept the figures of ota_dc and ota_noise: ota_dc at tt, 85 C, 1.08 V (commit
    5befb12's deck, the same run folder) 10,484 Newton iterations against 11,924 (1,771 time points
