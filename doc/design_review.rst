@@ -1,8 +1,9 @@
 Design review
 =============
 
-Every finding of the plan's review (DR-1 to DR-16), the second review's cases and the findings
-on the first cut (R-1 to R-13), with the test or run that answers each and its result. Figures
+Every finding of the plan's review (DR-1 to DR-21), the second review's cases and the findings
+on the first cut (R-1 to R-13) and on the signed-off filter (R2-1 to R2-8), with the test or run
+that answers each and its result. Figures
 are from the clean-clone CI run of commit 37ad017 (``.ci/run``: the sign-off runs
 of ``signoff/ariboost.toml`` and ``signoff/ota.toml``), with the OTA extracted, unless a row names
 another run.
@@ -209,6 +210,84 @@ another run.
      - offset window with no input; DC and tones together from phases that start the ideal filter at rest
      - tests/test_filter_settle.py: the ideal of the counts reads back within 3e-6 dB and 0 mV
      - met
+   * - DR-17
+     - the CI levers do not reach the budget; a drawn top simulated whole breaks 2 cores
+     - budgets
+     - ready 32 periods after run (startup 6.6 us in place of 9.8); filter_ac's logic as the routed netlist in Icarus through d_cosim; the OTA benches' clocked transient 0.6 us; {CI2_LEVERS}; the drawn top to enter as back-annotated wire loads (next stage)
+     - README, CI time: make test's CPU time from the clean-clone run, against eb76538 with the same locked files on the same machine
+     - {CI_RESULT}
+   * - DR-18
+     - the margin targets pull against each other and against power
+     - budgets
+     - noise taken from the boosters first (booster_p's replica at twice its input); the boost loop's margin from booster_p's common gate at 3 uA; one power budget with the current each change took (README, margins)
+     - ota_loop at ss_cold and ff_cold, settle at ss_hot, power at tt, ota_noise at every point
+     - {DR18_RESULT}
+   * - DR-19
+     - drawn switches cannot stand in for parameterised instances; the OTA benches lose their hold on them
+     - limits
+     - one named cell a size, g labelled, on-resistance from node voltages, a hold on a missing node fails
+     - ota_loop at tt on drawn switches against the schematic; a copy with g unlabelled
+     - open: the switches are not drawn yet (signoff/pending, drawn_leaves)
+   * - DR-20
+     - the drawn top cannot be LVS-matched against the top that the rows simulate
+     - ordinary
+     - LVS schematics without wire estimates; back-annotated per-net capacitance through a generated include held by [[rebuilt]]
+     - LVS of the top; settle and filter_ac at ss_hot, back-annotated against the extracted top
+     - open: the top is not drawn yet (signoff/pending, drawn_leaves)
+   * - DR-21
+     - the fast-hot low-supply crossing was unguarded
+     - limits
+     - the locked gain and noise rows run at -40 and 85 C at 1.08 V at every corner
+     - ota_dc_gain and ota_noise at ff_cold, 85 C, 1.08 V in CI
+     - {DR21_RESULT}
+   * - R2-1
+     - noise missed and 17 dB of gain lost across the swing at ff, 85 C, 1.08 V
+     - high
+     - cause, from the output level stepped in ota_dc's frozen state (schematic, every device printed): at +-0.2 V a side the high output's PMOS cascode sits 88 mV under its Vdsat and the low output's NMOS cascode 47 mV under, so each half's output resistance rests on its booster alone, and booster_p gave only 27 dB there (43 at ss_hot): its lower range clamp (4/0.13 um) leaked 89 nA at ff 85 C; vbcp's diode at L = 4 um also moved the set point the wrong way over process. Fix: the clamp 0.3 um wide, vbcp's diode at L = 1 um, booster_n's fold node raised (its sink was in triode), booster_p's replica at twice its input (noise)
+     - ota_dc and ota_noise at 85 C, 1.08 V at ff_cold in CI (doc/failures.md, margins)
+     - {R21_RESULT}
+   * - R2-2
+     - three rows passed their corners by 1 to 2.5 %; the boosters carried a quarter of the noise
+     - medium
+     - the margin targets (README, margins), each with the current it took
+     - README margins table from the CI run
+     - {R22_RESULT}
+   * - R2-3
+     - CI costs 228 to 353 CPU-minutes; 2 cores may miss 120 minutes
+     - high
+     - as DR-17
+     - .ci/run's CPU and wall time
+     - {CI_RESULT}
+   * - R2-4
+     - crossings ran only each block's shortest bench
+     - medium
+     - ``make crossings`` runs every bench of signoff/ariboost.toml at each crossing, or a subset
+     - make crossings (section Crossings below)
+     - {R24_RESULT}
+   * - R2-5
+     - no supply rejection, overload recovery or re-enable behaviour in the datasheet
+     - medium
+     - benches supply_rej, overload, reenable (``make behaviour``), with tested post scripts
+     - doc/datasheet.md, behaviour sections, each naming its run
+     - supply rejection at 250 kHz, 10 mV on the supply, tt: differential 66.0 dB nominal (fe7899c), 52.9 to 69.7 dB over 5 mismatch samples (0f1fc63); output common mode 7.2 dB (6.98 to 7.49), half the ripple, since vcm is half the supply by design. Overload (twice full scale for 2 us): back within 4 mV of the unclipped response in 0.7 us at tt (69f54f2) and 1.4 us at ss_hot (557b785), nothing latched. Re-enable: {REENABLE}
+   * - R2-6
+     - each hold-phase edge kicks v1 while the hold-phase load's bottom plate returns to vcmo
+     - low
+     - none needed: v1 recovers long before integrator 2 samples it; said where the hold-phase load is explained
+     - kick (settle's record, benches/kick_fit.py) at ss_hot, commit 69f54f2 with its post of 9c15d6f, circuits of 732d96f
+     - after the 161.6 mV full-scale step v1 kicks -71.2 mV at phi1's edge (-0.43 to -0.44 of the step), back within 1 mV in 17.5 ns and within 0.16 mV in 23.7 ns; v1 ends the hold phase 0.02 mV from where the transfer left it. Explained in doc/datasheet.md, design
+   * - R2-7
+     - benches opened with five to eight lines on their sequence and windows; post scripts with long docstrings
+     - low
+     - each deck and post script keeps its title line and at most a line on a hazard; the sequences and windows are in the section Benches below
+     - read of benches/
+     - done
+   * - R2-8
+     - the model overstated distortion (about -82 dBc at ss_hot against -92.6 on transistors); its SFDR at tt was its own noise
+     - medium
+     - the model's gain at a level is now the secant gain, v / e(v), e(v) the integral of 1 / (the measured small-signal gain) from the operating point: the charge a transfer leaves goes with it; hd_dbc from the long tone runs without noise; the 195 kHz record's harmonics printed (hd2_195k_dbc, hd3_195k_dbc)
+     - ``make tone`` (benches/tone_hd.sp: the analog part at 0.8 Vpp differential, 195.3 kHz, a coherent record of 256 output samples, noiseless) at ss_hot, commit 41b5be7 on the circuits of 732d96f, against the model with that corner's parameters from the model bench of 732d96f
+     - transistors: HD3 -92.62 dBc, HD2 -122.0, HD5 -107.9. Model, small-signal gain at the level (before): HD3 -81.82; secant gain (now): HD3 -94.95, 2.3 dB under the transistors, the rest the parabola through three measured gains. {R28_RESULT}
 
 Crossings
 ---------
