@@ -263,7 +263,7 @@ another run.
      - medium
      - ``make crossings`` runs every bench of signoff/ariboost.toml at each crossing, or a subset
      - make crossings (section Crossings below)
-     - {R24_RESULT}
+     - every bench ran at every crossing: the whole filter on the circuits of 732d96f (filter_ac at ss, -40 C, 1.32 V stopped with timestep too small: signoff/pending), the OTA benches again on the final circuits; tables below
    * - R2-5
      - no supply rejection, overload recovery or re-enable behaviour in the datasheet
      - medium
@@ -362,8 +362,9 @@ a rail; the bootstrapped switches stay at or under 546 Ohm. Power is 1.41 to 1.6
 1.32 V. filter_ac could not be simulated at ss -40 C 1.32 V (doc/failures.md, datasheet benches
 and crossings, item 7), so the response there is open.
 
-Of the OTA's benches, ota_dc and ota_noise ran at the crossings in this pass (commit d8d5481,
-each at the crossing's own supply):
+The OTA's benches at the crossings on the final circuits (``make crossings BENCHES="ota_dc
+ota_noise ota_loop settle"``, commit c385062, the OTA of 55062be extracted; each at the
+crossing's own supply):
 
 .. list-table::
    :header-rows: 1
@@ -371,30 +372,58 @@ each at the crossing's own supply):
    * - crossing
      - ota_dc gain_db
      - gain_swing_db
-     - ota_noise vn_1mhz_nv (nV/rtHz)
+     - vn_1mhz_nv (nV/rtHz)
+     - pm_main / pm_boost / pm_cm (deg)
+     - boost_ugf_ratio
+     - pole_ugf_ratio
+     - settle t_0p1 / t_0p01 (ns)
+     - fold_min_v / fold_drop_mv
    * - ss, -40 C, 1.32 V
-     - 95.0
-     - 94.5
-     - 9.19
+     - 93.7
+     - 93.1
+     - 8.96
+     - 93.3 / 51.3 / 93.5
+     - 1.66
+     - 6.46
+     - 21.3 / 27.9
+     - 1.05 / 46
    * - ff, 85 C, 1.08 V
-     - 75.6
-     - 58.8
-     - 15.33
+     - 84.9
+     - 76.9
+     - 14.83
+     - 92.9 / 55.4 / 95.1
+     - 1.49
+     - 7.49
+     - 33.4 / 41.8
+     - 0.81 / 36
    * - tt, slow passives
-     - 90.6
-     - 89.0
-     - 11.84
-   * - tt, fast passives
-     - 90.5
+     - 90.3
      - 88.6
-     - 12.60
+     - 11.45
+     - 93.4 / 52.4 / 93.8
+     - 1.68
+     - 6.77
+     - 26.0 / 34.1
+     - 0.92 / 43
+   * - tt, fast passives
+     - 90.2
+     - 88.3
+     - 12.21
+     - 92.9 / 52.8 / 94.3
+     - 1.46
+     - 7.02
+     - 30.4 / 39.6
+     - 0.92 / 40
 
-At ff, 85 C, 1.08 V the OTA's gain has 0.6 dB over the locked 75 dB, its gain at vcm +- 0.2 V a
-side is 17 dB under its DC gain, and its noise is 15.3 nV/rtHz, over the 15 that the locked noise
-row asks at the corners (the noise row's 85 C point at ff_cold covers this crossing in CI). ota_loop,
-settle and the model were not run at the crossings in this pass: the OTA is being changed, and
-they are to be run with the OTA benches on the final circuit (``make crossings BENCHES="ota_dc
-ota_noise ota_loop settle model"``). The earlier run below (commit after 37ad017, each block's
+Every OTA row holds at every crossing with the margins of the locked corners: at ff, 85 C,
+1.08 V the gain is 84.9 dB (75.6 before the margins work) and 76.9 at vcm +- 0.2 V a side (58.8
+before), the noise 14.83 nV/rtHz (15.33 before; the 13.5 target missed, signoff/pending,
+noise_margin), the boost loops 51 deg or more, integrator 1 to 0.1 % in 33.4 ns at worst. The
+model at ff, 85 C, 1.08 V (model bench, main after c385062): SFDR 86.3 dB, its largest harmonic
+without noise -94.8 dBc, err_250k_db 0.003. The whole-filter benches above ran on the circuits of
+732d96f and the 64-period ready count, and were not rerun on the final circuits.
+
+The earlier run below (commit after 37ad017, each block's
 shortest bench) is kept for comparison.
 
 
