@@ -269,7 +269,7 @@ another run.
      - medium
      - benches supply_rej, overload, reenable (``make behaviour``), with tested post scripts
      - doc/datasheet.md, behaviour sections, each naming its run
-     - supply rejection at 250 kHz, 10 mV on the supply, tt: differential 66.0 dB nominal (fe7899c), 52.9 to 69.7 dB over 5 mismatch samples (0f1fc63); output common mode 7.2 dB (6.98 to 7.49), half the ripple, since vcm is half the supply by design. Overload (twice full scale for 2 us): back within 4 mV of the unclipped response in 0.7 us at tt (69f54f2) and 1.4 us at ss_hot (557b785), nothing latched. Re-enable: {REENABLE}
+     - supply rejection at 250 kHz, 10 mV on the supply, tt: differential 66.0 dB nominal (fe7899c), 52.9 to 69.7 dB over 5 mismatch samples (0f1fc63); output common mode 7.2 dB (6.98 to 7.49), half the ripple, since vcm is half the supply by design. Overload (twice full scale for 2 us): back within 4 mV of the unclipped response in 0.7 us at tt (69f54f2) and 1.4 us at ss_hot (557b785), nothing latched. Re-enable: en falling in the count drops run within 0.93 ns, with ready high run and ready within 0.93 ns; held in reset at 0.3 uV; after the new rise run on edge 18 and ready on edge 50, as stated (tt, commit c385062)
    * - R2-6
      - each hold-phase edge kicks v1 while the hold-phase load's bottom plate returns to vcmo
      - low

@@ -202,16 +202,16 @@ counts the edges as the ports table does and reads the stated edges from it).
 | figure | tt |
 |---|---|
 | run's edge after the first rise of en (run1_edge) | 18 |
-| run's and ready's edges after the second rise (run2_edge, ready2_edge) | 18, 82 |
-| run falling after en falls in the count (fall1_run_ns, ns) | 1.08 |
-| run and ready falling after en falls with ready high (fall2_run_ns, fall2_ready_ns, ns) | 1.06, 0.86 |
+| run's and ready's edges after the second rise (run2_edge, ready2_edge) | 18, 50 |
+| run falling after en falls in the count (fall1_run_ns, ns) | 0.93 |
+| run and ready falling after en falls with ready high (fall2_run_ns, fall2_ready_ns, ns) | 0.93, 0.92 |
 | vod and v1d at the end of phase 2 while en is low (reset_mv, mV) | 0.0003 |
 
-Run: reenable at tt, simulated at commit 557b785, its post of commit 7611aa8 on that record.
+Run: reenable at tt, commit c385062 (ready 32 periods after run; the OTA of 55062be).
 When en falls, run and ready fall within about a nanosecond, before the next phi1 edge, and the
-filter is held in reset (its outputs shorted, vod 99.5 mV before the fall, 0.3 uV at the end of
+filter is held in reset (its outputs shorted, 0.3 uV at the end of
 phase 2 in reset); ready does not rise from the interrupted count, and after the second rise the
-count starts again from zero: run on edge 18 and ready on edge 82, as after the first.
+count starts again from zero: run on edge 18 and ready on edge 50, as after the first.
 
 ## Start-up from a slow supply ramp
 
