@@ -240,6 +240,12 @@ another run.
      - the locked gain and noise rows run at -40 and 85 C at 1.08 V at every corner
      - ota_dc_gain and ota_noise at ff_cold, 85 C, 1.08 V in CI
      - {DR21_RESULT}
+   * - slow ramp
+     - start-up from a slow supply ramp was never run; ready's count shortened to 32 periods
+     - medium
+     - ``make slowramp``: the analog part after a 100 us ramp at ss_hot, its reset held by the bench through the ramp and released where ctrl would (the whole top holds about 150 CPU-minutes there and was not run)
+     - slowramp at ss_hot, commit a53c3b3, the circuits of 732d96f
+     - bias lines, vcm levels and output common modes settled when the ramp ends (100 us); the NMOS boosters move once more when the reset is released and are settled at 102.6 us, 2.7 us before ready would rise on edge 50 (105.3 us); nothing within 195.7 mV of a rail after 100.4 us
    * - R2-1
      - noise missed and 17 dB of gain lost across the swing at ff, 85 C, 1.08 V
      - high
