@@ -78,6 +78,17 @@ def recovery(err, band):
     return int(outside[-1] + 1)
 
 
+def judged_recovery(before, after, band, what):
+    """Periods after the overload until err stays in band; err must hold it before."""
+    if np.max(np.abs(before)) > band:
+        raise ValueError(f"{what} leaves its band before the overload: the record and the "
+                         "difference equations disagree (sample times, counts)")
+    try:
+        return recovery(after, band)
+    except ValueError as exc:
+        raise ValueError(f"{what}: {exc}") from None
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     p.add_argument("--file", default="overload.txt")
@@ -137,26 +148,15 @@ def main(argv=None):
     err = y[n0:] - y_id
     after = i1 + 1 - n0                       # index of the first period after the overload
     band = a.band_mv * 1e-3
-    if np.max(np.abs(err[:i0 - n0])) > band:
-        raise ValueError("vod leaves the band about the ideal before the overload: the record "
-                         "and the difference equations disagree (sample times, counts)")
-    try:
-        k_rec = recovery(err[after:], band)
-    except ValueError as exc:
-        raise ValueError(f"vod against the ideal: {exc}") from None
+    k_rec = judged_recovery(err[:i0 - n0], err[after:], band, "vod against the ideal")
 
     # one-period prediction from the circuit's own state
     y_next = (y[:-1] + K["K5"] * v1[:-1]) / (1 + K["K6"])
     v_next = v1[:-1] + K["K1"] * x[1:] - K["K4"] * y_next
     e_step = np.maximum(np.abs(y[1:] - y_next), np.abs(v1[1:] - v_next))   # e_step[n]: n -> n+1
     sband = a.step_band_mv * 1e-3
-    if np.max(e_step[n0 - ref.size + 1:i0 - 1]) > sband:
-        raise ValueError("the one-period prediction misses before the overload: the record and "
-                         "the difference equations disagree (sample times, counts)")
-    try:
-        k_step = recovery(e_step[i1:], sband)
-    except ValueError as exc:
-        raise ValueError(f"one-period prediction: {exc}") from None
+    k_step = judged_recovery(e_step[n0 - ref.size + 1:i0 - 1], e_step[i1:], sband,
+                             "one-period prediction")
 
     watch_mv = a.watch_mv * 1e-3
     settled, drift = {}, []

@@ -2,8 +2,6 @@
 reenable_fit) on records written here with known answers, and on inputs that must fail."""
 
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,25 +11,10 @@ import pytest
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO / "model"))
 import coefficients  # noqa: E402
+from test_fits import figures, run  # noqa: E402
 
 T = 100e-9
 K = coefficients.counts_to_K(coefficients.netlist_counts(REPO / "cells" / "ariboost.spice"))
-
-
-def run(script, folder, args):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(REPO / "benches" / script), *args],
-                          capture_output=True, text=True, env=env, timeout=60, cwd=REPO)
-
-
-def figures(proc):
-    assert proc.returncode == 0, proc.stderr
-    out = {}
-    for line in proc.stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        assert sep, f"not a 'name = number' line: {line!r}"
-        out[name] = float(value)
-    return out
 
 
 def write(path, t, vectors):

@@ -28,7 +28,7 @@ LOOP_ARGS = ["--pair", "main_t1", "loop_main_t1.txt", "--pair", "main_t2", "loop
 def run(script, folder, args):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, str(REPO / "benches" / script), *args],
-                          capture_output=True, text=True, env=env, timeout=60)
+                          capture_output=True, text=True, env=env, timeout=60, cwd=REPO)
 
 
 def figures(proc):
