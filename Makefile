@@ -96,16 +96,18 @@ slowramp:
 	signoff sim build/slowramp.toml slowramp --corner ss_hot --samples 0 -j 1 \
 	  --out $(or $(OUT),build/slowramp) 2>&1 | tee build/slowramp.log
 
-# ota_noise's share of each device group at 1 mhz, on the schematic, at tt and ss_hot
+# ota_noise's share of each device group at 1 mhz, on the schematic, at 85 c and 1.08 v at tt,
+# ss and ff (the noise row's worst points)
 NOISE_GROUPS := --group 'pair=xi1.xota.xm[12][.]' --group 'tail=xi1.xota.xmt[.]' \
   --group 'psource=xi1.xota.xmps' --group 'pcascode=xi1.xota.xmpc' \
   --group 'ncascode=xi1.xota.xmnc' --group 'sink=xi1.xota.xmns' \
   --group 'boost_n=xi1.xota.xbn' --group 'boost_p=xi1.xota.xbp' --vn 'vn_1mhz_nv=xi1.xota.'
 noise-shares:
-	@for c in tt ss_hot; do \
-	  signoff sim $(CONFIG) ota_noise --corner $$c --samples 0 --schematic --out build/noise >/dev/null; \
-	  echo "== ota_noise shares at $$c (schematic)"; \
-	  SIGNOFF_DIR=build/noise/spec/ota_noise/$$c $(PYTHON) benches/noise_share.py --file noise.raw \
+	@for c in tt ss_hot ff_cold; do \
+	  signoff sim $(CONFIG) ota_noise --corner $$c --at temp=85 --at vdd=1.08 --samples 0 --schematic \
+	    --out build/noise >/dev/null; \
+	  echo "== ota_noise shares at $$c, 85 c, 1.08 v (schematic)"; \
+	  SIGNOFF_DIR=build/noise/spec/ota_noise/$${c}_temp_85.0_vdd_1.08 $(PYTHON) benches/noise_share.py --file noise.raw \
 	    --freq 1e6 $(NOISE_GROUPS) || exit 1; done 2>&1 | tee build/noise-shares.log
 
 clean:

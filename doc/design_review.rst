@@ -3,8 +3,8 @@ Design review
 
 Every finding of the plan's review (DR-1 to DR-21), the second review's cases and the findings
 on the first cut (R-1 to R-13) and on the signed-off filter (R2-1 to R2-8), with the test or run
-that answers each and its result. Figures
-are from the clean-clone CI run of commit 37ad017 (``.ci/run``: the sign-off runs
+that answers each and its result. Figures of DR-17 to R2-8 are from the clean-clone CI run of
+commit fef8c25, the rest from the clean-clone CI run of commit 37ad017 (``.ci/run``: the sign-off runs
 of ``signoff/ariboost.toml`` and ``signoff/ota.toml``), with the OTA extracted, unless a row names
 another run.
 
@@ -213,15 +213,15 @@ another run.
    * - DR-17
      - the CI levers do not reach the budget; a drawn top simulated whole breaks 2 cores
      - budgets
-     - ready 32 periods after run (startup 6.6 us in place of 9.8); filter_ac's logic as the routed netlist in Icarus through d_cosim; the OTA benches' clocked transient 0.6 us; {CI2_LEVERS}; the drawn top to enter as back-annotated wire loads (next stage)
+     - ready 32 periods after run (startup 6.6 us in place of 9.8); filter_ac's logic as the routed netlist in Icarus through d_cosim; the OTA benches' clocked transient 0.6 us; k4_wrong_phase kept on function_tt (one filter_ac run at tt); a frozen state that does not solve now fails the OTA benches (it had passed with no figures read); the drawn top to enter as back-annotated wire loads (next stage)
      - README, CI time: make test's CPU time from the clean-clone run, against eb76538 with the same locked files on the same machine
-     - {CI_RESULT}
+     - 181 CPU-minutes (10,843 s) and 1,700 s of wall time on 8 cores (fef8c25), against 233 (13,953 s) for eb76538 with the same locked files on this machine: 78 %, the 60 % aimed at missed (signoff/pending, ci_cpu_time; attempts in doc/failures.md, CI cost); the wall time inside 30 minutes
    * - DR-18
      - the margin targets pull against each other and against power
      - budgets
      - noise taken from the boosters first (booster_p's replica at twice its input); the boost loop's margin from booster_p's common gate at 3 uA; one power budget with the current each change took (README, margins)
      - ota_loop at ss_cold and ff_cold, settle at ss_hot, power at tt, ota_noise at every point
-     - {DR18_RESULT}
+     - boost-loop margin 50.1 deg at ff_cold and 52.4 at ss_cold, booster ratio 1.27 at ss_cold, settle 34.9 ns at ss_hot, power 1.60 mW at tt (the OTA 598 uA, signoff/pending, ota_current_budget); noise 14.83 nV/rtHz at ff 85 C, the 13.5 target missed (signoff/pending, noise_margin). Noise shares on the final circuit: README, results
    * - DR-19
      - drawn switches cannot stand in for parameterised instances; the OTA benches lose their hold on them
      - limits
@@ -239,7 +239,7 @@ another run.
      - limits
      - the locked gain and noise rows run at -40 and 85 C at 1.08 V at every corner
      - ota_dc_gain and ota_noise at ff_cold, 85 C, 1.08 V in CI
-     - {DR21_RESULT}
+     - ota_dc_gain at ff_cold, 85 C, 1.08 V: 84.9 dB; ota_noise there 14.83 nV/rtHz; both met
    * - slow ramp
      - start-up from a slow supply ramp was never run; ready's count shortened to 32 periods
      - medium
@@ -251,19 +251,19 @@ another run.
      - high
      - cause, from the output level stepped in ota_dc's frozen state (schematic, every device printed): at +-0.2 V a side the high output's PMOS cascode sits 88 mV under its Vdsat and the low output's NMOS cascode 47 mV under, so each half's output resistance rests on its booster alone, and booster_p gave only 27 dB there (43 at ss_hot): its lower range clamp (4/0.13 um) leaked 89 nA at ff 85 C; vbcp's diode at L = 4 um also moved the set point the wrong way over process. Fix: the clamp 0.3 um wide, vbcp's diode at L = 1 um, booster_n's fold node raised (its sink was in triode), booster_p's replica at twice its input (noise)
      - ota_dc and ota_noise at 85 C, 1.08 V at ff_cold in CI (doc/failures.md, margins)
-     - {R21_RESULT}
+     - ff_cold at 85 C, 1.08 V: gain_db 84.9, gain_swing_db 76.9 (58.8 before), vn_1mhz_nv 14.83 (15.33 before); met
    * - R2-2
      - three rows passed their corners by 1 to 2.5 %; the boosters carried a quarter of the noise
      - medium
      - the margin targets (README, margins), each with the current it took
      - README margins table from the CI run
-     - {R22_RESULT}
+     - every margin target met at every corner and point but noise (14.83 against 13.5, pending); README, margins
    * - R2-3
      - CI costs 228 to 353 CPU-minutes; 2 cores may miss 120 minutes
      - high
      - as DR-17
      - .ci/run's CPU and wall time
-     - {CI_RESULT}
+     - 181 CPU-minutes (10,843 s) and 1,700 s of wall time on 8 cores (fef8c25), against 233 (13,953 s) for eb76538 with the same locked files on this machine: 78 %, the 60 % aimed at missed (signoff/pending, ci_cpu_time; attempts in doc/failures.md, CI cost); the wall time inside 30 minutes
    * - R2-4
      - crossings ran only each block's shortest bench
      - medium
@@ -293,7 +293,7 @@ another run.
      - medium
      - the model's gain at a level is now the secant gain, v / e(v), e(v) the integral of 1 / (the measured small-signal gain) from the operating point: the charge a transfer leaves goes with it; hd_dbc from the long tone runs without noise; the 195 kHz record's harmonics printed (hd2_195k_dbc, hd3_195k_dbc)
      - ``make tone`` (benches/tone_hd.sp: the analog part at 0.8 Vpp differential, 195.3 kHz, a coherent record of 256 output samples, noiseless) at ss_hot, commit 41b5be7 on the circuits of 732d96f, against the model with that corner's parameters from the model bench of 732d96f
-     - transistors: HD3 -92.62 dBc, HD2 -122.0, HD5 -107.9. Model, small-signal gain at the level (before): HD3 -81.82; secant gain (now): HD3 -94.95, 2.3 dB under the transistors, the rest the parabola through three measured gains. {R28_RESULT}
+     - transistors: HD3 -92.62 dBc, HD2 -122.0, HD5 -107.9. Model, small-signal gain at the level (before): HD3 -81.82; secant gain (now): HD3 -94.95, 2.3 dB under the transistors, the rest the parabola through three measured gains. In the CI run of fef8c25 the model's largest harmonic without noise is -93.7 dBc at ss_hot and -114 to -127 at the other corners; SFDR 87.0 to 89.1 dB, set by the model's sampled noise (86.3 dB at ff, 85 C, 1.08 V)
 
 Crossings
 ---------

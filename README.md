@@ -69,81 +69,88 @@ vcmo through it.
 
 ## Results
 
-Figures of the clean-clone CI run of commit 2aacd71 (`.ci/run`, empty HOME, 8 cores): the
-sign-off runs of signoff/ariboost.toml (build/signoff/ariboost/spec/table.md and values.csv) and
-of signoff/ota.toml. In both the OTA is the extracted core (Magic, capacitance only; in the
+Figures of the clean-clone CI run of commit fef8c25 (`.ci/run`, empty HOME, 8 cores, exit 0):
+the sign-off runs of signoff/ariboost.toml (build/signoff/ariboost/spec/table.md and values.csv)
+and of signoff/ota.toml. In both the OTA is the extracted core (Magic, capacitance only; in the
 filter with its parallel fingers merged by layout/merge_fingers.py); ctrl is its routed netlist
-as the kit's transistor cells with each net's routed wire capacitance; every other block is a
-schematic with estimated wire loads. The OTA gain rows run at 1.08 V at every corner, the rest
-at each corner's own supply (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -40 C, ff_cold
-1.32 V -40 C). signoff's own table calls every figure of this configuration (kind models)
-"schematic"; the drawn core in it is the extraction.
+as the kit's transistor cells with each net's routed wire capacitance in startup and power, and
+as that routed netlist in Icarus (d_cosim) in filter_ac; every other block is a schematic with
+estimated wire loads. The OTA gain and noise rows run at 1.08 V and at -40 and 85 C at every
+corner (shown as -40 / 85), the rest at each corner's own supply (tt 1.2 V 27 C, ss_hot 1.08 V
+85 C, ss_cold 1.08 V -40 C, ff_cold 1.32 V -40 C); ss_hot and ss_cold share their process and
+passives, so their temperature points are the same runs. signoff's own table calls every figure
+of this configuration (kind models) "schematic"; the drawn core in it is the extraction.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status | netlist | bench |
 |---|---|---|---|---|---|---|---|---|
-| OTA DC gain, differential, at 1.08 V at every corner, loaded as in the filter (extracted once drawn) (ota_dc_gain) | >= 75 dB | 88.5 | 84.9 | 91.5 | 92.3 | met | extracted OTA | ota_dc |
-| least OTA DC gain over 30 fixed-seed mismatch samples at slow, -40 C, 1.08 V (ota_gain_mismatch) | >= 70 dB | - | - | least 90.6 (30 samples) | - | met | extracted OTA | ota_dc |
-| first integrator, in the whole filter, within 0.1% of its final value after the charge-transfer edge, full-scale step (settle_0p1) | <= 40 ns | 26.7 | 35.0 | 25.2 | 19.7 | met | extracted OTA | settle |
-| filter gain at 500 kHz relative to DC: -3.0 dB within 0.25 dB (filter_gain_500k) | >= -3.25 and <= -2.75 dB | -3.042 | -3.041 | -3.037 | -3.043 | met | extracted OTA | filter_ac |
-| OTA input-referred noise density at 1 MHz, an estimate from .noise (ota_noise) | <= 15 nV/rtHz | 12.2 | 14.8 | 9.278 | 9.540 | met | extracted OTA | ota_noise |
-| whole filter from its supply, clocks running, mean over a whole number of clock periods (power) | <= 2 mW | 1.522 | - | - | - | met | extracted OTA | power |
-| largest error against unity DC gain and the Butterworth response (-0.263 dB at 250 kHz, -3.0 dB at 500 kHz) (function_tt) | <= 0.25 dB | 0.042 | - | - | - | met | extracted OTA | filter_ac |
-| the same function at every corner (function) | <= 0.25 dB | 0.042 | 0.041 | 0.037 | 0.043 | met | extracted OTA | filter_ac |
-| phase margin of each integrator's main loop, charge-transfer phase, feedback factor as in the filter (main_loop_pm) | >= 60 deg | 92.6 | 94.5 | 93.9 | 90.9 | met | extracted OTA | ota_loop |
-| phase margin of each gain-boost loop (every booster of the OTA) (boost_loop_pm) | >= 45 deg | 49.4 | 52.4 | 47.0 | 46.1 | met | extracted OTA | ota_loop |
-| phase margin of the common-mode feedback loop (cm_loop_pm) | >= 45 deg | 94.3 | 95.0 | 92.5 | 93.7 | met | extracted OTA | ota_loop |
-| each booster's unity-gain frequency over the main loop's closed-loop bandwidth (booster_above_loop) | >= 1  | 1.368 | 1.336 | 1.123 | 1.337 | met | extracted OTA | ota_loop |
-| each cascode's pole over its booster's unity-gain frequency (booster_below_pole) | >= 1  | 8.719 | 8.938 | 7.254 | 8.313 | met | extracted OTA | ota_loop |
-| from the supply ramp until bias, boost loops and output common mode have settled, clocks running (startup) | <= 10 us | 3.495 | 4.395 | 4.195 | 3.395 | met | extracted OTA | startup |
-| model against the transistor filter: passband gain at 250 kHz, parameters from block runs at the same corner (model_agreement) | <= 0.1 dB | 0.001 | 0.003 | 0.001 | 0.001 | met | model against extracted | model |
-| self-checking bench against the logic's model: mismatched outputs (logic_bench) | <= 0  | 0.000 | - | - | - | met | RTL and routed netlist (Icarus) | logic_tb |
-| reset test in Icarus: output bits unknown after reset (logic_reset) | <= 0  | 0.000 | - | - | - | met | RTL and routed netlist (Icarus) | logic_tb |
-| stock OpenROAD flow: routing violations in the final database (logic_route) | <= 0  | 0.000 | - | - | - | met | stock flow | logic_flow |
-| setup slack at the slow and the fast corner, 5% derate (logic_setup) | >= 0 ns | 9.632 | - | - | - | met | stock flow | logic_flow |
-| hold slack at the slow and the fast corner, 5% derate (logic_hold) | >= 0 ns | 0.096 | - | - | - | met | stock flow | logic_flow |
-| SFDR at 0.8 Vpp differential, from the model's long tone runs (sfdr (stretch)) | >= 70 dB | 87.3 | 81.6 | 89.0 | 88.0 | met | model against extracted | model |
-| first integrator within 0.01% after the charge-transfer edge (settle_0p01 (stretch)) | <= 40 ns | 35.2 | 42.6 | 33.4 | 26.0 | missed (stretch, gates nothing) | extracted OTA | settle |
+| from the supply ramp until bias, boost loops and output common mode have settled, clocks running (startup) | <= 10 us | 3.595 | 4.395 | 4.195 | 3.395 | met | extracted OTA | startup |
+| the same function at every corner (function) | <= 0.25 dB | 0.043 | 0.042 | 0.038 | 0.043 | met | extracted OTA | filter_ac |
+| largest error against unity DC gain and the Butterworth response (-0.263 dB at 250 kHz, -3.0 dB at 500 kHz) (function_tt) | <= 0.25 dB | 0.043 | - | - | - | met | extracted OTA | filter_ac |
+| filter gain at 500 kHz relative to DC: -3.0 dB within 0.25 dB (filter_gain_500k) | >= -3.25 and <= -2.75 dB | -3.043 | -3.042 | -3.038 | -3.043 | met | extracted OTA | filter_ac |
+| whole filter from its supply, clocks running, mean over a whole number of clock periods (power) | <= 2 mW | 1.596 | - | - | - | met | extracted OTA | power |
+| phase margin of each integrator's main loop, charge-transfer phase, feedback factor as in the filter (main_loop_pm) | >= 60 deg | 93.5 | 95.5 | 94.8 | 91.7 | met | extracted OTA | ota_loop |
+| phase margin of each gain-boost loop (every booster of the OTA) (boost_loop_pm) | >= 45 deg | 52.6 | 55.1 | 52.4 | 50.1 | met | extracted OTA | ota_loop |
+| phase margin of the common-mode feedback loop (cm_loop_pm) | >= 45 deg | 94.2 | 94.8 | 92.2 | 93.6 | met | extracted OTA | ota_loop |
+| each booster's unity-gain frequency over the main loop's closed-loop bandwidth (booster_above_loop) | >= 1 | 1.608 | 1.610 | 1.265 | 1.394 | met | extracted OTA | ota_loop |
+| each cascode's pole over its booster's unity-gain frequency (booster_below_pole) | >= 1 | 6.892 | 7.069 | 6.318 | 6.645 | met | extracted OTA | ota_loop |
+| model against the transistor filter: passband gain at 250 kHz, parameters from block runs at the same corner (model_agreement) | <= 0.1 dB | 0.0002 | 0.002 | 0.004 | 0.005 | met | model against extracted | model |
+| SFDR at 0.8 Vpp differential, from the model's long tone runs (sfdr (stretch)) | >= 70 dB | 87.4 | 87.0 | 89.1 | 88.1 | met | model against extracted | model |
+| first integrator, in the whole filter, within 0.1% of its final value after the charge-transfer edge, full-scale step (settle_0p1) | <= 40 ns | 26.6 | 34.9 | 25.3 | 19.6 | met | extracted OTA | settle |
+| first integrator within 0.01% after the charge-transfer edge (settle_0p01 (stretch)) | <= 40 ns | 35.1 | 42.5 | 33.2 | 26.0 | missed at ss_hot (stretch, gates nothing) | extracted OTA | settle |
+| stock OpenROAD flow: routing violations in the final database (logic_route) | <= 0 | 0 | - | - | - | met | stock flow | logic_flow |
+| setup slack at the slow and the fast corner, 5% derate (logic_setup) | >= 0 ns | 9.635 | - | - | - | met | stock flow | logic_flow |
+| hold slack at the slow and the fast corner, 5% derate (logic_hold) | >= 0 ns | 0.103 | - | - | - | met | stock flow | logic_flow |
+| self-checking bench against the logic's model: mismatched outputs (logic_bench) | <= 0 | 0 | - | - | - | met | RTL and routed netlist (Icarus) | logic_tb |
+| reset test in Icarus: output bits unknown after reset (logic_reset) | <= 0 | 0 | - | - | - | met | RTL and routed netlist (Icarus) | logic_tb |
+| OTA input-referred noise density at 1 MHz, an estimate from .noise, at 1.08 V and at -40 and 85 C at every corner (ota_noise) | <= 15 nV/rtHz | 9.12 / 14.42 | 8.98 / 14.12 | 8.98 / 14.12 | 9.33 / 14.83 | met | extracted OTA | ota_noise |
+| OTA DC gain, differential, at 1.08 V and at -40 and 85 C at every corner, loaded as in the filter (ota_dc_gain) | >= 75 dB | 90.7 / 85.6 | 90.0 / 85.0 | 90.0 / 85.0 | 91.4 / 84.9 | met | extracted OTA | ota_dc |
+| least OTA DC gain over 30 fixed-seed mismatch samples at slow, -40 C, 1.08 V (ota_gain_mismatch) | >= 70 dB | - | - | least 89.4 (sample 8) | - | met | extracted OTA | ota_dc |
 
-signoff/ota.toml ends SIGNOFF PASS (drc, lvs, pex, the core's gain, the planted layout fault).
-signoff/ariboost.toml ends SIGNOFF PASS: all 20 rows met at every corner (the stretch row
-settle_0p01 misses at ss_hot and gates nothing), the [[rebuilt]] ctrl netlist equal to the flow's,
-and the three planted faults caught (k4_wrong_phase by function_tt, k6_unit_missing by
-model_agreement, ready_state_early by logic_bench). signoff/pending holds the project's own
-open items only.
+signoff/ota.toml ends SIGNOFF PASS (drc, lvs, pex, the core's gain at every corner and
+temperature point, the planted layout fault). signoff/ariboost.toml ends SIGNOFF PASS: all 20
+rows met at every corner and point (the stretch row settle_0p01 misses at ss_hot and gates
+nothing), the [[rebuilt]] ctrl netlist equal to the flow's, and the three planted faults caught
+(k4_wrong_phase by function_tt, k6_unit_missing by model_agreement, ready_state_early by
+logic_bench). signoff/pending holds the project's own open items only.
 
 More figures of the same run:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| OTA gain with the outputs at vcm +- 0.2 V a side, 1.08 V (gain_swing_db) | 84.0 | 77.0 | 90.1 | 89.9 | ota_dc |
-| frozen operating point from the clocked one (op_diff_mv, limit 5) | 0.15 | 0.20 | 0.18 | 0.10 | ota_dc |
-| DC gain (dc_gain_db) | 0.012 | 0.009 | 0.008 | 0.014 | filter_ac |
-| 250 kHz gain relative to DC (gain_250k_db) | -0.264 | -0.262 | -0.259 | -0.265 | filter_ac |
-| output offset (offset_mv) | -0.13 | -0.11 | -0.10 | -0.15 | filter_ac |
-| set-point error, booster_n / booster_p (spe_n1p_mv / spe_p1p_mv) | 5.4 / -9.7 | -8.0 / -10.1 | -12.7 / -22.8 | 16.8 / -8.9 | settle |
-| folding nodes' least voltage / largest fall (fold_min_v, fold_drop_mv, limit 150) | 0.92 / 43 | 0.79 / 39 | 0.84 / 44 | 1.05 / 41 | settle |
-| output common mode from vcm one period after run rises (lv_cm1_mv) | 1.9 | 2.1 | -1.8 | 1.0 | startup |
-| DC gain error after the reset with a 0.1 V input held (dc_err_pct) | -1.0 | -1.5 | -0.8 | -0.7 | startup |
-| vcmo and vcmi settled (t_vcm_us, t_vcmi_us) | 2.9, 3.5 | 3.3, 4.4 | 3.4, 4.2 | 2.4, 2.9 | startup |
-| ready rises (t_ready_pin_us; en at 1.4 us) | 9.501 | 9.502 | 9.502 | 9.501 | startup |
-| boosters and their held nodes from the rails after 1.4 us (rail_margin_mv) | 181 | 195 | 137 | 161 | startup |
-| model: 250 kHz gain, model / transistors (model_250k_db, tran_250k_db) | -0.2516 / -0.2526 | -0.2578 / -0.2549 | -0.2514 / -0.2528 | -0.2507 / -0.2520 | model |
-| model: integrator 1's settling pole (tau_ns) | 3.86 | 5.07 | 3.58 | 2.85 | model |
-| model: largest harmonic at 0.8 Vpp (hd_dbc) | -93.8 | -81.6 | -95.7 | -94.9 | model |
-| model: sampled output noise, kT/C and the OTA's (noise_uvrms) | 173 | 182 | 142 | 160 | model |
+| OTA gain with the outputs at vcm +- 0.2 V a side, 1.08 V, -40 / 85 C (gain_swing_db) | 88.8 / 76.9 | 88.2 / 75.9 | 88.2 / 75.9 | 89.4 / 76.9 | ota_dc |
+| frozen operating point from the clocked one (op_diff_mv, limit 5; ota_loop's three states) | 0.71 | 0.70 | 0.71 | 0.53 | ota_loop |
+| DC gain (dc_gain_db) | 0.013 | 0.010 | 0.009 | 0.014 | filter_ac |
+| 250 kHz gain relative to DC (gain_250k_db) | -0.265 | -0.263 | -0.261 | -0.266 | filter_ac |
+| output offset (offset_mv) | -0.13 | -0.11 | -0.10 | -0.17 | filter_ac |
+| run rises, the logic in Icarus (t_run_us) | 2.10 | 2.10 | 2.10 | 2.10 | filter_ac |
+| set-point error, booster_n / booster_p (spe_n1p_mv / spe_p1n_mv) | 3.6 / -19.7 | -8.2 / -21.2 | -11.2 / -33.0 | 13.8 / -17.9 | settle |
+| folding nodes' least voltage / largest fall (fold_min_v, fold_drop_mv, limit 150) | 0.92 / 41 | 0.78 / 38 | 0.82 / 43 | 1.07 / 39 | settle |
+| output common mode from vcm one period after run rises (lv_cm1_mv) | 1.9 | 2.9 | -0.9 | 0.7 | startup |
+| DC gain error after the reset with a 0.1 V input held (dc_err_pct) | -1.2 | -1.6 | -1.0 | -0.8 | startup |
+| vcmo and vcmi settled (t_vcm_us, t_vcmi_us) | 3.0, 3.6 | 3.3, 4.4 | 3.4, 4.2 | 2.5, 2.9 | startup |
+| ready rises (t_ready_pin_us; en at 1.4 us) | 6.301 | 6.302 | 6.302 | 6.301 | startup |
+| boosters and their held nodes from the rails after 1.4 us (rail_margin_mv) | 180 | 194 | 138 | 159 | startup |
+| model: 250 kHz gain, model / transistors (model_250k_db, tran_250k_db) | -0.2511 / -0.2509 | -0.2535 / -0.2555 | -0.2512 / -0.2551 | -0.2506 / -0.2554 | model |
+| model: integrator 1's settling pole (tau_ns) | 3.77 | 4.94 | 3.45 | 2.77 | model |
+| model: largest harmonic at 0.8 Vpp without noise (hd_dbc) | -114.7 | -93.7 | -113.6 | -126.8 | model |
+| model: sampled output noise, kT/C and the OTA's (noise_uvrms) | 172 | 179 | 141 | 159 | model |
 
 logic_flow: setup slack is the least of slow and fast, hold likewise (5 % derate); ctrl is 11
 registers and 24 other cells, 35 in all (80 x 80 um core), about 490 transistors.
 
 The ideal of the netlist's unit counts gives -3.0267 dB at 500 kHz and -0.250 dB at 250 kHz
 (`make coefficients`). The noise row is judged on the extracted core. Its shares of the output
-noise power at 1 MHz by device group, from `make noise-shares` (schematic, commit 3a66433, the
-same OTA and filter):
+noise power at 1 MHz by device group at the noise row's worst points (85 C, 1.08 V), from `make
+noise-shares` (schematic, the circuits of fef8c25):
 
-| corner | vn (nV/rtHz) | pair | PMOS sources | sinks | booster_n | booster_p | cascodes, tail | rest of the filter |
+| point | vn (nV/rtHz) | pair | PMOS sources | sinks | booster_n | booster_p | cascodes, tail | rest of the filter |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12.24 | 14.3 % | 42.8 % | 19.9 % | 10.1 % | 9.9 % | under 0.01 % | 3.1 % |
-| ss_hot | 14.85 | 13.5 % | 41.4 % | 17.6 % | 11.9 % | 12.6 % | under 0.01 % | 3.1 % |
+| tt, 85 C, 1.08 V | 14.48 | 14.2 % | 45.7 % | 19.8 % | 8.8 % | 7.6 % | under 0.01 % | 3.8 % |
+| ss, 85 C, 1.08 V | 14.17 | 14.7 % | 45.5 % | 19.4 % | 9.0 % | 7.9 % | under 0.01 % | 3.4 % |
+| ff, 85 C, 1.08 V | 14.89 | 13.6 % | 45.5 % | 20.1 % | 8.8 % | 7.6 % | under 0.01 % | 4.3 % |
+
+Before the margins work the boosters carried 24.5 % at ss_hot (11.9 and 12.6 %, schematic, commit
+3a66433); now about 16.5 % at every point.
 
 The boosted OTA against the plain one (`make plain`) is in doc/datasheet.md.
 Beyond the rows, doc/datasheet.md gives supply rejection (nominal and over mismatch samples),
@@ -155,21 +162,21 @@ v1, each with the run that made it (`make behaviour`, `make slowramp`); the revi
 
 Targets beyond the locked rows, at every locked corner and, for the OTA's gain and noise, at
 1.08 V and -40 and 85 C at each process corner (ff at 85 C and 1.08 V is the crossing that the
-fast corner missed). Figures of commit 55062be on the extracted core, one `signoff sim` run of
-one bench at one corner each (ota_dc and ota_noise at the six process and temperature points;
-ota_loop at the four corners; settle at ss_hot; power at tt), against the CI run of 2aacd71 and
-the runs of 732d96f before this work. The margin is the distance from the target in percent of
-the target; a negative margin is a target missed.
+fast corner missed). Worst figures of the clean-clone CI run of fef8c25 (extracted core), against
+the CI run of 2aacd71 and the runs of 732d96f before this work; SFDR at ff, 85 C, 1.08 V from the
+model bench at that point (main after c385062, the same circuits). The margin is the distance
+from the target in percent of the target; a negative margin is a target missed.
 
 | figure | target | before (worst, where) | now (worst, where) | margin |
 |---|---|---|---|---|
-| OTA DC gain at 1.08 V (ota_dc gain_db) | >= 78 dB | 75.6, ff 85 C | 84.8, ff 85 C | +8.8 % |
-| OTA gain at vcm +- 0.2 V a side, 1.08 V (ota_dc gain_swing_db) | >= 75 dB | 58.8, ff 85 C | 75.4, ss 85 C | +0.6 % |
-| input-referred noise at 1 MHz (ota_noise vn_1mhz_nv) | <= 13.5 nV/rtHz | 15.33, ff 85 C (over the locked 15) | 14.83, ff 85 C | -9.8 % (missed; +1.1 % on the locked 15) |
-| boost-loop phase margin (ota_loop pm_boost_deg) | >= 50 deg | 46.1, ff_cold | 50.2, ff_cold (52.5 ss_cold, 52.6 tt, 55.1 ss_hot) | +0.3 % |
-| booster UGF over the main loop's closed-loop bandwidth (boost_ugf_ratio) | >= 1.2 | 1.12, ss_cold | 1.26, ss_cold (1.40 ff_cold, 1.61 tt and ss_hot) | +4.9 % |
+| OTA DC gain at 1.08 V (ota_dc gain_db) | >= 78 dB | 75.6, ff 85 C | 84.9, ff 85 C | +8.8 % |
+| OTA gain at vcm +- 0.2 V a side, 1.08 V (ota_dc gain_swing_db) | >= 75 dB | 58.8, ff 85 C | 75.9, ss 85 C | +1.2 % |
+| input-referred noise at 1 MHz (ota_noise vn_1mhz_nv) | <= 13.5 nV/rtHz | 15.33, ff 85 C (over the locked 15) | 14.83, ff 85 C | -9.8 % (missed: signoff/pending, noise_margin; +1.2 % on the locked 15) |
+| boost-loop phase margin (ota_loop pm_boost_deg) | >= 50 deg | 46.1, ff_cold | 50.1, ff_cold | +0.3 % |
+| booster UGF over the main loop's closed-loop bandwidth (boost_ugf_ratio) | >= 1.2 | 1.12, ss_cold | 1.27, ss_cold | +5.4 % |
 | integrator 1 to 0.1 % (settle t_0p1_ns) | <= 36 ns | 35.0, ss_hot | 34.9, ss_hot | +3.0 % |
 | power at tt (power power_mw) | <= 1.8 mW | 1.52 | 1.60 | +11.3 % |
+| SFDR at 0.8 Vpp, the model (model sfdr_db) | >= 80 dB | 81.6, ss_hot (small-signal gain at the level) | 86.3, ff 85 C (87.0 at ss_hot, the worst locked corner) | +7.9 % |
 
 What each change took, at tt 1.2 V (the OTA's supply current from its own pin in the core's
 bench: 568.5 uA before, 598.4 uA now, each of two OTAs; the power bench: +0.074 mW):
@@ -188,47 +195,49 @@ booster_p is over the 20 uA of its budget and the OTA over its 0.55 mA (already 
 before): the noise row at ff 85 C took it (doc/failures.md, Margins, item 5). The noise target is
 missed: the core alone (pair, PMOS sources, sinks) is about 80 % of the noise power at ff 85 C,
 13.3 nV/rtHz, so 13.5 needs core current or area. The gain at the swing's ends fell at ss_hot
-(77.0 to 75.4 dB, booster_p's common gate at 3 uA for the boost loop's margin), and with it the
-model's SFDR there: 79.6 dB against 81.6 (model at ss_hot, 55062be; the other corners not rerun).
-
-The locked rows in the same runs of 55062be: main_loop_pm at least 91.7 deg (ff_cold),
-cm_loop_pm 92.2 (ss_cold), booster_below_pole 6.31 (ss_cold), ota_dc_gain at least 84.8 dB (ff
-85 C), ota_noise at most 14.83 nV/rtHz (ff 85 C), ota_gain_mismatch least 89.3 dB over 30 samples
-at ss_cold, settle_0p1 34.9 ns (ss_hot) and 25.3 ns (ss_cold), startup 4.40 us (ss_hot),
-model_agreement 0.003 dB (ss_hot), function 0.041 dB and filter_gain_500k -3.041 dB
-(filter_ac at ss_hot); power and SFDR above; the core's own configuration (signoff/ota.toml:
-DRC, LVS, extraction, core_dc_gain at every corner and temperature point, the planted fault)
-ends SIGNOFF PASS.
+(77.0 to 75.9 dB, booster_p's common gate at 3 uA for the boost loop's margin). The model's SFDR
+rose with its secant gain (doc/datasheet.md, distortion), not with the circuit.
 
 ## CI time
 
-From the same CI run (commit 2aacd71): CI cpu time 13,706 s (228 minutes), wall time 2,724 s on
-8 cores: over the 200 CPU-minutes aimed at (signoff/pending, ci_cpu_time). The sign-off run of
-signoff/ariboost.toml took 13,540 s of CPU and 2,641 s of wall time, its three planted faults
-678 s of wall time (filter_ac at tt and the model at four corners on patched copies);
-signoff/ota.toml 29 s. Minutes of each simulation by bench and corner, as .ci/run prints them
+The clean-clone CI run of fef8c25 (`.ci/run`, empty HOME, 8 cores, exit 0): CI cpu time 10,843 s
+(181 CPU-minutes: 10,791 s user, 51 s system), wall time 1,700 s (28.3 minutes) on 8 cores. The
+sign-off run of signoff/ariboost.toml took 10,645 s of CPU and 1,615 s of wall time: its 20 rows
+1,226 s, its three planted faults 388 s (filter_ac at tt and the model at four corners on patched
+copies); signoff/ota.toml 9 s.
+
+Against eb76538 with the same locked files on this machine (`.ci/run` of a clone of eb76538 with
+signoff/*.limits.toml copied in, on 4 of the 8 cores, `taskset -c 0-3`, while other runs used the
+rest; patience 3 in its configuration so that no run was cut by signoff's time-outs): CI cpu time
+13,953 s (233 CPU-minutes: 13,900 s user, 53 s system). This run is 78 % of it, against the 60 %
+aimed at (about 140 CPU-minutes): signoff/pending, ci_cpu_time. On 2 cores the 181 CPU-minutes
+are about 95 minutes of wall time here, inside CI's 120, but on a 2-core machine 1.5 times slower
+about 140, over it.
+
+Minutes of each simulation by bench and corner from the same run, as .ci/run prints them
 (benches/run_times.py: each run is one ngspice thread, timed from its command file to its log;
-the faults' reruns are not in the table):
+the faults' reruns are not in the table; ota_dc and ota_noise at their -40 / 85 C, 1.08 V points,
+ota_dc's ss_cold column the nominal run and its 30 mismatch samples):
 
 | bench | tt | ss_hot | ss_cold | ff_cold | all |
 |---|---|---|---|---|---|
-| filter_ac (whole top with its logic) | 12.2 | 11.5 | 11.9 | 13.1 | 48.8 |
-| startup (whole top with its logic, 9.8 us) | 16.2 | 15.6 | 15.1 | 17.2 | 64.2 |
-| power (whole top with its logic) | 8.5 | - | - | - | 8.5 |
-| ota_dc (ss_cold: 30 mismatch samples and the nominal run) | 0.9 | 0.8 | 28.7 | 0.9 | 31.3 |
-| ota_loop | 5.5 | 4.7 | 5.6 | 5.1 | 20.9 |
-| model | 3.6 | 3.3 | 3.4 | 3.7 | 14.0 |
-| settle | 2.5 | 2.4 | 2.3 | 2.3 | 9.5 |
-| ota_noise | 1.0 | 1.0 | 1.0 | 1.0 | 4.0 |
+| startup (whole top, transistor ctrl, 6.6 us) | 10.4 | 10.0 | 10.3 | 11.7 | 42.4 |
+| filter_ac (whole top, ctrl in Icarus) | 5.2 | 5.1 | 5.2 | 5.5 | 21.1 |
+| power (whole top, transistor ctrl) | 8.7 | - | - | - | 8.7 |
+| ota_dc (-40 / 85 C; ss_cold also 30 samples) | 0.9 / 0.8 | 1.0 / 0.8 | 30.0 + 1.0 / 0.8 | 0.8 / 0.8 | 36.8 |
+| ota_loop | 5.7 | 3.6 | 5.5 | 5.2 | 20.1 |
+| model | 3.5 | 3.4 | 3.5 | 3.6 | 14.0 |
+| settle | 2.5 | 2.4 | 2.4 | 2.5 | 9.8 |
+| ota_noise (-40 / 85 C) | 0.9 / 0.8 | 1.0 / 1.0 | 1.0 / 0.8 | 0.8 / 0.8 | 7.1 |
 | logic_tb, logic_flow (make logic builds the flow: about 1 CPU minute) | 0.0 | - | - | - | 0.0 |
-| all | 50.4 | 39.3 | 68.0 | 43.4 | 201.2 |
+| all | | | | | 159.9 |
 
-Where the time goes: the routed ctrl (about 490 transistors) roughly doubles the cost of every
-whole-filter run that holds it, and ready rises only 8.1 us after en, so startup alone holds
-9.8 us of the whole top at each corner. On 2 cores the same CPU time is about 115 minutes of
-wall time, inside CI's 120 but with little to spare.
+Against eb76538's own run in the README before this work (2aacd71, the same benches): startup
+64.2 to 42.4 CPU-minutes, filter_ac 48.8 to 21.1; ota_dc and ota_noise grew with the locked
+temperature points (35.3 to 43.9). The rest of CI's time is the faults (about 17 CPU-minutes),
+make logic, the layout and the unit tests.
 
-### CI levers since that run
+### CI levers
 
 Each lever against the slower way, one bench at one corner on the same machine (8 cores shared
 with other runs), in CPU minutes of the ngspice run:
@@ -241,34 +250,6 @@ with other runs), in CPU minutes of the ngspice run:
 | the OTA benches' clocked transient 0.6 us in place of 0.7 | ota_dc at tt, both temperatures: 1.67; at ss_cold with two mismatch samples 3.13 (b75e03b) | 1.42; 2.85 (c079d31) | against eb76538: ota_dc 91.97 and 81.31 dB against 91.95 and 81.26 at tt, 91.52 and 84.89 against 91.51 and 84.87 at ss_cold, samples 1 and 2 91.41 and 90.83 against 91.40 and 90.82, all 30 from 90.62 dB (sample 8; 26.3 CPU-minutes for the 32 runs at ss_cold); ota_noise 9.411 and 15.002 nV/rtHz against 9.408 and 15.001 at tt; ota_loop at tt: margins 92.66, 49.39, 94.33 deg against 92.60, 49.43, 94.33, booster ratio 1.370 against 1.368 |
 | the OTA benches' clocked transient with the solver's step held to 1 ns in place of 0.5 (not kept) | ota_dc at tt, 85 C, 1.08 V: 45.2 CPU-s, 11,924 Newton iterations; ota_noise there 48.3 CPU-s (5befb12) | 41.5 CPU-s, 10,484 iterations; 40.2 | ota_dc 81.30985 against 81.30962 dB, at ss_cold 91.52044 both ways, samples 91.411 and 90.834; ota_noise 15.0015 against 15.0016 nV/rtHz; but ota_loop's frozen state 0 at tt did not solve (Design failures, CI cost, item 9) |
 | ota_loop's AC sweeps at 10 points a decade in place of 20 (not kept) | 343.6 CPU-s at tt (5befb12) | 336.3 | margins 92.60, 49.387, 94.337 deg against 92.66, 49.387, 94.334, booster ratio 1.366 against 1.370: 2 % of the time, since each sweep's own operating point (gmin stepping, about 4.3 s) costs more than its points |
-
-Estimate of make test in CPU minutes, from these runs and the table above (the same machine speed:
-ota_loop at tt took 5.35 minutes here against 5.5; eb76538's own CI run on this machine lost startup
-and filter_ac at signoff's 30-minute limit under the machine's load), with the locked rows as they
-stand (ota_dc and ota_noise at -40 and 85 C at 1.08 V at every corner); the model and ota_loop at
-three corners scaled from tt:
-
-| bench | eb76538 | this branch |
-|---|---|---|
-| startup | 64.2 | 40.2 |
-| filter_ac | 48.8 | 20.1 |
-| power (8.0 at tt here, the ctrl unchanged in size) | 8.5 | 8.5 |
-| ota_loop | 20.9 | 20.5 |
-| model (3.1 at tt here) | 14.0 | 12.3 |
-| settle | 9.5 | 9.5 |
-| ota_noise (8 runs) | 6.3 | 5.9 |
-| ota_dc (8 runs and 31 at ss_cold) | 35.5 | 30.1 |
-| faults (k4_wrong_phase, k6_unit_missing) | 26.2 | 17.0 |
-| the rest (make logic, layout, unit tests, ota.toml) | 2.8 | 2.8 |
-| all | 237 | 167 (70 %) |
-
-Packed in the rows' order on 8 workers, then the faults side by side: about 25 to 30 minutes of
-wall time on 8 cores (40 to 45 before), about 90 on 2; 60 % of eb76538 would be about 142.
-Packed run by run from the times above (startup and filter_ac first, one worker each, then power,
-ota_loop, the model, settle, ota_noise and ota_dc's 39 runs; then k4_wrong_phase's filter_ac at tt
-beside k6_unit_missing's four model runs): the rows end at about 19 minutes on 8 workers and the
-faults add 5 (24); on 2 workers 75 and 9 (84), and on a 2-core machine 1.5 times slower about 126,
-over CI's 120 before make logic and the layout.
 
 Where an OTA bench's time goes (ota_loop's deck at tt on 5befb12, a time stamp after each analysis):
 the clocked transient about 40 s; every `op` and every `ac` solves the frozen operating point anew,

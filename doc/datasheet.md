@@ -41,7 +41,7 @@ makes the mirrors' lines, the boosters' set points from replicas of the rail dev
 common-mode levels. The control logic ctrl, clocked by phi1, holds the filter in reset while en
 is low and 17 periods after en rises, and raises ready 32 periods later.
 
-The OTA with its four boosters is drawn (layout/ota.tcl, 378.6 x 55.0 um) and every figure
+The OTA with its four boosters is drawn (layout/ota.tcl, 399.0 x 55.7 um) and every figure
 marked extracted below simulates Magic's extraction of it (capacitance only) in both
 integrators; every other block is a schematic with junction areas and estimated wire loads, and
 ctrl is its routed netlist as the kit's transistor-level cells with each net's routed wire
@@ -74,7 +74,7 @@ The OTA's gain rows run at 1.08 V at every corner, whatever the corner's own sup
 
 ## Figures
 
-Every row of the specification at each corner, from the clean-clone CI run of commit 2aacd71
+Every row of the specification at each corner, from the clean-clone CI run of commit fef8c25
 (`.ci/run`: `signoff run signoff/ariboost.toml`, build/signoff/ariboost/spec/values.csv). The
 netlist column says what each figure is: "extracted OTA" is the transistor circuit with the OTA
 as Magic's extraction of its drawn core (capacitance only) and every other block a schematic
@@ -86,39 +86,39 @@ devices are silent in transient): the OTA's own devices, referred to its input a
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status | netlist | bench |
 |---|---|---|---|---|---|---|---|---|
-| OTA DC gain, differential, at 1.08 V at every corner, loaded as in the filter (extracted once drawn) (ota_dc_gain) | >= 75 dB | 88.5 | 84.9 | 91.5 | 92.3 | met | extracted OTA | ota_dc |
-| least OTA DC gain over 30 fixed-seed mismatch samples at slow, -40 C, 1.08 V (ota_gain_mismatch) | >= 70 dB | - | - | least 90.6 (30 samples) | - | met | extracted OTA | ota_dc |
-| first integrator, in the whole filter, within 0.1% of its final value after the charge-transfer edge, full-scale step (settle_0p1) | <= 40 ns | 26.7 | 35.0 | 25.2 | 19.7 | met | extracted OTA | settle |
-| filter gain at 500 kHz relative to DC: -3.0 dB within 0.25 dB (filter_gain_500k) | >= -3.25 and <= -2.75 dB | -3.042 | -3.041 | -3.037 | -3.043 | met | extracted OTA | filter_ac |
-| OTA input-referred noise density at 1 MHz, an estimate from .noise (ota_noise) | <= 15 nV/rtHz | 12.2 | 14.8 | 9.278 | 9.540 | met | extracted OTA | ota_noise |
-| whole filter from its supply, clocks running, mean over a whole number of clock periods (power) | <= 2 mW | 1.522 | - | - | - | met | extracted OTA | power |
-| largest error against unity DC gain and the Butterworth response (-0.263 dB at 250 kHz, -3.0 dB at 500 kHz) (function_tt) | <= 0.25 dB | 0.042 | - | - | - | met | extracted OTA | filter_ac |
-| the same function at every corner (function) | <= 0.25 dB | 0.042 | 0.041 | 0.037 | 0.043 | met | extracted OTA | filter_ac |
-| phase margin of each integrator's main loop, charge-transfer phase, feedback factor as in the filter (main_loop_pm) | >= 60 deg | 92.6 | 94.5 | 93.9 | 90.9 | met | extracted OTA | ota_loop |
-| phase margin of each gain-boost loop (every booster of the OTA) (boost_loop_pm) | >= 45 deg | 49.4 | 52.4 | 47.0 | 46.1 | met | extracted OTA | ota_loop |
-| phase margin of the common-mode feedback loop (cm_loop_pm) | >= 45 deg | 94.3 | 95.0 | 92.5 | 93.7 | met | extracted OTA | ota_loop |
-| each booster's unity-gain frequency over the main loop's closed-loop bandwidth (booster_above_loop) | >= 1  | 1.368 | 1.336 | 1.123 | 1.337 | met | extracted OTA | ota_loop |
-| each cascode's pole over its booster's unity-gain frequency (booster_below_pole) | >= 1  | 8.719 | 8.938 | 7.254 | 8.313 | met | extracted OTA | ota_loop |
-| from the supply ramp until bias, boost loops and output common mode have settled, clocks running (startup) | <= 10 us | 3.495 | 4.395 | 4.195 | 3.395 | met | extracted OTA | startup |
-| model against the transistor filter: passband gain at 250 kHz, parameters from block runs at the same corner (model_agreement) | <= 0.1 dB | 0.001 | 0.003 | 0.001 | 0.001 | met | model against extracted | model |
-| self-checking bench against the logic's model: mismatched outputs (logic_bench) | <= 0  | 0.000 | - | - | - | met | RTL and routed netlist (Icarus) | logic_tb |
-| reset test in Icarus: output bits unknown after reset (logic_reset) | <= 0  | 0.000 | - | - | - | met | RTL and routed netlist (Icarus) | logic_tb |
-| stock OpenROAD flow: routing violations in the final database (logic_route) | <= 0  | 0.000 | - | - | - | met | stock flow | logic_flow |
-| setup slack at the slow and the fast corner, 5% derate (logic_setup) | >= 0 ns | 9.632 | - | - | - | met | stock flow | logic_flow |
-| hold slack at the slow and the fast corner, 5% derate (logic_hold) | >= 0 ns | 0.096 | - | - | - | met | stock flow | logic_flow |
-| SFDR at 0.8 Vpp differential, from the model's long tone runs (sfdr (stretch)) | >= 70 dB | 87.3 | 81.6 | 89.0 | 88.0 | met | model against extracted | model |
-| first integrator within 0.01% after the charge-transfer edge (settle_0p01 (stretch)) | <= 40 ns | 35.2 | 42.6 | 33.4 | 26.0 | missed (stretch, gates nothing) | extracted OTA | settle |
+| from the supply ramp until bias, boost loops and output common mode have settled, clocks running (startup) | <= 10 us | 3.595 | 4.395 | 4.195 | 3.395 | met | extracted OTA | startup |
+| the same function at every corner (function) | <= 0.25 dB | 0.043 | 0.042 | 0.038 | 0.043 | met | extracted OTA | filter_ac |
+| largest error against unity DC gain and the Butterworth response (-0.263 dB at 250 kHz, -3.0 dB at 500 kHz) (function_tt) | <= 0.25 dB | 0.043 | - | - | - | met | extracted OTA | filter_ac |
+| filter gain at 500 kHz relative to DC: -3.0 dB within 0.25 dB (filter_gain_500k) | >= -3.25 and <= -2.75 dB | -3.043 | -3.042 | -3.038 | -3.043 | met | extracted OTA | filter_ac |
+| whole filter from its supply, clocks running, mean over a whole number of clock periods (power) | <= 2 mW | 1.596 | - | - | - | met | extracted OTA | power |
+| phase margin of each integrator's main loop, charge-transfer phase, feedback factor as in the filter (main_loop_pm) | >= 60 deg | 93.5 | 95.5 | 94.8 | 91.7 | met | extracted OTA | ota_loop |
+| phase margin of each gain-boost loop (every booster of the OTA) (boost_loop_pm) | >= 45 deg | 52.6 | 55.1 | 52.4 | 50.1 | met | extracted OTA | ota_loop |
+| phase margin of the common-mode feedback loop (cm_loop_pm) | >= 45 deg | 94.2 | 94.8 | 92.2 | 93.6 | met | extracted OTA | ota_loop |
+| each booster's unity-gain frequency over the main loop's closed-loop bandwidth (booster_above_loop) | >= 1 | 1.608 | 1.610 | 1.265 | 1.394 | met | extracted OTA | ota_loop |
+| each cascode's pole over its booster's unity-gain frequency (booster_below_pole) | >= 1 | 6.892 | 7.069 | 6.318 | 6.645 | met | extracted OTA | ota_loop |
+| model against the transistor filter: passband gain at 250 kHz, parameters from block runs at the same corner (model_agreement) | <= 0.1 dB | 0.0002 | 0.002 | 0.004 | 0.005 | met | model against extracted | model |
+| SFDR at 0.8 Vpp differential, from the model's long tone runs (sfdr (stretch)) | >= 70 dB | 87.4 | 87.0 | 89.1 | 88.1 | met | model against extracted | model |
+| first integrator, in the whole filter, within 0.1% of its final value after the charge-transfer edge, full-scale step (settle_0p1) | <= 40 ns | 26.6 | 34.9 | 25.3 | 19.6 | met | extracted OTA | settle |
+| first integrator within 0.01% after the charge-transfer edge (settle_0p01 (stretch)) | <= 40 ns | 35.1 | 42.5 | 33.2 | 26.0 | missed at ss_hot (stretch, gates nothing) | extracted OTA | settle |
+| stock OpenROAD flow: routing violations in the final database (logic_route) | <= 0 | 0 | - | - | - | met | stock flow | logic_flow |
+| setup slack at the slow and the fast corner, 5% derate (logic_setup) | >= 0 ns | 9.635 | - | - | - | met | stock flow | logic_flow |
+| hold slack at the slow and the fast corner, 5% derate (logic_hold) | >= 0 ns | 0.103 | - | - | - | met | stock flow | logic_flow |
+| self-checking bench against the logic's model: mismatched outputs (logic_bench) | <= 0 | 0 | - | - | - | met | RTL and routed netlist (Icarus) | logic_tb |
+| reset test in Icarus: output bits unknown after reset (logic_reset) | <= 0 | 0 | - | - | - | met | RTL and routed netlist (Icarus) | logic_tb |
+| OTA input-referred noise density at 1 MHz, an estimate from .noise, at 1.08 V and at -40 and 85 C at every corner (ota_noise) | <= 15 nV/rtHz | 9.12 / 14.42 | 8.98 / 14.12 | 8.98 / 14.12 | 9.33 / 14.83 | met | extracted OTA | ota_noise |
+| OTA DC gain, differential, at 1.08 V and at -40 and 85 C at every corner, loaded as in the filter (ota_dc_gain) | >= 75 dB | 90.7 / 85.6 | 90.0 / 85.0 | 90.0 / 85.0 | 91.4 / 84.9 | met | extracted OTA | ota_dc |
+| least OTA DC gain over 30 fixed-seed mismatch samples at slow, -40 C, 1.08 V (ota_gain_mismatch) | >= 70 dB | - | - | least 89.4 (sample 8) | - | met | extracted OTA | ota_dc |
 
-Offset is untrimmed: -0.10 to -0.15 mV at the output (filter_ac, same run). Power is at tt,
+Offset is untrimmed: -0.10 to -0.17 mV at the output (filter_ac, same run). Power is at tt,
 1.2 V, zero input, the 10 uA reference counted and the clock sources not. The stretch row
-settle_0p01 misses at ss_hot (42.6 ns against 40); it gates nothing.
+settle_0p01 misses at ss_hot (42.5 ns against 40); it gates nothing.
 
 ## Boosted against plain
 
 `make plain` (benches/plain.py) rebuilds the OTA without boosters at unchanged branch currents
 (cells/ota_plain.spice: the same core, each cascode gate from a replica bias line in place of its
 booster) and runs both in the filter. The boosted OTA is its extracted core, the plain one a
-schematic; runs of `make plain` at commit 5640118 (build/plain/plain.md):
+schematic; runs of `make plain` at commit 5640118, on the OTA before the margins work (build/plain/plain.md; not rerun since):
 
 OTA with boosters (cells/ota.spice, its drawn core extracted) against the same core without them (cells/ota_plain.spice, schematic), each in the filter with the other blocks as schematics; ota_dc at 1.08 V, settle at the corner's supply (tt 1.2 V 27 C, ss_hot 1.08 V 85 C).
 
@@ -136,6 +136,41 @@ OTA with boosters (cells/ota.spice, its drawn core extracted) against the same c
 The boosters add about 40 dB of DC gain at 1.08 V and keep the gain over 75 dB at full swing,
 where the plain core gives 38 to 43 dB; they also settle integrator 1 slightly faster, since the
 plain core's cascode lines move with each transfer.
+
+## Distortion
+
+The model (model/ariboost.py) carries the OTA's gain against output level from ota_dc's three
+points (the operating point and vcm +- 0.2 V a side), as the secant gain v / e(v), where e(v),
+the input that holds the output at v, is the integral of the inverse small-signal gain from the
+operating point: the charge a transfer leaves goes with it, and for a cubic characteristic the
+small-signal gain departs three times as far. SFDR is taken from its long tone runs at 0.8 Vpp
+differential with noise and capacitor mismatch (16384 samples, three tones); hd_dbc is the
+largest harmonic of the same runs without noise, apart from the noise floor.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff, 85 C, 1.08 V |
+|---|---|---|---|---|---|
+| SFDR, model (sfdr_db) | 87.4 | 87.0 | 89.1 | 88.1 | 86.3 |
+| largest harmonic, model without noise (hd_dbc, dBc) | -114.7 | -93.7 | -113.6 | -126.8 | -94.8 |
+
+Runs: the four corners from the CI run of fef8c25; ff, 85 C, 1.08 V from the model bench at
+that point (`signoff sim ... model --corner ff_cold --at temp=85 --at vdd=1.08`, main after
+c385062, the circuits of the CI run). Where SFDR sits above the harmonics' level, the largest
+other bin is the model's own sampled noise.
+
+One transistor tone run checks the model's harmonics: the analog part at 0.8 Vpp differential
+and 195.3 kHz, a coherent record of 256 output samples, noiseless (`make tone`,
+benches/tone_hd.sp) at ss_hot, commit 41b5be7 on the circuits of 732d96f, against the model at
+the same tone, level and corner with that commit's parameters:
+
+| ss_hot, 195.3 kHz, 0.8 Vpp | HD2 (dBc) | HD3 (dBc) |
+|---|---|---|
+| transistors (tone_hd) | -122.0 | -92.6 |
+| model, small-signal gain at the level (before) | -119.0 | -81.8 |
+| model, secant gain (now) | -131.7 | -95.0 |
+
+The model's third harmonic now lies 2.3 dB under the transistors' (11 dB over them before); the
+rest is the parabola through three measured gains, which the transistors' characteristic
+departs from near the swing's ends.
 
 ## Supply rejection
 
