@@ -156,8 +156,8 @@ plots: layout
 	$(PYTHON) doc/plots.py
 
 # outside ci: the analog part's harmonics at 0.8 vpp differential near 195 khz, a coherent record
-# of 256 output samples (benches/tone_hd.sp), at TONE_CORNER (default ss_hot); figures in
-# build/tone_hd.log
+# of 256 output samples (benches/tone_hd.sp), at TONE_CORNER (default ss_hot; about an hour);
+# figures in build/tone_hd.log
 TONE_CORNER ?= ss_hot
 .PHONY: tone
 tone: layout

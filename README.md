@@ -297,10 +297,13 @@ CPU minutes and signoff/pending. Outside CI:
 - `make sweeps` (switch on-resistance), `make crossings` (every block's benches at
   ss -40 C 1.32 V, ff 85 C 1.08 V and tt with slow and fast passives, scratch corners; a subset
   with BENCHES="..."), `make slowramp` (the analog part's start-up from a 100 us supply ramp at
-  ss_hot), `make noise-shares` (ota_noise's device-group shares, schematic, tt and ss_hot);
+  ss_hot), `make noise-shares` (ota_noise's device-group shares, schematic, at 85 C and 1.08 V at tt,
+  ss and ff);
 - `make behaviour`: the datasheet's behaviour benches (supply rejection with mismatch samples,
   overload recovery, re-enable of the whole top, the hold-phase kick on v1; a subset with
-  BENCHES="...").
+  BENCHES="...");
+- `make tone`: the analog part's harmonics at 0.8 Vpp differential near 195 kHz, a coherent record
+  of 256 output samples (benches/tone_hd.sp, TONE_CORNER, default ss_hot; about an hour a run).
 
 The project needs `signoff`, the sign-off tool installed on these machines (`signoff help`). It
 simulates every bench at every corner of the locked limits and holds each figure to the
