@@ -129,7 +129,7 @@ another run.
    * - case 3
      - ready can rise with no reset and before the filter has settled
      - high
-     - ctrl (rtl/ctrl.sv): en clears every register at once; its rise passes a two-register synchroniser; run (the end of reset) 16 periods later, ready 64 periods after run; en must be low while vdd rises and four phi1 periods after (README, ports)
+     - ctrl (rtl/ctrl.sv): en clears every register at once; its rise passes a two-register synchroniser; run (the end of reset) 16 periods later, ready 32 periods after run (64 until the CI levers, DR-17); en must be low while vdd rises and four phi1 periods after (README, ports)
      - logic_tb (the RTL and the routed netlist against an edge-counting model, en dropped at nine points of the count, glitches, 60 seeded pulses; registers forced unknown); startup runs the whole top with the routed ctrl as transistors and fails if ready rises before every watched signal has settled (startup_fit.py --ready)
      - clean-clone CI run of commit 2aacd71: logic_tb 0 failures and 0 unknown outputs; ready rises at 9.50 us at every corner, after every watched signal (3.4 to 4.4 us); met
    * - R-1

@@ -244,7 +244,7 @@ with other runs), in CPU minutes of the ngspice run:
 
 | lever | slower way | this way | figures |
 |---|---|---|---|
-| ready 32 periods after run in place of 64: startup 6.6 us in place of 9.8 | 15.6 at ss_hot (the run above, 2aacd71) | 10.2 at ss_hot (067ae2f); with 2 fF from every node 10.1, 10.0, 9.6, 10.5 at tt, ss_hot, ss_cold, ff_cold (c988923) | t_ready_us 3.595, 4.395, 4.195, 3.395 (3.495 at tt before); ready at 6.30 us, 1.9 us after the last signal settled (ss_hot); rail margin 182, 195, 137, 162 mV |
+| ready 32 periods after run in place of 64: startup 6.6 us in place of 9.8 | 15.6 at ss_hot (the clean-clone CI run of 2aacd71) | 10.2 at ss_hot (067ae2f); with 2 fF from every node 10.1, 10.0, 9.6, 10.5 at tt, ss_hot, ss_cold, ff_cold (c988923) | t_ready_us 3.595, 4.395, 4.195, 3.395 (3.495 at tt before); ready at 6.30 us, 1.9 us after the last signal settled (ss_hot); rail margin 182, 195, 137, 162 mV |
 | filter_ac with ctrl's routed netlist in Icarus (d_cosim) in place of its transistors | 10.95 at tt (067ae2f) | 5.2, 5.0, 4.8, 5.1 at tt, ss_hot, ss_cold, ff_cold (8.2 at tt before trtol was set back to 7) (6320068) | tt: response_err_db 0.0420 against 0.0418, gain_500k_db -3.0420 against -3.0418, offset_mv -0.134 against -0.135; response_err_db 0.041, 0.038, 0.044 at ss_hot, ss_cold, ff_cold (0.041, 0.037, 0.043 in the run above) |
 | k4_wrong_phase's row | settle_0p1, settle at four corners: about 9.6, caught by 2.6 ns (42.6 ns at tt, 43.0 at ss_hot) | function_tt, filter_ac at tt: 4.7, caught by 15.2 dB (response_err_db 15.5) | the fault stays on function_tt |
 | the OTA benches' clocked transient 0.6 us in place of 0.7 | ota_dc at tt, both temperatures: 1.67; at ss_cold with two mismatch samples 3.13 (b75e03b) | 1.42; 2.85 (c079d31) | against eb76538: ota_dc 91.97 and 81.31 dB against 91.95 and 81.26 at tt, 91.52 and 84.89 against 91.51 and 84.87 at ss_cold, samples 1 and 2 91.41 and 90.83 against 91.40 and 90.82, all 30 from 90.62 dB (sample 8; 26.3 CPU-minutes for the 32 runs at ss_cold); ota_noise 9.411 and 15.002 nV/rtHz against 9.408 and 15.001 at tt; ota_loop at tt: margins 92.66, 49.39, 94.33 deg against 92.60, 49.43, 94.33, booster ratio 1.370 against 1.368 |
