@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of kick: integrator 1's output v1 at the start of its hold phase.
-
-Reads the settle bench's settle.txt from $SIGNOFF_DIR (or the current folder); its first vector
-is v1d, integrator 1's differential output, and --vectors says how many it holds (the others are
-not read). In each period of --window, v1's step is its value at --t-final (the end of its
-transfer, phase 2) less the one a period before; at the hold-phase edge (--t-hold in the period,
-after --t-final, or in the next period) v1 is kicked and comes back. The kick is the extreme of
-v1 less its value at --t-held (the end of the hold phase, before the next transfer), in the 20
-ns after the edge; its recovery time is when v1 last enters --band-mv of that value. Prints, for
-the period with the largest step, step_mv, kick_mv and kick_ratio (kick over step: positive when
-v1 moves on in the step's direction), and over every period with a step of --min-step-mv or
-more, t_kick_ns (the longest recovery), ratio_min and ratio_max, and held_shift_mv (the largest
-change of v1 between the end of the transfer and the end of the hold phase). Exits non-zero on
-any failure, and when no period has a step.
-"""
+"""Post script of kick: integrator 1's output v1 at the start of its hold phase."""
 
 import argparse
 import math

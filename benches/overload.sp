@@ -1,8 +1,4 @@
-* overload recovery: the input at full scale, then twice full scale for t_ov, then back to full
-* scale; benches/overload_fit.py compares the output with the ideal biquad's response to the same
-* input from the state before the overload, and checks that the folding nodes, the boosters and
-* both output common modes come back to their levels before it
-* the analog part alone, its reset (run) driven by the bench
+* overload: the input at full scale, twice full scale for t_ov, then full scale again
 .param t_en=300n t_hi=3.3u t_ov=2u t_stop=9.4u fs=0.4
 .csparam t_stop={t_stop}
 Vsup vdd 0 {vdd}

@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of overload: recovery of the filter after an input beyond full scale.
-
-Reads overload.txt from $SIGNOFF_DIR (or the current folder), written by wrdata with one vector
-a name of --names, in order; vid, v1d and vod (differential input, integrator 1's and the
-filter's output) must be among them, and every other name is a watched node (folding nodes,
-boosters, common modes). The input is sampled at --t-in in each clock period (the end of phase
-1), v1d and vod at --t-out (the end of phase 2), so that in period n
-
-    v1(n) = v1(n-1) + K1 x(n) - K4 y(n),    (1 + K6) y(n+1) = y(n) + K5 v1(n)
-
-with K from the unit counts of --netlist. The overload is the run of periods whose input lies
-beyond 1.25 --fs; before it the input must stay within 1.05 --fs, and --ref-window, which must
-end before it, holds the state before it. From the last period of --ref-window the ideal biquad
-is run on the sampled input; t_rec_us is the time after the overload's last period until vod
-stays within --band-mv of it (the response with nothing clipped). t_step_us is the same
-for the one-period prediction from the circuit's own state (it follows its difference equations
-again). Each watched node must come back within --watch-mv of its level before the overload (its
-mean over the last 10 periods of --ref-window) by the record's end (none latched); t_<name>_us
-is when it does, and drift_max_mv the largest distance left at the end. Prints those, vod_peak_v
-and ideal_peak_v over the overload. Exits non-zero on any failure.
-"""
+"""Post script of overload: recovery of the filter after an input beyond full scale."""
 
 import argparse
 import math

@@ -2,9 +2,7 @@
 * en's edges sit mid-period, away from phi1's rising edge
 .param t_en=100u t_en1=450n t_off1=3.95u t_en2=4.55u t_off2=10.05u t_stop=10.3u vin_dc=0.1
 .csparam t_stop={t_stop}
-* 1 ff from every node to ground: the routed logic's cells alone stopped with 'timestep too small'
-* at a clock edge at ff_cold (gear or trapezoidal, rshunt on or off, reltol 1e-4 or 1e-3); with
-* it they ran through (doc/failures.md, the top with its logic)
+* 1 ff from every node: the logic's cells stop with 'timestep too small' without it
 .options cshunt=1e-15
 Vsup vdd 0 {vdd}
 Vsig vd 0 {vin_dc}

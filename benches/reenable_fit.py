@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of reenable: ctrl's count restarts from zero when en falls and rises again.
-
-Reads reenable.txt from $SIGNOFF_DIR (or the current folder), written by
-    wrdata reenable.txt v(vdd) v(en) v(phi1) v(run) v(ready) vod v1d
-so its columns are t, v for each.  Edges are crossings of half the supply.  The record must hold
-en rising, falling while run is high and ready low (in the middle of the count), rising again and
-falling once more with ready high.  After each rise of en the edges are counted as the datasheet
-counts them: edge 1 is the first rising phi1 edge after en rises, and an output rises on the
-edge last before it.  The edges the datasheet states ('the reset ends on edge N and ready rises on
-edge M', read from --stated) must hold after every rise that lasts long enough.  At each fall of
-en, run and a high ready must fall before the next phi1 edge, and while en is low the filter is
-held in reset: vod and v1d within --reset-mv of zero at the end of phase 2 (--t-out in each
-period, where the next stage samples) over the second half of the low time; the switches' edges
-kick both for a few ns inside each phase.
-
-Prints run1_edge, run2_edge, ready2_edge, fall1_run_ns, fall2_run_ns, fall2_ready_ns and
-reset_mv (the largest |vod| or |v1d| judged in reset).  Exits non-zero on any failure.
-"""
+"""Post script of reenable: ctrl's count restarts from zero when en falls and rises again."""
 
 import argparse
 import math

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of supply_rej: rejection of a supply sine at the differential output and the
-output common mode.
-
-Reads supply_rej.txt from $SIGNOFF_DIR (or the current folder), written by
-    wrdata supply_rej.txt v(vdds) vod voc v(vcm)
-so its columns are t, supply, t, differential output, t, output common mode, t, vcm.  Each is
-sampled once a clock period at --t-out (the end of phase 2) in --window, which must hold a whole
-number of periods of --f-rip, and fitted with a sine at --f-rip.  Prints psrr_diff_db (supply
-amplitude over the differential output's, dB), psrr_cm_db (the same for the output common mode),
-cm_phase_deg (the output common mode's phase against the supply's, near 0 when it follows it),
-vcm_ratio (vcm's amplitude over the supply's, 0.5 by design) and vsup_ripple_mv.  Exits non-zero
-on any failure, and when the supply carries no sine at --f-rip.
-"""
+"""Post script of supply_rej: a supply sine's rejection at the differential and CM outputs."""
 
 import argparse
 import math

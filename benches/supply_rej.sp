@@ -1,8 +1,5 @@
-* supply rejection: a sine of a_rip on the filter's supply, coherent with the clock, zero input; the
-* differential output and the output common mode sampled at the end of phase 2 and fitted at f_rip
-* (benches/supply_fit.py). The clocks, enable and reference come from a clean supply, as from the
-* chip around the filter; the input common mode follows the filter's vcm, as its source does
-* the analog part alone, its reset (run) driven by the bench
+* supply_rej: a sine on the filter's supply, zero input; outputs fitted at the sine
+* clocks, enable and reference from a clean supply, as from the chip around the filter
 .param t_en=300n a_rip=10m f_rip=250k t_stop=6.4u
 .csparam t_stop={t_stop}
 Vsup vdd 0 {vdd}

@@ -569,3 +569,42 @@ plain (benches/plain.py, make plain)
    through a configuration under build/plain with copies of the filter netlist and the two decks
    in which the OTA's subcircuit name is swapped (its schematic); nothing in the product is
    edited.
+
+supply_rej (benches/supply_rej.sp, supply_fit.py; ``make behaviour``)
+   The analog part, reset from the bench, zero input, a 10 mV sine at 250 kHz on the filter's
+   supply, coherent with the clock; the clocks, enable and reference come from a clean supply,
+   as from the chip around the filter, and the input common mode follows the filter's vcm, as its
+   source does. The supply, the differential output, the output common mode and vcm are sampled
+   once a period at the end of phase 2 in a window of whole ripple periods (2.3 to 6.3 us) and
+   fitted with a sine at the ripple: psrr_diff_db and psrr_cm_db are the supply's amplitude over
+   each output's, cm_phase_deg the common mode's phase against the supply's, vcm_ratio vcm's
+   amplitude over the supply's (0.5 by design). It fails when the supply carries no sine there.
+
+overload (benches/overload.sp, overload_fit.py)
+   The analog part at full scale, then twice full scale for 2 us, then full scale again. The input
+   is sampled at the end of phase 1, v1 and the output at the end of phase 2, so that the ideal
+   difference equations with the netlist's unit counts can be run from the state before the
+   overload (the last period of the reference window, 2.3 to 3.3 us). t_rec_us is the time after
+   the overload until the output stays within 4 mV of that ideal (nothing clipped); t_step_us the
+   same for the one-period prediction from the circuit's own state. Every watched node (folding
+   nodes, booster outputs, both output common modes) must come back near its level before the
+   overload (its mean over the last 10 periods of the reference window) by the record's end;
+   t_<name>_us is when it does and drift_max_mv what is left.
+
+kick (settle's record, kick_fit.py)
+   In each period of the window, v1's step is its value at the end of its transfer less the one a
+   period before; at the hold phase's edge (phi1 rising) v1 is kicked and comes back. The kick is
+   v1's extreme in the 20 ns after the edge less its value at the end of the hold phase; its
+   recovery time is when v1 last enters the band about that value. Printed for the period with the
+   largest step (step_mv, kick_mv, kick_ratio, positive when v1 moves on in the step's direction)
+   and over every period with a step (t_kick_ns, the ratios' range, held_shift_mv).
+
+reenable (benches/reenable.sp, reenable_fit.py)
+   The whole top at tt with an input of 0.1 V held: en rises, falls in the middle of ctrl's count
+   (run high, ready low), rises again and falls once more with ready high; en's edges sit
+   mid-period. Edges are crossings of half the supply, counted as the ports table counts them
+   (edge 1 the first rising phi1 edge after en rises); the edges that the datasheet states are
+   read from it and must hold after every rise. At each fall of en, run and a high ready must
+   fall before the next phi1 edge; while en is low the outputs and v1 must sit within the reset
+   band at the end of phase 2 over the second half of the low time (the switches' edges kick both
+   for a few ns inside each phase).
