@@ -17,9 +17,9 @@ its four boosters is drawn in Magic (layout/ota.tcl) and extracted; every bench 
 simulates that extraction. The control logic (rtl/ctrl.sv) goes through the kit's stock OpenROAD
 flow, and its routed netlist, as the kit's transistor-level standard cells (cells/ctrl.spice),
 runs in the filter top in startup and power; filter_ac runs the same routed netlist in Icarus on
-the kit's Verilog cell models, through ngspice's d_cosim. A behavioural model (model/ariboost.py) takes its parameters from block
-runs at each corner and carries the long tone runs. The datasheet is doc/datasheet.md;
-signoff/pending lists everything that is not met.
+the kit's Verilog cell models, through ngspice's d_cosim. A behavioural model
+(model/ariboost.py) takes its parameters from block runs at each corner and carries the long
+tone runs. The datasheet is doc/datasheet.md; signoff/pending lists everything that is not met.
 
 ## Block diagram
 
