@@ -204,7 +204,10 @@ The clean-clone CI run of fef8c25 (`.ci/run`, empty HOME, 8 cores, exit 0): CI c
 (181 CPU-minutes: 10,791 s user, 51 s system), wall time 1,700 s (28.3 minutes) on 8 cores. The
 sign-off run of signoff/ariboost.toml took 10,645 s of CPU and 1,615 s of wall time: its 20 rows
 1,226 s, its three planted faults 388 s (filter_ac at tt and the model at four corners on patched
-copies); signoff/ota.toml 9 s.
+copies); signoff/ota.toml 9 s. A second clean-clone run, of a31e4e2 (the same circuits and
+benches; post-script headers and tests changed), took 11,320 s of CPU (189 CPU-minutes) and
+1,869 s (31.2 minutes) of wall time on the same machine, both configurations SIGNOFF PASS: the
+30-minute aim on 8 cores is met in one run and missed by 69 s in the other.
 
 Against eb76538 with the same locked files on this machine (`.ci/run` of a clone of eb76538 with
 signoff/*.limits.toml copied in, on 4 of the 8 cores, `taskset -c 0-3`, while other runs used the
