@@ -215,7 +215,7 @@ another run.
      - budgets
      - ready 32 periods after run (startup 6.6 us in place of 9.8); filter_ac's logic as the routed netlist in Icarus through d_cosim; the OTA benches' clocked transient 0.6 us; k4_wrong_phase kept on function_tt (one filter_ac run at tt); a frozen state that does not solve now fails the OTA benches (it had passed with no figures read); the drawn top to enter as back-annotated wire loads (next stage)
      - README, CI time: make test's CPU time from the clean-clone run, against eb76538 with the same locked files on the same machine
-     - 181 CPU-minutes (10,843 s) and 1,700 s of wall time on 8 cores (fef8c25), against 233 (13,953 s) for eb76538 with the same locked files on this machine: 78 %, the 60 % aimed at missed (signoff/pending, ci_cpu_time; attempts in doc/failures.md, CI cost); the wall time inside 30 minutes
+     - 181 CPU-minutes (10,843 s) and 1,700 s of wall time on 8 cores (fef8c25), against 233 (13,953 s) for eb76538 with the same locked files on this machine: 78 %, the 60 % aimed at missed (signoff/pending, ci_cpu_time; attempts in doc/failures.md, CI cost); the wall time inside 30 minutes in that run, 31.2 minutes (1,869 s, 189 CPU-minutes) in a second clean-clone run of a31e4e2
    * - DR-18
      - the margin targets pull against each other and against power
      - budgets
@@ -263,7 +263,7 @@ another run.
      - high
      - as DR-17
      - .ci/run's CPU and wall time
-     - 181 CPU-minutes (10,843 s) and 1,700 s of wall time on 8 cores (fef8c25), against 233 (13,953 s) for eb76538 with the same locked files on this machine: 78 %, the 60 % aimed at missed (signoff/pending, ci_cpu_time; attempts in doc/failures.md, CI cost); the wall time inside 30 minutes
+     - 181 CPU-minutes (10,843 s) and 1,700 s of wall time on 8 cores (fef8c25), against 233 (13,953 s) for eb76538 with the same locked files on this machine: 78 %, the 60 % aimed at missed (signoff/pending, ci_cpu_time; attempts in doc/failures.md, CI cost); the wall time inside 30 minutes in that run, 31.2 minutes (1,869 s, 189 CPU-minutes) in a second clean-clone run of a31e4e2
    * - R2-4
      - crossings ran only each block's shortest bench
      - medium
