@@ -1,6 +1,4 @@
-* model: the ota's gain at its operating point and at vcm +- 0.2 v a side, and its input noise at
-* 1 mhz, from one frozen state of integrator 1 in charge transfer, loaded as in the filter
-* (ota_dc's and ota_noise's analyses on one operating point)
+* model: the ota's gain at rest and at vcm +- 0.2 v a side, and its input noise at 1 mhz
 .param t_en=200n
 Vsup vdd 0 {vdd}
 Vsig vd 0 0

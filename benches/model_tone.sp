@@ -1,10 +1,4 @@
-* model: whole filter at 250 khz and full scale, then a full-scale step of integrator 1
-* a block bench: the analog part alone (ariboost_an), its reset (run) driven by the bench's enable
-* source through 50 ohm with real edges, not by the control logic
-* the tone runs from t = 0; reset ends at t_en, so the first input sample that counts is period 3's.
-* ph1 puts the ideal filter's output at its trough (-0.389 v) in period 25, where the input steps to
-* +0.4 v: integrator 1's transfer in that period is k1 x 0.4 v - k4 y = 0.158 v, a full-scale step.
-* the output samples up to period 25 hold the tone alone (model/bench.py checks ph1 and t_step)
+* model: the analog part at 250 khz and full scale, then a full-scale step of integrator 1
 .param t_en=300n a1=0.4 f1=250k ph1=84 t_step=2501n vstep=0.4
 Vsup vdd 0 {vdd}
 Vstp stp 0 pwl(0 0 {t_step} 0 {t_step+1n} 1)

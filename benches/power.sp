@@ -1,10 +1,6 @@
-* filter power from its supply, clocks running: mean over 20 periods from 0.7 us after run rises
-* (2.1 us), zero input, the whole top with its logic (its ready count still running); the 10 ua
-* reference is counted, the clock sources are not
+* power: the whole filter's mean supply power, clocks running, zero input
 .param t_en=400n
-* 1 ff from every node to ground: the routed logic's cells alone stopped with 'timestep too small'
-* at a clock edge at ff_cold (gear or trapezoidal, rshunt on or off, reltol 1e-4 or 1e-3); with
-* it they ran through (doc/failures.md, the top with its logic)
+* 1 ff from every node: the logic's cells stop with 'timestep too small' without it
 .options cshunt=1e-15
 Vsup vdd 0 {vdd}
 Vsig vd 0 0

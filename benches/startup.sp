@@ -1,14 +1,8 @@
-* start-up from a supply ramp, clocks and reference running, the whole top with its logic, an
-* input offset held through the reset: en low until t_en (vdd valid, then four periods), ctrl
-* holding the reset 17 periods more (run at 3.1 us), ready 32 after that (6.3 us); the post
-* script fails if ready rises before every watched signal has settled
+* startup: the whole top with its logic from a supply ramp, clocks and reference running
 .param t_en=1.4u t_ramp=1u t_stop=6.6u vin_dc=0.1
 .csparam t_stop={t_stop}
 .csparam half={vdd/2}
-* 2 ff from every node to ground: the routed logic's cells alone stopped with 'timestep too small'
-* at a clock edge at ff_cold (gear or trapezoidal, rshunt on or off, reltol 1e-4 or 1e-3), and
-* with the 32-period count the whole top at 1 ff did too (doc/failures.md, the top with its logic
-* and ci cost)
+* 2 ff from every node: the logic's cells stop with 'timestep too small' at 1 ff at ff_cold
 .options cshunt=2e-15
 Vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
 Vsig vd 0 {vin_dc}

@@ -11,7 +11,7 @@ XMnd  e    e    vss  vss sg13_lv_nmos w=2u   l=4u ng=1    ; fold node near 0.27 
 XM1   d    in   s    s   sg13_lv_pmos w=16u  l=0.5u ng=4
 XMr   rd   vbcn s    s   sg13_lv_pmos w=24u  l=0.5u ng=6    ; 1.5 times the input: less degeneration, less noise
 XMrd  rd   rd   vss  vss sg13_lv_nmos w=15u  l=1u ng=3    ; the replica's drain near the fold node, for equal dibl
-* fold: about 9.5 ua sink (the input's half of the tail plus the load), common gate at the load's 3.5 ua;
+* fold: about 9.5 ua sink (the input's share of the tail plus the load), common gate at the load's 3.5 ua;
 * the sink on vbn, a line shared by both sides, so that its gate noise is common mode
 XMf   d    vbn  f1   vss sg13_lv_nmos w=3.65u l=1u ng=1   ; two in series for ro, each at the iref diode's l
 XMf2  f1   vbn  vss  vss sg13_lv_nmos w=3.65u l=1u ng=1   ; so that the fold tracks vbn over corners

@@ -608,3 +608,17 @@ reenable (benches/reenable.sp, reenable_fit.py)
    fall before the next phi1 edge; while en is low the outputs and v1 must sit within the reset
    band at the end of phase 2 over the second half of the low time (the switches' edges kick both
    for a few ns inside each phase).
+
+power (benches/power.sp)
+   The whole top with its logic as transistors, zero input: the mean of the supply current times
+   vdd over 20 periods from 0.7 us after run rises (2.1 us), while the ready count still runs; the
+   10 uA reference is counted, the clock sources are not.
+
+model (model/bench.py, benches/model_ota.sp, model_tone.sp)
+   model_ota freezes integrator 1 in charge transfer as ota_dc does and runs ota_dc's and
+   ota_noise's analyses on that one operating point. model_tone runs the analog part, reset from
+   the bench, with the tone from t = 0; the reset ends at 0.3 us, so the first input sample that
+   counts is period 3's. Its phase puts the ideal output at its trough (-0.389 V) in period 25,
+   where the input steps to +0.4 V: integrator 1's transfer there is K1 x 0.4 V - K4 y = 0.158 V,
+   a full-scale step, whose settling gives the pole and the slew rate; the samples up to period 25
+   hold the tone alone (model/bench.py checks the phase and the step's time).
