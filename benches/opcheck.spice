@@ -5,7 +5,9 @@ set num_threads = 1
 * operating points judged to 5 mv: 0.6 mv of reltol 1e-3 is enough (3e-3 stopped mismatch samples at
 * a clock edge at ss_cold)
 option reltol=1e-3
-set bsw = ( xi1.xs1p xi1.xs1n xi1.xs1cp xi1.xs1cn xi1.xs4p xi1.xs4n xi1.xs4cp xi1.xs4cn xi1.xsdp xi1.xsdn xi1.xso1 xi1.xso2 xi1.xcmfb.xs1p xi1.xcmfb.xs1n xi1.xcmfb.xs3p xi1.xcmfb.xs3n xi2.xs5p xi2.xs5n xi2.xs5cp xi2.xs5cn xi2.xs6p xi2.xs6n xi2.xs6cp xi2.xs6cn xi2.xsdp xi2.xsdn xi2.xso1 xi2.xso2 xi2.xcmfb.xs1p xi2.xcmfb.xs1n xi2.xcmfb.xs3p xi2.xcmfb.xs3n )
+* held bootstrapped gates (benches/probes.spice) and each switch's a side, a pin of the top
+set bsg = ( xi1.xs1p.g xi1.xs1n.g xi1.xs1cp.g xi1.xs1cn.g xi1.xs4p.g xi1.xs4n.g xi1.xs4cp.g xi1.xs4cn.g xi1.xsdp.g xi1.xsdn.g xi1.xso1.g xi1.xso2.g xi1.xcmfb.gs1p xi1.xcmfb.gs1n xi1.xcmfb.gs3p xi1.xcmfb.gs3n xi2.xs5p.g xi2.xs5n.g xi2.xs5cp.g xi2.xs5cn.g xi2.xs6p.g xi2.xs6n.g xi2.xs6cp.g xi2.xs6cn.g xi2.xsdp.g xi2.xsdn.g xi2.xso1.g xi2.xso2.g xi2.xcmfb.gs1p xi2.xcmfb.gs1n xi2.xcmfb.gs3p xi2.xcmfb.gs3n )
+set bsa = ( vinp vinn vcm vcm voutp voutn vcm vcm vcm vcm v1p v1p vcm vcm v1p v1n v1p v1n vcm vcm voutp voutn vcm vcm vcm vcm voutp voutp vcm vcm voutp voutn )
 set pins = ( o1p o1n v1p v1n co1 o2p o2n voutp voutn co2 )
 if $?trplot
 else
@@ -20,7 +22,23 @@ else
   linearize
   set trplot = $curplot
   set opdiff = 0
-  set ronerr = 0
+  set drverr = 0
+* a held node that no device touches sits at 0 v in the clocked record (an unlabelled gate of a
+* drawn switch): each must rise 0.2 v over the supply (boosted) and fall under 0.2 v (off)
+  let vsup = vecmax(v(vdd))
+  set lift = 1e9
+  foreach s $bsg
+    let hi = (vecmax(v(xdut.{$s})) - vsup)*1000
+    let lo = vecmin(v(xdut.{$s}))
+    if hi < 200 | lo > 0.2
+      echo "Error: held node xdut.$s is no bootstrapped gate in the clocked record (over the supply by $&hi mV, least $&lo V)"
+      quit 1
+    end
+    if hi < $lift
+      set lift = "$&hi"
+    end
+  end
+  echo "gate_lift_mv = $lift"
 end
 
 * clocked levels (time index of the linearized 0.2 ns record): reset at the end of phase 1
@@ -60,12 +78,15 @@ foreach n vcmi vcm xdut.vcmc
   set rfk = ( $rfk $&q )
 end
 set bgk = ( )
-set rok = ( )
-foreach s $bsw
-  let q = v(xdut.{$s}.g)[$ik]
+set dvk = ( )
+let k = 1
+foreach s $bsg
+  set kk = "$&k"
+  let q = v(xdut.{$s})[$ik]
   set bgk = ( $bgk $&q )
-  let q = 1/(@n.xdut.{$s}.xmn.nsg13_lv_nmos[gds][$ik] + @n.xdut.{$s}.xmp.nsg13_lv_pmos[gds][$ik])
-  set rok = ( $rok $&q )
+  let q = v(xdut.{$s})[$ik] - v($bsa[$kk])[$ik]
+  set dvk = ( $dvk $&q )
+  let k = k + 1
 end
 
 foreach x xd1p xd1n xd2p xd2n
@@ -93,7 +114,7 @@ foreach kk 1 2 3
   alter r.xrf{$kk}.r = 1
 end
 let k = 1
-foreach s $bsw
+foreach s $bsg
   set kk = "$&k"
   alter @v.xbg{$kk}.v[dc] = $bgk[$kk]
   alter r.xbg{$kk}.r = 1
@@ -122,29 +143,29 @@ end
 if $dst > $opdiff
   set opdiff = $dst
 end
-* on-resistance of every switch that conducts (under 5 kohm clocked), frozen against clocked
+* on-resistance from node voltages: the gate drive v(g) - v(a) of every switch that conducts
+* (over half the supply clocked), frozen against clocked
 let k = 1
-foreach s $bsw
+foreach s $bsg
   set kk = "$&k"
-  let rc = $rok[$kk]
-  if rc < 5k
-    let rf = 1/(@n.xdut.{$s}.xmn.nsg13_lv_nmos[gds] + @n.xdut.{$s}.xmp.nsg13_lv_pmos[gds])
-    let e = abs(rf/rc - 1)*100
-    echo "state $st: $s ron clocked $&rc frozen $&rf ohm"
-    if e > $ronerr
-      set ronerr = "$&e"
+  let dc = $dvk[$kk]
+  if dc > 0.5*v(vdd)
+    let df = v(xdut.{$s}) - v($bsa[$kk])
+    let e = abs(df - dc)*1000
+    if e > $drverr
+      set drverr = "$&e"
     end
   end
   let k = k + 1
 end
 echo "op_diff_mv = $opdiff"
-echo "ron_frozen_err_pct = $ronerr"
+echo "gate_drive_diff_mv = $drverr"
 if $opdiff > 5
   echo "Error: the frozen operating point differs from the clocked transient by $opdiff mV (over 5 mV)"
   quit 1
 end
-if $ronerr > 20
-  echo "Error: a switch's frozen on-resistance differs from its clocked one by $ronerr % (over 20 %)"
+if $drverr > 20
+  echo "Error: a switch's frozen gate drive differs from its clocked one by $drverr mV (over 20 mV)"
   quit 1
 end
 .endc

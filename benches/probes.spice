@@ -92,10 +92,10 @@ Xbg9 xdut.xi1.xsdp.g bghold
 Xbg10 xdut.xi1.xsdn.g bghold
 Xbg11 xdut.xi1.xso1.g bghold
 Xbg12 xdut.xi1.xso2.g bghold
-Xbg13 xdut.xi1.xcmfb.xs1p.g bghold
-Xbg14 xdut.xi1.xcmfb.xs1n.g bghold
-Xbg15 xdut.xi1.xcmfb.xs3p.g bghold
-Xbg16 xdut.xi1.xcmfb.xs3n.g bghold
+Xbg13 xdut.xi1.xcmfb.gs1p bghold
+Xbg14 xdut.xi1.xcmfb.gs1n bghold
+Xbg15 xdut.xi1.xcmfb.gs3p bghold
+Xbg16 xdut.xi1.xcmfb.gs3n bghold
 Xbg17 xdut.xi2.xs5p.g bghold
 Xbg18 xdut.xi2.xs5n.g bghold
 Xbg19 xdut.xi2.xs5cp.g bghold
@@ -108,39 +108,16 @@ Xbg25 xdut.xi2.xsdp.g bghold
 Xbg26 xdut.xi2.xsdn.g bghold
 Xbg27 xdut.xi2.xso1.g bghold
 Xbg28 xdut.xi2.xso2.g bghold
-Xbg29 xdut.xi2.xcmfb.xs1p.g bghold
-Xbg30 xdut.xi2.xcmfb.xs1n.g bghold
-Xbg31 xdut.xi2.xcmfb.xs3p.g bghold
-Xbg32 xdut.xi2.xcmfb.xs3n.g bghold
-.save v(xdut.xi1.xs1p.g) @n.xdut.xi1.xs1p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs1p.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xs1n.g) @n.xdut.xi1.xs1n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs1n.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xs1cp.g) @n.xdut.xi1.xs1cp.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs1cp.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xs1cn.g) @n.xdut.xi1.xs1cn.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs1cn.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xs4p.g) @n.xdut.xi1.xs4p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs4p.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xs4n.g) @n.xdut.xi1.xs4n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs4n.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xs4cp.g) @n.xdut.xi1.xs4cp.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs4cp.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xs4cn.g) @n.xdut.xi1.xs4cn.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xs4cn.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xsdp.g) @n.xdut.xi1.xsdp.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xsdp.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xsdn.g) @n.xdut.xi1.xsdn.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xsdn.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xso1.g) @n.xdut.xi1.xso1.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xso1.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xso2.g) @n.xdut.xi1.xso2.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xso2.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xcmfb.xs1p.g) @n.xdut.xi1.xcmfb.xs1p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xcmfb.xs1p.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xcmfb.xs1n.g) @n.xdut.xi1.xcmfb.xs1n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xcmfb.xs1n.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xcmfb.xs3p.g) @n.xdut.xi1.xcmfb.xs3p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xcmfb.xs3p.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi1.xcmfb.xs3n.g) @n.xdut.xi1.xcmfb.xs3n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi1.xcmfb.xs3n.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xs5p.g) @n.xdut.xi2.xs5p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs5p.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xs5n.g) @n.xdut.xi2.xs5n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs5n.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xs5cp.g) @n.xdut.xi2.xs5cp.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs5cp.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xs5cn.g) @n.xdut.xi2.xs5cn.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs5cn.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xs6p.g) @n.xdut.xi2.xs6p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs6p.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xs6n.g) @n.xdut.xi2.xs6n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs6n.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xs6cp.g) @n.xdut.xi2.xs6cp.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs6cp.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xs6cn.g) @n.xdut.xi2.xs6cn.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xs6cn.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xsdp.g) @n.xdut.xi2.xsdp.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xsdp.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xsdn.g) @n.xdut.xi2.xsdn.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xsdn.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xso1.g) @n.xdut.xi2.xso1.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xso1.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xso2.g) @n.xdut.xi2.xso2.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xso2.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xcmfb.xs1p.g) @n.xdut.xi2.xcmfb.xs1p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xcmfb.xs1p.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xcmfb.xs1n.g) @n.xdut.xi2.xcmfb.xs1n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xcmfb.xs1n.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xcmfb.xs3p.g) @n.xdut.xi2.xcmfb.xs3p.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xcmfb.xs3p.xmp.nsg13_lv_pmos[gds]
-.save v(xdut.xi2.xcmfb.xs3n.g) @n.xdut.xi2.xcmfb.xs3n.xmn.nsg13_lv_nmos[gds] @n.xdut.xi2.xcmfb.xs3n.xmp.nsg13_lv_pmos[gds]
+Xbg29 xdut.xi2.xcmfb.gs1p bghold
+Xbg30 xdut.xi2.xcmfb.gs1n bghold
+Xbg31 xdut.xi2.xcmfb.gs3p bghold
+Xbg32 xdut.xi2.xcmfb.gs3n bghold
+.save v(xdut.xi1.xs1p.g) v(xdut.xi1.xs1n.g) v(xdut.xi1.xs1cp.g) v(xdut.xi1.xs1cn.g)
+.save v(xdut.xi1.xs4p.g) v(xdut.xi1.xs4n.g) v(xdut.xi1.xs4cp.g) v(xdut.xi1.xs4cn.g)
+.save v(xdut.xi1.xsdp.g) v(xdut.xi1.xsdn.g) v(xdut.xi1.xso1.g) v(xdut.xi1.xso2.g)
+.save v(xdut.xi1.xcmfb.gs1p) v(xdut.xi1.xcmfb.gs1n) v(xdut.xi1.xcmfb.gs3p) v(xdut.xi1.xcmfb.gs3n)
+.save v(xdut.xi2.xs5p.g) v(xdut.xi2.xs5n.g) v(xdut.xi2.xs5cp.g) v(xdut.xi2.xs5cn.g)
+.save v(xdut.xi2.xs6p.g) v(xdut.xi2.xs6n.g) v(xdut.xi2.xs6cp.g) v(xdut.xi2.xs6cn.g)
+.save v(xdut.xi2.xsdp.g) v(xdut.xi2.xsdn.g) v(xdut.xi2.xso1.g) v(xdut.xi2.xso2.g)
+.save v(xdut.xi2.xcmfb.gs1p) v(xdut.xi2.xcmfb.gs1n) v(xdut.xi2.xcmfb.gs3p) v(xdut.xi2.xcmfb.gs3n)
+.save v(vinp) v(vinn) v(vcm) v(v1p) v(v1n) v(voutp) v(voutn) v(vdd)

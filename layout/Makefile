@@ -1,25 +1,31 @@
-# make -C layout: the core's GDS in ../build/layout, its rule figures and its picture
+# make -C layout: the drawn cells' GDS in ../build/layout, the core's rule figures, its merged
+# extraction and the pictures
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 B := ../build/layout
+LEAVES := tgate tgate_s tgate_bs tgate_bs_s cmfb bias clkdrv rstgate arr1 arr2
+CELLS := ota $(LEAVES)
 
 .PHONY: all gds rules merged png
 all: gds rules merged
 
-gds: $(B)/ota.gds
-$(B)/ota.gds: ota.tcl
+gds: $(CELLS:%=$(B)/%.gds)
+$(B)/%.gds: %.tcl lib.tcl
 	mkdir -p $(B)
 	rm -f $@
-	cd .. && OTA_GDS=build/layout/ota.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/layout/ota.log 2>&1 </dev/null
-	@grep -q '^ota: ' $(B)/ota.log || { grep -i error $(B)/ota.log; exit 1; }
+	cd .. && GDS=build/layout/$*.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 </dev/null
+	@grep -q '^$*: ' $(B)/$*.log || { grep -i error $(B)/$*.log; exit 1; }
+
+# the cmfb places its switches' cells
+$(B)/cmfb.gds: $(B)/tgate_bs_s.gds $(B)/tgate_s.gds
 
 # magic's extraction through signoff, its parallel fingers merged: the netlist the filter's
 # benches simulate (signoff/ariboost.toml's extracted key)
 merged: $(B)/ota.gds
 	cd .. && signoff extract signoff/ota.toml ota && $(PYTHON) layout/merge_fingers.py build/extracted/ota.spice build/layout/ota_merged.spice
 
-rules: $(B)/ota.gds
-	$(PYTHON) rules.py $<
+rules: $(CELLS:%=$(B)/%.gds)
+	@for g in $^; do echo "== rules.py $$g"; $(PYTHON) rules.py $$g || exit 1; done
 
 png: $(B)/ota.gds
 	$(PYTHON) png.py $< ota.png 1600 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp

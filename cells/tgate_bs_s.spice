@@ -1,0 +1,21 @@
+* the cmfb's bootstrapped switch: tgate_bs with a small main switch (0.25 ns with the 96 fF
+* refresh capacitor, little charge); g a port, so that the cmfb names it for the frozen states
+.subckt tgate_bs_s a b ck ckb vdd vss g
+* main switch
+XMN  a g   b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMP  a ckb b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* bootstrap: about 8 x the gate node (15 fF), so g reaches v(a) + 0.9 vdd
+XCB  top bot cap_cmim w=9u l=9u
+* charge while off
+XMCHT vdd g top top sg13_lv_pmos w=1u l=0.13u ng=1
+XMCHB bot ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* lift while on
+XMIN  a g bot vss sg13_lv_nmos w=1u l=0.13u ng=1        ; plate charged in 0.2 ns
+XMTG  g px top top sg13_lv_pmos w=1u l=0.13u ng=1
+XMPX  px ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMXK  px ck  bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMXG  px g   bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* gate to vss while off; xmgp keeps xmgd's vds under vdd, long l for less droop
+XMGP  g  vdd gx vss sg13_lv_nmos w=0.5u l=0.25u ng=1
+XMGD  gx ckb vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1
+.ends tgate_bs_s
