@@ -28,13 +28,19 @@ unit:
 layout:
 	$(MAKE) -C layout gds rules merged
 
+# the core alone, then the leaves' run beside the filter's (its few runs fill the cores that the
+# filter's longest runs and faults leave idle); each run's log whole, in turn
 signoff:
-	@status=0; for c in signoff/ota.toml $(CONFIG); do \
-	  start=$$(date +%s); \
-	  /usr/bin/time -f "cpu time of signoff run $$c: %U s user, %S s system" signoff run $$c || status=1; \
-	  echo "wall time of signoff run $$c: $$(( $$(date +%s) - start )) s on $(NPROC) cores"; \
-	done; \
-	$(PYTHON) benches/run_times.py build/signoff/ota/spec build/signoff/ariboost/spec || status=1; \
+	@mkdir -p build; status=0; \
+	run() { start=$$(date +%s); \
+	  /usr/bin/time -f "cpu time of signoff run $$1: %U s user, %S s system" signoff run $$1; rc=$$?; \
+	  echo "wall time of signoff run $$1: $$(( $$(date +%s) - start )) s on $(NPROC) cores"; return $$rc; }; \
+	run signoff/ota.toml || status=1; \
+	run signoff/blocks.toml > build/signoff_blocks.log 2>&1 & blocks=$$!; \
+	run $(CONFIG) || status=1; \
+	wait $$blocks || status=1; cat build/signoff_blocks.log; \
+	$(PYTHON) benches/run_times.py build/signoff/ota/spec build/signoff/blocks/spec \
+	  build/signoff/ariboost/spec || status=1; \
 	exit $$status
 
 pending:

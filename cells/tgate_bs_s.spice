@@ -4,8 +4,9 @@
 * main switch
 XMN  a g   b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP  a ckb b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-* bootstrap: about 8 x the gate node (15 fF), so g reaches v(a) + 0.9 vdd
-XCB  top bot cap_cmim w=9u l=9u
+* bootstrap: about 8 x the gate node with its drawn wiring (25 fF), so g reaches v(a) + 0.9 vdd;
+* 9 um, 8 x the schematic's 15 fF, left the drawn gate 0.1 v lower
+XCB  top bot cap_cmim w=11.5u l=11.5u
 * charge while off
 XMCHT vdd g top top sg13_lv_pmos w=1u l=0.13u ng=1
 XMCHB bot ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -369,3 +369,188 @@ proc tworow {nrow prow ports {labels {}}} {
     set top [expr {[llength $prow] ? $::vddy + 1.0 : $::vssy + 0.3}]
     return [list [expr {$xmax - $xmin}] [expr {$top - $::vssy + 0.3}] $ntr]
 }
+
+# small switch leaves (l = 0.13 um, 0.51 um finger pitch): every column and gate drops on its own;
+# nmos columns rise on metal2, pmos columns fall on metal4 from a via stack, one metal3 track a
+# net; rails and well ties joined on metal1; a mim capacitor at the right, its plates led to their
+# tracks by tabs
+proc s_drop {net layer x y} { lappend ::sdrops [list $net $layer $x $y] }
+proc s_left {info} { return [expr {[lindex [dict get $info D0] 0] - 0.15}] }
+proc s_cols {name nets} {
+    set e $::el($name)
+    lassign [pos $name D0] x0 yc
+    set out {}
+    for {set k 0} {$k <= [dict get $e nf]} {incr k} {
+        lappend out [list [expr {$x0 + $k*[dict get $e pitch]}] [dict get $nets [expr {$k % 2 ? "s" : "d"}]]]
+    }
+    return $out
+}
+# a row from x0: items {name w l nf nets ?well? ?least x?}; returns its right edge and sets
+# ::sinfo(name) {cols gcol activ_left activ_right}
+proc s_row {items type x0 y} {
+    set right [expr {$x0 - 0.3}]
+    set aright -1e9
+    set well {}
+    foreach it $items {
+        lassign $it name w l nf nets wnet xmin
+        set info [mosinfo $type $w $l $nf]
+        set req [expr {$right + 0.3}]
+        if {$xmin ne {}} { set req [expr {max($req, $xmin)}] }
+        if {$type eq "p" && $well ne {} && $wnet ne $well} { set req [expr {max($req, $aright + 1.4)}] }
+        set well $wnet
+        place $name $info [expr {$req - [s_left $info]}] $y
+        set cols [s_cols $name $nets]
+        set gcol [expr {[lindex $cols end 0] + 0.56}]
+        set ::sinfo($name) [list $cols $gcol $req [expr {[lindex $cols end 0] + 0.15}]]
+        set right [expr {$gcol + 0.15}]
+        set aright [expr {[lindex $cols end 0] + 0.15}]
+    }
+    return $right
+}
+# a column or gate on its rail (metal1) or to its track
+proc s_term {name type nets rail yrail need} {
+    lassign $::sinfo($name) cols gcol
+    lassign [pos $name D0] x0 yc
+    foreach c $cols {
+        lassign $c cx net
+        if {$net eq $rail} {
+            pt metal1 [expr {$cx - 0.15}] $yc [expr {$cx + 0.15}] $yrail
+            # the generator's metal2 on a narrow finger is under metal2's least area
+            if {$net ni $need} { pt metal2 [expr {$cx - 0.15}] [expr {$yc - 0.25}] [expr {$cx + 0.15}] [expr {$yc + 0.25}]; continue }
+        }
+        if {$type eq "n"} {
+            s_drop $net m2 $cx $yc
+        } else {
+            via via2 $cx $yc 0.15 0.24
+            via via3 $cx $yc 0.15 0.24
+            s_drop $net m4 $cx $yc
+        }
+    }
+    lassign [pos $name G] gx gy
+    pt metal1 [expr {$gx - 0.1}] [expr {$gy - 0.08}] $gcol [expr {$gy + 0.08}]
+    via via1 $gcol $gy 0.15 0.18
+    set g [dict get $nets g]
+    if {$type eq "n"} {
+        s_drop $g m2 $gcol $gy
+    } else {
+        via via2 $gcol $gy 0.15 0.24
+        via via3 $gcol $gy 0.15 0.24
+        s_drop $g m4 $gcol $gy
+    }
+}
+proc sleaf {nrow prow caps order ports {labels {}}} {
+    global el
+    set ::sdrops {}
+    # nmos over the vss rail (y 0), gate contacts up
+    set nright [s_row $nrow n 0 0.35]
+    set ntop 0
+    foreach it $nrow { set ntop [expr {max($ntop, [lindex [pos [lindex $it 0] G] 1] + 0.18)}] }
+    set y0 [expr {$ntop + 0.4}]
+    set k 0
+    foreach net $order { set ty($net) [expr {$y0 + 0.6*$k}]; incr k }
+    set ylast [expr {$y0 + 0.6*($k - 1)}]
+    # pmos under their wells' ties, gate contacts down
+    set pright [s_row $prow p 0 [expr {$ylast + 0.5}]]
+    set ptop 0
+    foreach it $prow {
+        lassign [pos [lindex $it 0] D0] x yc
+        set ptop [expr {max($ptop, $yc + [dict get $el([lindex $it 0]) fw]/2)}]
+    }
+    set ytie [expr {$ptop + 0.7}]
+    foreach it $nrow { s_term [lindex $it 0] n [lindex $it 4] vss 0 $order }
+    set groups {}
+    foreach it $prow {
+        lassign $it name w l nf nets wnet
+        s_term $name p $nets $wnet $ytie $order
+        lassign $::sinfo($name) cols gcol al ar
+        if {[llength $groups] && [lindex $groups end 0] eq $wnet} {
+            lset groups end 2 $ar
+        } else {
+            lappend groups [list $wnet $al $ar]
+        }
+    }
+    set xl [expr {-0.6}]
+    set xr [expr {max($nright, $pright) + 0.3}]
+    # the capacitor: top plate by a TopMetal1 tab to a metal5 island, bottom plate by a metal5 tab
+    set cell_r $xr
+    set cell_t [expr {[llength $prow] ? $ytie + 0.6 : $ylast + 0.5}]
+    set cell_b -0.3
+    foreach c $caps {
+        lassign $c name cw cl top bot
+        set info [make cap_cmim [list w $cw l $cl] {C1 C2}]
+        set xc [expr {$xr + 3.0}]
+        set h [expr {$cl + 1.2}]
+        set ym [expr {($ty($top) + $ty($bot))/2.0}]
+        set yc [expr {min(max($ym - $h/2, $cell_b), $cell_t - $h)}]
+        if {$ty($top) - 0.9 < $yc + 0.8 || $ty($top) + 0.9 > $yc + $h - 0.8} { error "$name: top tab off the plate" }
+        if {abs($ty($top) - $ty($bot)) < 1.15} { error "$name: top and bot tracks too close" }
+        place $name $info $xc $yc
+        set t $ty($top)
+        pt metal6 [expr {$xc - 2.1}] [expr {$t - 0.9}] [expr {$xc + 1.6}] [expr {$t + 0.9}]
+        pt metal5 [expr {$xc - 3.0}] [expr {$t - 0.65}] [expr {$xc - 0.8}] [expr {$t + 0.65}]
+        pt via5 [expr {$xc - 2.1}] [expr {$t - 0.65}] [expr {$xc - 0.8}] [expr {$t + 0.65}]
+        via via4 [expr {$xc - 2.6}] $t
+        via via3 [expr {$xc - 2.6}] $t 0.15 0.15
+        s_drop $top m3 [expr {$xc - 2.6}] $t
+        set b $ty($bot)
+        pt metal5 [expr {$xc - 1.25}] [expr {$b - 0.25}] [expr {$xc + 0.1}] [expr {$b + 0.25}]
+        via via4 [expr {$xc - 0.95}] $b
+        via via3 [expr {$xc - 0.95}] $b 0.15 0.15
+        s_drop $bot m3 [expr {$xc - 0.95}] $b
+        set cell_r [expr {$xc + $cw + 1.2}]
+        set cell_b [expr {min($cell_b, $yc)}]
+        set cell_t [expr {max($cell_t, $yc + $h)}]
+    }
+    # tracks
+    foreach net $order {
+        set a 1e9
+        set z -1e9
+        foreach d $::sdrops {
+            lassign $d n layer x y
+            if {$n ne $net} continue
+            set a [expr {min($a, $x)}]
+            set z [expr {max($z, $x)}]
+            if {$layer eq "m2"} {
+                vline metal2 $x $y $ty($net)
+                via via2 $x $ty($net) 0.15 0.15
+            } elseif {$layer eq "m4"} {
+                vline metal4 $x $ty($net) $y
+                via via3 $x $ty($net) 0.15 0.15
+            }
+        }
+        # ports reach the left edge only (a track across the capacitor couples a to b)
+        if {$net in $ports} { set a [expr {min($a, $xl + 0.15)}] }
+        if {$a > $z} { error "track $net: nothing on it" }
+        hline metal3 $ty($net) [expr {$a - 0.15}] [expr {$z + 0.15}]
+        set tra($net) [expr {$a - 0.15}]
+    }
+    # ties, rails and wells
+    tie psc $xl $xr 0
+    pt metal1 $xl -0.3 $xr 0.3
+    foreach gr $groups {
+        lassign $gr wnet al ar
+        set wl [expr {$al - 0.35}]
+        set wr [expr {$ar + 0.35}]
+        pt nwell $wl [expr {$ylast + 0.55}] $wr [expr {$ytie + 0.5}]
+        tie nsc [expr {$wl + 0.3}] [expr {$wr - 0.3}] $ytie
+        pt metal1 [expr {$wl + 0.25}] [expr {$ytie - 0.3}] [expr {$wr - 0.25}] [expr {$ytie + 0.3}]
+        if {![info exists railx($wnet)]} { set railx($wnet) [expr {$wl + 0.35}] }
+    }
+    set k 0
+    foreach p [concat $ports $labels] {
+        incr k
+        if {$p eq "vss"} {
+            bx [expr {$xl + 0.1}] -0.1 [expr {$xl + 0.3}] 0.1
+            label vss c metal1
+        } elseif {[info exists railx($p)] && ![info exists ty($p)]} {
+            bx $railx($p) [expr {$ytie - 0.1}] [expr {$railx($p) + 0.2}] [expr {$ytie + 0.1}]
+            label $p c metal1
+        } else {
+            if {![info exists ty($p)]} { error "no track for $p" }
+            bx [expr {$tra($p) + 0.05}] [expr {$ty($p) - 0.1}] [expr {$tra($p) + 0.25}] [expr {$ty($p) + 0.1}]
+            label $p c metal3
+        }
+        if {$k <= [llength $ports]} { port make $k }
+    }
+    return [list [expr {$cell_r - $xl}] [expr {$cell_t - $cell_b}] [llength $order]]
+}
