@@ -3,130 +3,9 @@
 * integrator 2 samples v1 in phase 2 and transfers in phase 1:
 *   v1(n) = v1(n-1) + K1 x(n) - K4 y(n)
 *   (1 + K6) y(n+1) = y(n) + K5 v1(n)
-* output valid through phase 2; unit counts from model/coefficients.py (held to it by a test)
+* output valid through phase 2; unit counts from model/coefficients.py, drawn in the arrays arr1
+* and arr2 (a test holds both to this line, which the model reads)
 .param na=20 n1=4 n4=4 nb=20 n5=12 n6=11 cu_w=8.12u
-
-* unit: top plate to the virtual ground; the bottom plate's substrate load is 5 % of the unit,
-* which cap_cmim's model leaves out
-.subckt cunit top bot
-XC top bot cap_cmim w={cu_w} l={cu_w}
-XCbp bot 0 cparasitic c={0.05*1.5e-15*(cu_w*1e6)*(cu_w*1e6)}
-.ends cunit
-
-* arrays, one instance a unit (cap_cmim mismatch is per instance)
-* c_a: na units
-.subckt arr_a top bot
-XU1 top bot cunit
-XU2 top bot cunit
-XU3 top bot cunit
-XU4 top bot cunit
-XU5 top bot cunit
-XU6 top bot cunit
-XU7 top bot cunit
-XU8 top bot cunit
-XU9 top bot cunit
-XU10 top bot cunit
-XU11 top bot cunit
-XU12 top bot cunit
-XU13 top bot cunit
-XU14 top bot cunit
-XU15 top bot cunit
-XU16 top bot cunit
-XU17 top bot cunit
-XU18 top bot cunit
-XU19 top bot cunit
-XU20 top bot cunit
-.ends arr_a
-* k1: n1 units
-.subckt arr_1 top bot
-XU1 top bot cunit
-XU2 top bot cunit
-XU3 top bot cunit
-XU4 top bot cunit
-.ends arr_1
-* k4: n4 = n1 units, unity dc gain
-.subckt arr_4 top bot
-XU1 top bot cunit
-XU2 top bot cunit
-XU3 top bot cunit
-XU4 top bot cunit
-.ends arr_4
-* c_b: nb units
-.subckt arr_b top bot
-XU1 top bot cunit
-XU2 top bot cunit
-XU3 top bot cunit
-XU4 top bot cunit
-XU5 top bot cunit
-XU6 top bot cunit
-XU7 top bot cunit
-XU8 top bot cunit
-XU9 top bot cunit
-XU10 top bot cunit
-XU11 top bot cunit
-XU12 top bot cunit
-XU13 top bot cunit
-XU14 top bot cunit
-XU15 top bot cunit
-XU16 top bot cunit
-XU17 top bot cunit
-XU18 top bot cunit
-XU19 top bot cunit
-XU20 top bot cunit
-.ends arr_b
-* k5: n5 units
-.subckt arr_5 top bot
-XU1 top bot cunit
-XU2 top bot cunit
-XU3 top bot cunit
-XU4 top bot cunit
-XU5 top bot cunit
-XU6 top bot cunit
-XU7 top bot cunit
-XU8 top bot cunit
-XU9 top bot cunit
-XU10 top bot cunit
-XU11 top bot cunit
-XU12 top bot cunit
-.ends arr_5
-* k6: n6 units
-.subckt arr_6 top bot
-XU1 top bot cunit
-XU2 top bot cunit
-XU3 top bot cunit
-XU4 top bot cunit
-XU5 top bot cunit
-XU6 top bot cunit
-XU7 top bot cunit
-XU8 top bot cunit
-XU9 top bot cunit
-XU10 top bot cunit
-XU11 top bot cunit
-.ends arr_6
-* hold-phase load: 2 pf, so that the crossover in hold stays under the boosters' (0.8 pf left
-* it 1.25 times above them on the extracted core)
-.subckt arr_d top bot
-XU1 top bot cunit
-XU2 top bot cunit
-XU3 top bot cunit
-XU4 top bot cunit
-XU5 top bot cunit
-XU6 top bot cunit
-XU7 top bot cunit
-XU8 top bot cunit
-XU9 top bot cunit
-XU10 top bot cunit
-XU11 top bot cunit
-XU12 top bot cunit
-XU13 top bot cunit
-XU14 top bot cunit
-XU15 top bot cunit
-XU16 top bot cunit
-XU17 top bot cunit
-XU18 top bot cunit
-XU19 top bot cunit
-XU20 top bot cunit
-.ends arr_d
 
 * integrator 1; probe pins, which the top joins: g1 virtual grounds, o1 ota inputs (main loop),
 * cf/co cmfb output and ota cmc (cm loop), nbo/ncg and pbo/pcg (boost loops)
@@ -135,15 +14,9 @@ XU20 top bot cunit
 + g1p g1n o1p o1n cf co nbop nbon ncgp ncgn pbop pbon pcgp pcgn
 Xota vdd vss o1p o1n v1p v1n co vbn vbp vbcn vbcp nbop nbon ncgp ncgn pbop pbon pcgp pcgn ota
 Xcmfb vdd vss v1p v1n cf vcmo vcmc p1 p1b p2 p2b cmfb
-* c_a
-XCAp g1n v1p arr_a
-XCAn g1p v1n arr_a
-* k1 from the input, k4 from the output; driven plates through tgate_bs (signal, vcmo), right
-* plates at vcmi through tgate on the early phases
-XK1p r1n l1p arr_1
-XK1n r1p l1n arr_1
-XK4p r1p l4p arr_4
-XK4n r1n l4n arr_4
+* c_a, k1 (from the input), k4 (from the output) and the hold-phase load in one array; driven
+* plates through tgate_bs (signal, vcmo), right plates at vcmi through tgate on the early phases
+Xarr g1p g1n r1p r1n v1p v1n l1p l1n l4p l4n d1p d1n vss arr1
 XS1p vinp  l1p p1 p1b vdd vss tgate_bs
 XS1n vinn  l1n p1 p1b vdd vss tgate_bs
 XS1cp vcmo l1p p2 p2b vdd vss tgate_bs
@@ -157,8 +30,6 @@ XSRin vcmi r1n p1e p1eb vdd vss tgate
 XSRgp r1p g1p p2e p2eb vdd vss tgate
 XSRgn r1n g1n p2e p2eb vdd vss tgate
 * hold-phase load, phase 1
-XCDp d1p v1p arr_d
-XCDn d1n v1n arr_d
 XSDp vcmo d1p p1 p1b vdd vss tgate_bs
 XSDn vcmo d1n p1 p1b vdd vss tgate_bs
 * reset: outputs shorted on alternate phases (each bootstrap recharges), the cmfb holding their
@@ -184,14 +55,8 @@ XWrn r1n vss cparasitic c=5f
 + g2p g2n o2p o2n cf co nbop nbon ncgp ncgn pbop pbon pcgp pcgn
 Xota vdd vss o2p o2n voutp voutn co vbn vbp vbcn vbcp nbop nbon ncgp ncgn pbop pbon pcgp pcgn ota
 Xcmfb vdd vss voutp voutn cf vcmo vcmc p1 p1b p2 p2b cmfb
-* c_b
-XCBp g2n voutp arr_b
-XCBn g2p voutn arr_b
-* k5 from v1, k6 damping
-XK5p r2n l5p arr_5
-XK5n r2p l5n arr_5
-XK6p r2n l6p arr_6
-XK6n r2p l6n arr_6
+* c_b, k5 (from v1), k6 (damping) and the hold-phase load in one array
+Xarr g2p g2n r2p r2n voutp voutn l5p l5n l6p l6n d2p d2n vss arr2
 XS5p v1p   l5p p2 p2b vdd vss tgate_bs
 XS5n v1n   l5n p2 p2b vdd vss tgate_bs
 XS5cp vcmo l5p p1 p1b vdd vss tgate_bs
@@ -205,8 +70,6 @@ XSRin vcmi r2n p2e p2eb vdd vss tgate
 XSRgp r2p g2p p1e p1eb vdd vss tgate
 XSRgn r2n g2n p1e p1eb vdd vss tgate
 * hold-phase load, phase 2
-XCDp d2p voutp arr_d
-XCDn d2n voutn arr_d
 XSDp vcmo d2p p2 p2b vdd vss tgate_bs
 XSDn vcmo d2n p2 p2b vdd vss tgate_bs
 * reset: outputs shorted on alternate phases (each bootstrap recharges), the cmfb holding their

@@ -284,6 +284,83 @@ def netlist_counts(path):
     return out
 
 
+
+# the drawn arrays' branches: (top net, bottom net) of a unit -> (count, side)
+ARRAY_BRANCHES = {
+    "arr1": {("g1n", "v1p"): ("na", "p"), ("g1p", "v1n"): ("na", "n"),
+             ("r1n", "l1p"): ("n1", "p"), ("r1p", "l1n"): ("n1", "n"),
+             ("r1p", "l4p"): ("n4", "p"), ("r1n", "l4n"): ("n4", "n")},
+    "arr2": {("g2n", "v2p"): ("nb", "p"), ("g2p", "v2n"): ("nb", "n"),
+             ("r2n", "l5p"): ("n5", "p"), ("r2p", "l5n"): ("n5", "n"),
+             ("r2n", "l6p"): ("n6", "p"), ("r2p", "l6n"): ("n6", "n")},
+}
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _length_um(text):
+    m = re.fullmatch(r"([0-9]+(?:\.[0-9]*)?(?:e[-+]?[0-9]+)?)([fpnum]?)", text.lower())
+    if not m:
+        raise ValueError(f"not a length: {text!r}")
+    return float(m.group(1)) * _SI.get(m.group(2), 1.0) * 1e6
+
+
+def array_counts(paths):
+    """Unit counts of the drawn arrays' netlists, by branch: {na, n1, n4, nb, n5, n6, cu_w_um}.
+
+    paths maps each array (arr1, arr2) to its file.  A unit is a square cap_cmim of the smallest
+    width in its subcircuit; the hold-phase loads are larger and not counted, dummies (top and
+    bottom on vss) are skipped.  Raises when a unit's plates are on no branch's nets, when a
+    branch has unequal p and n sides, or when the two arrays' units differ in width.
+    """
+    out = {}
+    widths = set()
+    for cell, path in paths.items():
+        branches = ARRAY_BRANCHES[cell]
+        with open(path, encoding="utf-8") as fh:
+            lines = []
+            for line in fh.read().splitlines():
+                line = re.split(r"[$;]", line, maxsplit=1)[0].rstrip()
+                if line.startswith("+") and lines:
+                    lines[-1] += " " + line[1:]
+                elif line.strip() and not line.lstrip().startswith("*"):
+                    lines.append(line.strip())
+        inside, caps = False, []
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                inside = words[1] == cell
+            elif words[0].lower() == ".ends":
+                inside = False
+            elif inside and words[0][0] in "xX" and "cap_cmim" in words:
+                k = words.index("cap_cmim")
+                params = dict(w.lower().split("=", 1) for w in words[k + 1:])
+                w, l = _length_um(params["w"]), _length_um(params["l"])
+                if abs(w - l) > 1e-9:
+                    raise ValueError(f"{path}: {words[0]} is not square")
+                caps.append((words[0], words[1], words[2], w))
+        if not caps:
+            raise ValueError(f"{path}: no cap_cmim in subcircuit {cell}")
+        unit = min(c[3] for c in caps)
+        widths.add(round(unit, 6))
+        sides = {}
+        for name, top, bot, w in caps:
+            if abs(w - unit) > 1e-9 or (top, bot) == ("vss", "vss"):
+                continue
+            if (top, bot) not in branches:
+                raise ValueError(f"{path}: unit {name} between {top} and {bot} is on no branch")
+            key = branches[(top, bot)]
+            sides[key] = sides.get(key, 0) + 1
+        for count in sorted({k for k, _ in branches.values()}):
+            p, n = sides.get((count, "p"), 0), sides.get((count, "n"), 0)
+            if p != n:
+                raise ValueError(f"{path}: {count} has {p} units on the p side and {n} on the n side")
+            out[count] = p
+    if len(widths) != 1:
+        raise ValueError(f"the arrays' units differ in width: {sorted(widths)} um")
+    out["cu_w_um"] = widths.pop()
+    return out
+
+
 def main():
     K = design()
     print(f"pole pair: r = {K['r']:.6f}, theta = {K['theta_deg']:.4f} deg (fs = {FS / 1e6:g} MHz)")

@@ -150,3 +150,37 @@ def test_netlist_counts_garbled_raises(name):
 def test_netlist_counts_missing_file_raises(tmp_path):
     with pytest.raises(FileNotFoundError):
         co.netlist_counts(tmp_path / "ariboost.spice")
+
+
+ARRAYS = {"arr1": REPO / "cells" / "arr1.spice", "arr2": REPO / "cells" / "arr2.spice"}
+
+
+def test_drawn_arrays_carry_the_param_line():
+    counts = co.array_counts(ARRAYS)
+    param = co.netlist_counts(REPO / "cells" / "ariboost.spice")
+    assert {k: counts[k] for k in co.PARAM_KEYS} == {k: param[k] for k in co.PARAM_KEYS}
+    assert counts["cu_w_um"] == pytest.approx(param["cu_w_um"], abs=1e-9)
+
+
+def _one_array_changed(tmp_path, old, new):
+    text = ARRAYS["arr1"].read_text(encoding="utf-8")
+    assert old in text
+    path = tmp_path / "arr1.spice"
+    path.write_text(text.replace(old, new, 1), encoding="utf-8")
+    return {"arr1": path, "arr2": ARRAYS["arr2"]}
+
+
+def test_array_counts_unequal_sides_raise(tmp_path):
+    with pytest.raises(ValueError, match="p side"):
+        co.array_counts(_one_array_changed(tmp_path, "XK1n4 r1p l1n", "*XK1n4 r1p l1n"))
+
+
+def test_array_counts_unit_across_sides_raises(tmp_path):
+    with pytest.raises(ValueError, match="no branch"):
+        co.array_counts(_one_array_changed(tmp_path, "XCAp7 g1n v1p", "XCAp7 g1p v1p"))
+
+
+def test_array_counts_skip_loads_and_dummies(tmp_path):
+    paths = _one_array_changed(tmp_path, "XCDp d1p v1p", "XDM1 vss vss cap_cmim w=8.12u l=8.12u\nXCDp d1p v1p")
+    assert co.array_counts(paths)["na"] == 20
+
