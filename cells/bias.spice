@@ -35,6 +35,7 @@ XC2   vbp  vdd cap_cmim w=20u l=20u
 XC3   vbcn vss cap_cmim w=20u l=20u
 XC4   vbcp vdd cap_cmim w=20u l=20u
 XC5   vcmc vss cap_cmim w=20u l=20u
-XC6   vcmi vss cap_cmim w=80u l=80u
-XC7   vcmo vss cap_cmim w=80u l=80u
+* 80 x 80 um each, as nine of the generator's largest (30 um); 26.63 um keeps the capacitance
+XC6   vcmi vss cap_cmim w=26.63u l=26.63u m=9
+XC7   vcmo vss cap_cmim w=26.63u l=26.63u m=9
 .ends bias
