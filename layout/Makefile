@@ -16,8 +16,9 @@ $(B)/%.gds: %.tcl lib.tcl
 	cd .. && GDS=build/layout/$*.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 </dev/null
 	@grep -q '^$*: ' $(B)/$*.log || { grep -i error $(B)/$*.log; exit 1; }
 
-# the cmfb places its switches' cells; the arrays share their procs
+# the cmfb places its switches' cells; the switches and the arrays share their procs
 $(B)/cmfb.gds: $(B)/tgate_bs_s.gds $(B)/tgate_s.gds
+$(B)/tgate.gds $(B)/tgate_s.gds $(B)/tgate_bs.gds $(B)/tgate_bs_s.gds: switch.tcl
 $(B)/arr1.gds $(B)/arr2.gds: array.tcl
 
 # magic's extraction through signoff, its parallel fingers merged: the netlist the filter's

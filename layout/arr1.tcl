@@ -1,14 +1,8 @@
 # arr1: integrator 1's capacitors, one common-centroid array (make -C layout)
 
-set out [expr {[info exists env(GDS)] ? $env(GDS) : "build/layout/arr1.gds"}]
-file mkdir [file dirname $out]
-units microns
-drc off
-cellname create arr1
-load arr1
-tool box
 source layout/lib.tcl
 source layout/array.tcl
+begin arr1
 
 # units: A, a c_a p and n; K, k k1 p and n; L, l k4 p and n
 set kinds {
@@ -33,7 +27,5 @@ set rows {
 set ports {g1p g1n r1p r1n v1p v1n l1p l1n l4p l4n d1p d1n vss}
 lassign [carray $rows $kinds {l4n l1n v1n v1p l1p l4p} {g1n r1n} {g1p r1p} \
     {{XCDn d1n v1n left} {XCDp d1p v1p right}} $ports] w h n
-select top cell
-puts "arr1: [format %.1f $w] x [format %.1f $h] um, $n units"
-gds write $out
+finish $w $h ", $n units"
 quit -noprompt

@@ -1,14 +1,8 @@
 # arr2: integrator 2's capacitors, one common-centroid array (make -C layout)
 
-set out [expr {[info exists env(GDS)] ? $env(GDS) : "build/layout/arr2.gds"}]
-file mkdir [file dirname $out]
-units microns
-drc off
-cellname create arr2
-load arr2
-tool box
 source layout/lib.tcl
 source layout/array.tcl
+begin arr2
 
 # units: B, b c_b p and n; M, m k5 p and n; N, n k6 p and n; "." a dummy (86 units in 90 places)
 set kinds {
@@ -38,7 +32,5 @@ set rows {
 set ports {g2p g2n r2p r2n v2p v2n l5p l5n l6p l6n d2p d2n vss}
 lassign [carray $rows $kinds {l6n l5n v2n v2p l5p l6p} {g2n r2n} {g2p r2p} \
     {{XCDn d2n v2n left} {XCDp d2p v2p right}} $ports] w h n
-select top cell
-puts "arr2: [format %.1f $w] x [format %.1f $h] um, $n units"
-gds write $out
+finish $w $h ", $n units"
 quit -noprompt

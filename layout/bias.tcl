@@ -1,60 +1,9 @@
 # bias: nmos row with the resistors, pmos row, one metal3 channel; the decoupling mims beside
 # the rows and under them, their leads rising on metal4 (make -C layout)
 
-set out [expr {[info exists env(GDS)] ? $env(GDS) : "build/layout/bias.gds"}]
-file mkdir [file dirname $out]
-units microns
-drc off
-cellname create bias
-load bias
-tool box
 source layout/lib.tcl
+begin bias
 
-# rows of small devices, one drop a column: nmos terminals rise on metal2, pmos terminals fall
-# on metal4, each gate taken by a metal1 bar to a column of its own right of its device
-set tpitch 0.8
-proc stack {x y vias} { foreach v $vias { via $v $x $y 0.13 0.3 } }
-proc gcol {name} { expr {[dict get $::el($name) x] + [dict get $::el($name) w] + 0.45} }
-proc wire {name nets} {
-    global el vssy vddy
-    set e $el($name)
-    set type [dict get $e type]
-    lassign [pos $name D0] x0 yc
-    set pitch [dict get $e pitch]
-    for {set k 0} {$k <= [dict get $e nf]} {incr k} {
-        set net [dict get $nets [expr {$k % 2 ? "s" : "d"}]]
-        set cx [expr {$x0 + $k*$pitch}]
-        # the generator's pads on a narrow finger are under metal1's least area
-        if {[dict get $e fw] < 0.6} {
-            if {$type eq "n"} { pt metal1 [expr {$cx-0.15}] [expr {$yc-0.52}] [expr {$cx+0.15}] [expr {$yc+0.08}] } \
-            else { pt metal1 [expr {$cx-0.15}] [expr {$yc-0.08}] [expr {$cx+0.15}] [expr {$yc+0.52}] }
-        }
-        if {$type eq "n" && $net eq "vss"} {
-            vline metal2 $cx $vssy $yc
-            via via1 $cx $vssy 0.15 0.25
-        } elseif {$type eq "p" && $net eq "vdd"} {
-            vline metal2 $cx $yc $vddy
-            via via1 $cx $vddy 0.15 0.25
-        } elseif {$type eq "n"} {
-            drop $net m2 $cx $yc
-        } else {
-            stack $cx $yc {via2 via3}
-            drop $net m4 $cx $yc
-        }
-    }
-    lassign [pos $name G] gx gy
-    # the label's centre lies up to 5 nm off the contacts'
-    set gy [expr {floor($gy*100 + 1e-6)/100.0}]
-    set gxr [gcol $name]
-    hline metal1 $gy [expr {$gx - 0.1}] [expr {$gxr + 0.15}] 0.16
-    via via1 $gxr $gy 0.15 0.25
-    if {$type eq "n"} {
-        drop [dict get $nets g] m2 $gxr $gy
-    } else {
-        foreach v {via2 via3} { via $v $gxr $gy 0.15 0.25 }
-        drop [dict get $nets g] m4 $gxr $gy
-    }
-}
 # resistor: the top head rises on metal2, the bottom head is taken right on metal1 first
 proc rwire {name nets} {
     lassign [pos $name R1] x1 y1
@@ -184,27 +133,8 @@ foreach n [array names el] {
 }
 set drops {}
 foreach n [lsort [array names el]] { elwire $n }
-via via1 [expr {$xmin + 0.8}] $vssy 0.15 0.25
-drop vss m2 [expr {$xmin + 0.8}] $vssy
-foreach v {via1 via2 via3} { via $v [expr {$xmin + 1.6}] $vddy 0.15 0.25 }
-drop vdd m4 [expr {$xmin + 1.6}] $vddy
-foreach {net t} $tr {
-    lassign $t k a b
-    set ty [expr {$ych + $k*$tpitch}]
-    set tyn($net) $ty
-    hline metal3 $ty $a $b
-}
-foreach d $drops {
-    lassign $d net layer x y
-    set ty $tyn($net)
-    if {$layer eq "m2"} {
-        vline metal2 $x $y $ty
-        via via2 $x $ty 0.15 0.15
-    } else {
-        vline metal4 $x $ty $y
-        via via3 $x $ty 0.15 0.15
-    }
-}
+supplies [expr {$xmin + 0.8}] [expr {$xmin + 1.6}]
+set tyn [channel $tr $ych $tpitch]
 
 # the 3 x 3 arrays: columns joined, the bottom plate as one sheet, the top plates by a strap
 foreach n {XC6 XC7} {
@@ -219,30 +149,11 @@ foreach n {XC6 XC7} {
 
 set xnmax [expr {$xnend + 0.5}]
 set xpmax [expr {$xpend + 0.5}]
-tie psc $xmin $xnmax $vssy
-pt metal1 $xmin [expr {$vssy - 0.3}] $xnmax [expr {$vssy + 0.3}]
+rail psc $xmin $xnmax $vssy
 pt nwell [expr {$xmin - 0.3}] [expr {$ypb - 0.3}] [expr {$xpmax + 0.3}] [expr {$vddy + 0.7}]
-tie nsc $xmin $xpmax $vddy
-pt metal1 $xmin [expr {$vddy - 0.3}] $xpmax [expr {$vddy + 0.3}]
-set k 0
-foreach p {vdd vss iref vbn vbp vbcn vbcp vcmo vcmi vcmc} {
-    incr k
-    if {$p in {vdd vss}} {
-        set y [expr {$p eq "vdd" ? $vddy : $vssy}]
-        bx [expr {$xmin + 0.3}] [expr {$y - 0.1}] [expr {$xmin + 0.5}] [expr {$y + 0.1}]
-        label $p c metal1
-    } else {
-        lassign [dict get $tr $p] t a b
-        bx [expr {$a + 0.05}] [expr {$tyn($p) - 0.1}] [expr {$a + 0.25}] [expr {$tyn($p) + 0.1}]
-        label $p c metal3
-    }
-    port make $k
-}
-
-select top cell
-lassign [box values] bx1 by1 bx2 by2
-puts "bias: [format %.1f [expr {$bx2-$bx1}]] x [format %.1f [expr {$by2-$by1}]] um, $ntr tracks"
-gds write $out
+rail nsc $xmin $xpmax $vddy
+chports {vdd vss iref vbn vbp vbcn vbcp vcmo vcmi vcmc} {} $tr $tyn [expr {$xmin + 0.3}]
+finish {} {} ", $ntr tracks"
 
 # magic writes rppd and rhigh without EXTBlock, and rhigh without nSD: both added over each
 # resistor's pSD

@@ -3,11 +3,8 @@
 # metal2 bus a net beside them, the switches at the array's edge; the shared nets cross on metal3
 # below the capacitors
 
-set out [expr {[info exists env(GDS)] ? $env(GDS) : "build/layout/cmfb.gds"}]
-file mkdir [file dirname $out]
-units microns
-drc off
 source layout/lib.tcl
+begin cmfb
 gds read build/layout/tgate_bs_s.gds
 gds read build/layout/tgate_s.gds
 # each switch cell's box and port labels, in its own um
@@ -17,16 +14,11 @@ foreach c {tgate_bs_s tgate_s} {
     set bb($c) [box values]
     set ports($c) {}
     foreach p {a b ck ckb g vdd vss} {
-        bx 9999 9999 9999 9999
-        findlabel $p
-        lassign [box values] x1 y1 x2 y2
-        if {$x1 == 9999} continue
-        dict set ports($c) $p [list [expr {($x1 + $x2)/2.0}] [expr {($y1 + $y2)/2.0}]]
+        set v [label_at $c $p]
+        if {$v ne {}} { dict set ports($c) $p $v }
     }
 }
-cellname create cmfb
 load cmfb
-tool box
 
 # u: distance from the axis; sx: +1 on the n side, -1 on the p side
 set sx 1
@@ -203,8 +195,5 @@ foreach n {s sb} {
         label [string index $n 0][expr {$n eq "sb" ? "b" : ""}]$side c metal2
     }
 }
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts "cmfb: [format %.1f [expr {$x2 - $x1}]] x [format %.1f [expr {$y2 - $y1}]] um"
-gds write $out
+finish {} {}
 quit -noprompt

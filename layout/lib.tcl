@@ -7,6 +7,29 @@ set ntracks 19
 set vw 0.2
 set pad 0.3
 
+# a cell's script opens with begin and closes with finish: its GDS in build/layout (or $GDS), its
+# size in the log (w and h given, else the top cell's box)
+proc begin {name} {
+    set ::cell $name
+    set ::out [expr {[info exists ::env(GDS)] ? $::env(GDS) : "build/layout/$name.gds"}]
+    file mkdir [file dirname $::out]
+    units microns
+    drc off
+    cellname create $name
+    load $name
+    tool box
+}
+proc finish {w h {what {}}} {
+    select top cell
+    if {$w eq {}} {
+        lassign [box values] x1 y1 x2 y2
+        set w [expr {$x2 - $x1}]
+        set h [expr {$y2 - $y1}]
+    }
+    puts "$::cell: [format %.1f $w] x [format %.1f $h] um$what"
+    gds write $::out
+}
+
 proc bx {x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um }
 proc pt {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
@@ -270,6 +293,99 @@ proc tracks {} {
     return [list [llength $ends] $tr]
 }
 
+# the rows' ends: the least and greatest x of the placed elements
+proc xspan {} {
+    set xmin 1e9
+    set xmax -1e9
+    foreach n [array names ::el] {
+        set xmin [expr {min($xmin, [dict get $::el($n) x])}]
+        set xmax [expr {max($xmax, [dict get $::el($n) x] + [dict get $::el($n) w])}]
+    }
+    return [list $xmin $xmax]
+}
+# the supplies met in the channel (an nmos drain on vdd, a pmos drain on vss) taken to their
+# rails at xs and xd
+proc supplies {xs xd} {
+    set chnets {}
+    foreach d $::drops { dict set chnets [lindex $d 0] 1 }
+    if {[dict exists $chnets vss]} {
+        drop vss m2 $xs $::vssy
+        via via1 $xs $::vssy
+    }
+    if {[dict exists $chnets vdd]} {
+        drop vdd m4 $xd $::vddy
+        foreach v {via1 via2 via3} { via $v $xd $::vddy }
+    }
+}
+# the channel: the tracks from y0 at dy (the wide nets' 0.5 um), each drop led to its own;
+# returns net -> track y
+proc channel {tr y0 dy {wide {}}} {
+    set tyn {}
+    foreach {net t} $tr {
+        lassign $t k a b
+        set ty [expr {$y0 + $k*$dy}]
+        dict set tyn $net $ty
+        hline metal3 $ty $a $b [expr {$net in $wide ? 0.5 : 0.3}]
+    }
+    foreach d $::drops {
+        lassign $d net layer x y
+        set ty [dict get $tyn $net]
+        if {$layer eq "m2"} {
+            vline metal2 $x $y $ty
+            via via2 $x $ty 0.15 0.15
+        } else {
+            vline metal4 $x $ty $y
+            via via3 $x $ty 0.15 0.15
+        }
+    }
+    return $tyn
+}
+# a tie and its metal1 rail
+proc rail {type x1 x2 y} {
+    tie $type $x1 $x2 $y
+    pt metal1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+}
+# ports labelled and made ports on their tracks, vdd and vss on their rails from x; labels only
+# labelled
+proc chports {ports labels tr tyn x} {
+    set k 0
+    foreach p [concat $ports $labels] {
+        incr k
+        if {$p in {vdd vss}} {
+            set y [expr {$p eq "vdd" ? $::vddy : $::vssy}]
+            bx $x [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.1}]
+            label $p c metal1
+        } else {
+            if {![dict exists $tr $p]} { error "no track for $p" }
+            lassign [dict get $tr $p] t a b
+            set ty [dict get $tyn $p]
+            bx [expr {$a + 0.05}] [expr {$ty - 0.1}] [expr {$a + 0.25}] [expr {$ty + 0.1}]
+            label $p c metal3
+        }
+        if {$k <= [llength $ports]} { port make $k }
+    }
+}
+
+# two rows closed: their ends (lm left of the leftmost element), the supplies, the channel over
+# ych0, the vss tie, the pmos row's well from ypb and its vdd tie, the ports at the left end;
+# returns {xmin xmax ntr}
+proc rows_close {lm guess ych0 ypb well ports labels} {
+    lassign [xspan] xmin xmax
+    set xmin [expr {$xmin - $lm}]
+    set xmax [expr {$xmax + 1.5}]
+    supplies [expr {$xmin + 1.0}] [expr {$xmin + 2.0}]
+    lassign [tracks] ntr tr
+    if {$ntr > $guess} { error "channel: $ntr tracks, room for $guess" }
+    set tyn [channel $tr [expr {$ych0 + 1.0}] $::pitch]
+    rail psc $xmin $xmax $::vssy
+    if {$well} {
+        pt nwell [expr {$xmin - 0.6}] [expr {$ypb - 0.8}] [expr {$xmax + 0.6}] [expr {$::vddy + 1.0}]
+        rail nsc $xmin $xmax $::vddy
+    }
+    chports $ports $labels $tr $tyn [expr {$xmin + 0.5}]
+    return [list $xmin $xmax $ntr]
+}
+
 # a leaf in two rows: the nmos row (capacitors too) over a vss tie, the pmos row under a vdd tie,
 # one metal3 channel between them; items are {name info kind nets ?style?}, kind m (mos, style as
 # mos takes it) or c (mim, nets {c {top bot}}); ports are labelled and made ports on their tracks (vdd and vss on their ties),
@@ -305,67 +421,7 @@ proc tworow {nrow prow ports {labels {}}} {
         if {$style eq {}} { set style auto }
         mos $name $nets $style
     }
-    set xmin 1e9
-    set xmax -1e9
-    foreach n [array names el] {
-        set xmin [expr {min($xmin, [dict get $el($n) x])}]
-        set xmax [expr {max($xmax, [dict get $el($n) x] + [dict get $el($n) w])}]
-    }
-    set xmin [expr {$xmin - 3.0}]
-    set xmax [expr {$xmax + 1.5}]
-    set chnets {}
-    foreach d $::drops { dict set chnets [lindex $d 0] 1 }
-    if {[dict exists $chnets vss]} {
-        set x [expr {$xmin + 1.0}]
-        drop vss m2 $x $::vssy
-        via via1 $x $::vssy
-    }
-    if {[dict exists $chnets vdd]} {
-        set x [expr {$xmin + 2.0}]
-        drop vdd m4 $x $::vddy
-        foreach v {via1 via2 via3} { via $v $x $::vddy }
-    }
-    lassign [tracks] ntr tr
-    if {$ntr > $guess} { error "channel: $ntr tracks, room for $guess" }
-    foreach {net t} $tr {
-        lassign $t k a b
-        set ty [expr {$ych0 + 1.0 + $k*$::pitch}]
-        set tyn($net) $ty
-        hline metal3 $ty $a $b
-    }
-    foreach d $::drops {
-        lassign $d net layer x y
-        set ty $tyn($net)
-        if {$layer eq "m2"} {
-            vline metal2 $x $y $ty
-            via via2 $x $ty 0.15 0.15
-        } else {
-            vline metal4 $x $ty $y
-            via via3 $x $ty 0.15 0.15
-        }
-    }
-    tie psc $xmin $xmax $::vssy
-    pt metal1 $xmin [expr {$::vssy - 0.3}] $xmax [expr {$::vssy + 0.3}]
-    if {[llength $prow]} {
-        pt nwell [expr {$xmin - 0.6}] [expr {$ypb - 0.8}] [expr {$xmax + 0.6}] [expr {$::vddy + 1.0}]
-        tie nsc $xmin $xmax $::vddy
-        pt metal1 $xmin [expr {$::vddy - 0.3}] $xmax [expr {$::vddy + 0.3}]
-    }
-    set k 0
-    foreach p [concat $ports $labels] {
-        incr k
-        if {$p in {vdd vss}} {
-            set y [expr {$p eq "vdd" ? $::vddy : $::vssy}]
-            bx [expr {$xmin + 0.5}] [expr {$y - 0.1}] [expr {$xmin + 0.7}] [expr {$y + 0.1}]
-            label $p c metal1
-        } else {
-            if {![dict exists $tr $p]} { error "no track for $p" }
-            lassign [dict get $tr $p] t a b
-            bx [expr {$a + 0.05}] [expr {$tyn($p) - 0.1}] [expr {$a + 0.25}] [expr {$tyn($p) + 0.1}]
-            label $p c metal3
-        }
-        if {$k <= [llength $ports]} { port make $k }
-    }
+    lassign [rows_close 3.0 $guess $ych0 $ypb [llength $prow] $ports $labels] xmin xmax ntr
     set top [expr {[llength $prow] ? $::vddy + 1.0 : $::vssy + 0.3}]
     return [list [expr {$xmax - $xmin}] [expr {$top - $::vssy + 0.3}] $ntr]
 }
@@ -418,24 +474,20 @@ proc s_term {name type nets rail yrail need} {
             # the generator's metal2 on a narrow finger is under metal2's least area
             if {$net ni $need} { pt metal2 [expr {$cx - 0.15}] [expr {$yc - 0.25}] [expr {$cx + 0.15}] [expr {$yc + 0.25}]; continue }
         }
-        if {$type eq "n"} {
-            s_drop $net m2 $cx $yc
-        } else {
-            via via2 $cx $yc 0.15 0.24
-            via via3 $cx $yc 0.15 0.24
-            s_drop $net m4 $cx $yc
-        }
+        s_rise $type $net $cx $yc
     }
     lassign [pos $name G] gx gy
     pt metal1 [expr {$gx - 0.1}] [expr {$gy - 0.08}] $gcol [expr {$gy + 0.08}]
     via via1 $gcol $gy 0.15 0.18
-    set g [dict get $nets g]
+    s_rise $type [dict get $nets g] $gcol $gy
+}
+proc s_rise {type net x y} {
     if {$type eq "n"} {
-        s_drop $g m2 $gcol $gy
+        s_drop $net m2 $x $y
     } else {
-        via via2 $gcol $gy 0.15 0.24
-        via via3 $gcol $gy 0.15 0.24
-        s_drop $g m4 $gcol $gy
+        via via2 $x $y 0.15 0.24
+        via via3 $x $y 0.15 0.24
+        s_drop $net m4 $x $y
     }
 }
 proc sleaf {nrow prow caps order ports {labels {}}} {
@@ -553,4 +605,111 @@ proc sleaf {nrow prow caps order ports {labels {}}} {
         if {$k <= [llength $ports]} { port make $k }
     }
     return [list [expr {$cell_r - $xl}] [expr {$cell_t - $cell_b}] [llength $order]]
+}
+
+# rows of small devices (clkdrv, rstgate; bias places its own), one drop a column: nmos terminals
+# rise on metal2, pmos terminals fall on metal4, each gate taken by a metal1 bar to a column of its
+# own right of its device
+set tpitch 0.8
+proc stack {x y vias} { foreach v $vias { via $v $x $y 0.13 0.3 } }
+proc gcol {name} { expr {[dict get $::el($name) x] + [dict get $::el($name) w] + 0.45} }
+proc wire {name nets} {
+    global el vssy vddy
+    set e $el($name)
+    set type [dict get $e type]
+    lassign [pos $name D0] x0 yc
+    set pitch [dict get $e pitch]
+    for {set k 0} {$k <= [dict get $e nf]} {incr k} {
+        set net [dict get $nets [expr {$k % 2 ? "s" : "d"}]]
+        set cx [expr {$x0 + $k*$pitch}]
+        # the generator's pads on a narrow finger are under metal1's least area
+        if {[dict get $e fw] < 0.6} {
+            if {$type eq "n"} { pt metal1 [expr {$cx-0.15}] [expr {$yc-0.52}] [expr {$cx+0.15}] [expr {$yc+0.08}] } \
+            else { pt metal1 [expr {$cx-0.15}] [expr {$yc-0.08}] [expr {$cx+0.15}] [expr {$yc+0.52}] }
+        }
+        if {$type eq "n" && $net eq "vss"} {
+            vline metal2 $cx $vssy $yc
+            via via1 $cx $vssy 0.15 0.25
+        } elseif {$type eq "p" && $net eq "vdd"} {
+            vline metal2 $cx $yc $vddy
+            via via1 $cx $vddy 0.15 0.25
+        } elseif {$type eq "n"} {
+            drop $net m2 $cx $yc
+        } else {
+            stack $cx $yc {via2 via3}
+            drop $net m4 $cx $yc
+        }
+    }
+    lassign [pos $name G] gx gy
+    # the label's centre lies up to 5 nm off the contacts'
+    set gy [expr {floor($gy*100 + 1e-6)/100.0}]
+    set gxr [gcol $name]
+    hline metal1 $gy [expr {$gx - 0.1}] [expr {$gxr + 0.15}] 0.16
+    via via1 $gxr $gy 0.15 0.25
+    if {$type eq "n"} {
+        drop [dict get $nets g] m2 $gxr $gy
+    } else {
+        foreach v {via2 via3} { via $v $gxr $gy 0.15 0.25 }
+        drop [dict get $nets g] m4 $gxr $gy
+    }
+}
+# groups are lists of {name info nets}, one nmos and one pmos sharing a column slot
+proc rows {groups ports {wide {}}} {
+    global el tpitch
+    set xn 0
+    set xp 0
+    set nh 0
+    set ph 0
+    foreach g $groups {
+        set x [expr {max($xn, $xp)}]
+        foreach it $g {
+            lassign $it name info nets
+            set ::el($name) [dict merge $info [dict create x $x y 0 nets $nets]]
+            set nx [expr {$x + [dict get $info w] + 1.0}]
+            if {[dict get $info type] eq "n"} {
+                set xn $nx
+                set nh [expr {max($nh, [dict get $info h])}]
+            } else {
+                set xp $nx
+                set ph [expr {max($ph, [dict get $info h])}]
+            }
+        }
+    }
+    set xmin -2.5
+    set xmax [expr {max($xn, $xp) + 0.5}]
+    # tracks from the columns alone, so the pmos row's height is known before any wiring
+    set ::drops {}
+    foreach {n e} [array get el] {
+        set type [dict get $e type]
+        set nets [dict get $e nets]
+        set x0 [expr {[dict get $e x] + [lindex [dict get $e D0] 0]}]
+        for {set k 0} {$k <= [dict get $e nf]} {incr k} {
+            set net [dict get $nets [expr {$k % 2 ? "s" : "d"}]]
+            if {($type eq "n" && $net eq "vss") || ($type eq "p" && $net eq "vdd")} continue
+            drop $net x [expr {$x0 + $k*[dict get $e pitch]}] 0
+        }
+        drop [dict get $nets g] x [gcol $n] 0
+    }
+    set chnets {}
+    foreach d $::drops { dict set chnets [lindex $d 0] 1 }
+    if {[dict exists $chnets vss]} { drop vss x [expr {$xmin + 0.8}] 0 }
+    if {[dict exists $chnets vdd]} { drop vdd x [expr {$xmin + 1.6}] 0 }
+    lassign [tracks] ntr tr
+    set ::vssy -1.2
+    set ych [expr {$nh + 1.0}]
+    set ypb [expr {$ych + ($ntr - 1)*$tpitch + 1.2}]
+    set ::vddy [expr {$ypb + $ph + 1.2}]
+    foreach n [array names el] {
+        if {[dict get $el($n) type] eq "p"} { dict set el($n) y $ypb }
+        place $n $el($n) [dict get $el($n) x] [dict get $el($n) y]
+    }
+    set ::drops {}
+    foreach n [lsort [array names el]] { wire $n [dict get $el($n) nets] }
+    supplies [expr {$xmin + 0.8}] [expr {$xmin + 1.6}]
+    set tyn [channel $tr $ych $tpitch $wide]
+    rail psc $xmin $xmax $::vssy
+    pt nwell [expr {$xmin - 0.3}] [expr {$ypb - 0.3}] [expr {$xmax + 0.3}] [expr {$::vddy + 0.7}]
+    rail nsc $xmin $xmax $::vddy
+    chports $ports {} $tr $tyn [expr {$xmin + 0.3}]
+    return [list [expr {$xmax - $xmin}] [expr {$::vddy + 0.7 - $::vssy + 0.3}] $ntr]
 }

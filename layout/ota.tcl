@@ -1,15 +1,7 @@
 # ota core with its four boosters, from the kit's device generators (make -C layout)
 
-set out [expr {[info exists env(GDS)] ? $env(GDS) : "build/layout/ota.gds"}]
-file mkdir [file dirname $out]
-
-units microns
-drc off
-cellname create ota
-load ota
-tool box
-
 source layout/lib.tcl
+begin ota
 
 # ---- sizes per finger, read by hand from cells/ota.spice, booster_n.spice, booster_p.spice ----
 # core; the pair's 15 fingers as units of 8 and 7
@@ -202,77 +194,9 @@ foreach n $pmos_items {
     lassign $item($n) name info kind nets
     mos $name $nets
 }
-# ends of the rows, and the supplies met in the channel (an nmos drain on vdd, a pmos drain on
-# vss) taken down to their rails at the left end
-set xmin 1e9
-set xmax -1e9
-foreach n [array names el] {
-    set xmin [expr {min($xmin, [dict get $el($n) x])}]
-    set xmax [expr {max($xmax, [dict get $el($n) x] + [dict get $el($n) w])}]
-}
-set xmin [expr {$xmin - 6.0}]
-set xmax [expr {$xmax + 1.5}]
-set chnets {}
-foreach d $drops { dict set chnets [lindex $d 0] 1 }
-if {[dict exists $chnets vss]} {
-    set x [expr {$xmin + 1.0}]
-    drop vss m2 $x $vssy
-    via via1 $x $vssy
-}
-if {[dict exists $chnets vdd]} {
-    set x [expr {$xmin + 2.0}]
-    drop vdd m4 $x $vddy
-    foreach v {via1 via2 via3} { via $v $x $vddy }
-}
-lassign [tracks] ntr tr
-if {$ntr > $guess} { error "channel: $ntr tracks, room for $guess" }
-
-# channel
-foreach {net t} $tr {
-    lassign $t k a b
-    set ty [expr {$ych0 + 1.0 + $k*$pitch}]
-    set ty_($net) $ty
-    hline metal3 $ty $a $b
-}
-foreach d $drops {
-    lassign $d net layer x y
-    set ty $ty_($net)
-    if {$layer eq "m2"} {
-        vline metal2 $x $y $ty
-        via via2 $x $ty 0.15 0.15
-    } else {
-        vline metal4 $x $ty $y
-        via via3 $x $ty 0.15 0.15
-    }
-}
-
-# ties and wells
-tie psc $xmin $xmax $vssy
-pt metal1 $xmin [expr {$vssy - 0.3}] $xmax [expr {$vssy + 0.3}]
-pt nwell [expr {$xmin - 0.6}] [expr {$ypb - 0.8}] [expr {$xmax + 0.6}] [expr {$vddy + 1.0}]
-tie nsc $xmin $xmax $vddy
-pt metal1 $xmin [expr {$vddy - 0.3}] $xmax [expr {$vddy + 0.3}]
-
-# ports: on their tracks, supplies on their ties
+# ends of the rows, the supplies met in the channel, the channel, ties and wells; ports on their
+# tracks, supplies on their ties
 set ports {vdd vss inp inn outp outn cmc vbn vbp vbcn vbcp nbo_p nbo_n ncg_p ncg_n pbo_p pbo_n pcg_p pcg_n}
-set k 0
-foreach p $ports {
-    incr k
-    if {$p eq "vdd"} {
-        bx [expr {$xmin + 0.5}] [expr {$vddy - 0.1}] [expr {$xmin + 0.7}] [expr {$vddy + 0.1}]
-        label vdd c metal1
-    } elseif {$p eq "vss"} {
-        bx [expr {$xmin + 0.5}] [expr {$vssy - 0.1}] [expr {$xmin + 0.7}] [expr {$vssy + 0.1}]
-        label vss c metal1
-    } else {
-        lassign [dict get $tr $p] t a b
-        bx [expr {$a + 0.05}] [expr {$ty_($p) - 0.1}] [expr {$a + 0.25}] [expr {$ty_($p) + 0.1}]
-        label $p c metal3
-    }
-    port make $k
-}
-
-select top cell
-puts "ota: [format %.1f [expr {$xmax - $xmin}]] x [format %.1f [expr {$vddy + 1.0 - $vssy + 0.3}]] um, $ntr tracks"
-gds write $out
+lassign [rows_close 6.0 $guess $ych0 $ypb 1 $ports {}] xmin xmax ntr
+finish [expr {$xmax - $xmin}] [expr {$vddy + 1.0 - $vssy + 0.3}] ", $ntr tracks"
 quit -noprompt

@@ -1,34 +1,8 @@
 # tgate_bs: the integrators' bootstrapped switch, its gate g labelled (make -C layout)
 
-set out [expr {[info exists env(GDS)] ? $env(GDS) : "build/layout/tgate_bs.gds"}]
-file mkdir [file dirname $out]
-units microns
-drc off
-cellname create tgate_bs
-load tgate_bs
-tool box
 source layout/lib.tcl
-
-# items: name w l nf {d s g} well; tracks from the nmos row up: bot and top far apart for the
-# capacitor's tabs
-set n {
-    {xmn  2   0.13 1 {d b s a g g}}
-    {xmin 1   0.13 1 {d a s bot g g}}
-    {xmxg 0.5 0.13 1 {d px s bot g g}}
-    {xmxk 0.5 0.13 1 {d px s bot g ck}}
-    {xmchb 0.5 0.13 1 {d bot s vss g ckb}}
-    {xmgd 0.5 0.25 1 {d vss s gx g ckb}}
-    {xmgp 0.5 0.25 1 {d gx s g g vdd}}
-}
-set p {
-    {xmp  1   0.13 1 {d b s a g ckb} vdd}
-    {xmpx 0.5 0.13 1 {d px s vdd g ck} vdd}
-    {xmcht 1  0.13 1 {d vdd s top g g} top}
-    {xmtg 1   0.13 1 {d top s g g px} top}
-}
-set c {{xcb 11.5 11.5 top bot}}
-lassign [sleaf $n $p $c {px gx ck ckb bot g a vdd b top} {a b ck ckb vdd vss} {g}] w h ntr
-select top cell
-puts "tgate_bs: [format %.1f $w] x [format %.1f $h] um, $ntr tracks"
-gds write $out
+source layout/switch.tcl
+begin tgate_bs
+lassign [tgate_bs 2 1 {a b ck ckb vdd vss} {g}] w h ntr
+finish $w $h ", $ntr tracks"
 quit -noprompt
