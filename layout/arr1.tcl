@@ -25,7 +25,7 @@ set rows {
     {AaaAaAAa g1n}
 }
 set ports {g1p g1n r1p r1n v1p v1n l1p l1n l4p l4n d1p d1n vss}
-lassign [carray $rows $kinds {l4n l1n v1n v1p l1p l4p} {g1n r1n} {g1p r1p} \
+lassign [carray $rows $kinds {v1n l4n l1n l1p l4p v1p} {g1n r1n} {g1p r1p} \
     {{XCDn d1n v1n left} {XCDp d1p v1p right}} $ports] w h n
 finish $w $h ", $n units"
 quit -noprompt

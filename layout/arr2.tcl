@@ -30,7 +30,7 @@ set rows {
     {.bBbBBbBb g2n}
 }
 set ports {g2p g2n r2p r2n v2p v2n l5p l5n l6p l6n d2p d2n vss}
-lassign [carray $rows $kinds {l6n l5n v2n v2p l5p l6p} {g2n r2n} {g2p r2p} \
+lassign [carray $rows $kinds {v2n l6n l5n l5p l6p v2p} {g2n r2n} {g2p r2p} \
     {{XCDn d2n v2n left} {XCDp d2p v2p right}} $ports] w h n
 finish $w $h ", $n units"
 quit -noprompt

@@ -4,7 +4,7 @@
 # dummies with both plates on vss
 
 # metal5 plate 9.32 um + 0.24 (Mn.e); two 1.64 um tracks at 1.64 um (TM1.a, TM1.b) between rows
-set upx 9.56
+set upx 10.32
 set upy 15.92
 set tslot 6.32
 set stubw 2.0
