@@ -17,10 +17,11 @@ XMN out in vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XMP out in vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
 .ends clkdrv_inv8
 
-* early lead 0.36 ns (ff_cold) to 0.81 ns (ss_hot); l = 0.5 um gave 0.28 ns at ff_cold
+* early lead, drawn, 300 ff a line: 0.41 ns (ff_cold) to 0.99 ns (ss_hot); l = 0.6 um gave 0.50
+* to 1.20 ns drawn (0.36 to 0.81 on the schematic), and the late phases 0.23 ns later at ss_hot
 .subckt clkdrv_invd vdd vss in out
-XMN out in vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1
-XMP out in vdd vdd sg13_lv_pmos w=0.75u l=0.6u ng=1
+XMN out in vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMP out in vdd vdd sg13_lv_pmos w=0.75u l=0.5u ng=1
 .ends clkdrv_invd
 
 * always-on pass gate: one small inverter's delay

@@ -3,7 +3,8 @@
 # plates dropped to metal4 stubs into a channel beside the row, onto metal3 lines of their net that
 # run to metal4 trunks under the ring's side dummies; a ring of dummies with both plates on vss
 
-# metal5 plate 9.32 um + 0.24 (Mn.e); two 1.64 um tracks at 1.64 um (TM1.a, TM1.b) between rows
+# metal5 plates 1 um apart (at 0.24, Mn.e, the two sides' plates coupled 70 fF more); two 1.64 um
+# tracks at 1.64 um (TM1.a, TM1.b) between rows
 set upx 10.32
 set upy 15.92
 set tslot 6.32

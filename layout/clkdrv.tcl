@@ -20,7 +20,7 @@ proc pair {x in out outb} {
 proc phase {x phi p pb pe peb} {
     concat [list [inv ${x}i0 $phi ${x}_phib 0.5 1.25 0.13] [inv ${x}i1 ${x}_phib ${x}_e 0.5 1.25 0.13]] \
         [pair ${x}pe ${x}_e $pe $peb] \
-        [list [inv ${x}d1 ${x}_e ${x}_d1 0.3 0.75 0.6] [inv ${x}d2 ${x}_d1 ${x}_l 0.3 0.75 0.6]] \
+        [list [inv ${x}d1 ${x}_e ${x}_d1 0.3 0.75 0.5] [inv ${x}d2 ${x}_d1 ${x}_l 0.3 0.75 0.5]] \
         [pair ${x}pl ${x}_l $p $pb]
 }
 set outs {p1 p1b p1e p1eb p2 p2b p2e p2eb}
