@@ -90,7 +90,7 @@ def lu_b(layout, top):
     nact = (activ - (psd + nsd_block)) & substrate
     ptap = (activ & psd) & substrate
     if nact.is_empty():
-        return 0.0, None
+        return None, None
     if ptap.is_empty():
         return math.inf, nact.bbox().center()
     # least r with every N+ point inside ptap grown by r, by bisection to 1 dbu
@@ -147,9 +147,12 @@ def check(path, cell_name=None):
             lines.append(f"{name}_y_um = {p.y * dbu:.3f}")
 
     v, p = lu_b(layout, top)
-    lines.append(f"lu_b_um = {v:.3f}")
+    if v is None:
+        lines.append("# lu_b: no n+ diffusion on the substrate")
+    else:
+        lines.append(f"lu_b_um = {v:.3f}")
     place("lu_b", p)
-    if v > LU_B_UM:
+    if v is not None and v > LU_B_UM:
         fails.append(f"LU.b: N+ diffusion {v:.3f} um from a substrate tie (max {LU_B_UM})")
 
     for rule, layer, width, run, limit in WIDE_SPACE:

@@ -70,6 +70,13 @@ def test_tie_distance_is_euclidean(cases):
     assert f["lu_b_um"] == pytest.approx((10 ** 2 + 12 ** 2) ** 0.5, abs=0.01)
 
 
+def test_no_nplus_gives_no_tie_figure(cases):
+    rc, f, out = run(cases["no_nplus"])
+    assert rc == 0, out
+    assert "lu_b_um" not in f
+    assert "# lu_b: no n+ diffusion on the substrate" in out
+
+
 @pytest.mark.parametrize("key", ["missing", "garbled", "no_psd"])
 def test_unreadable_or_incomplete_fails(cases, key):
     rc, f, out = run(cases[key])

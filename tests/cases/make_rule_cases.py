@@ -88,6 +88,14 @@ def write_cases(out):
     paths["diagonal"] = os.path.join(out, "diagonal.gds")
     c.write(paths["diagonal"])
 
+    # a substrate tie and metal, no n+ diffusion (a capacitor array)
+    c = Case("no_nplus")
+    c.box(ACTIV, 0, 0, 1, 1)
+    c.box(PSD, -0.2, -0.2, 1.2, 1.2)
+    c.box(M["m1"], 0.1, 0.1, 0.9, 0.9)
+    paths["no_nplus"] = os.path.join(out, "no_nplus.gds")
+    c.write(paths["no_nplus"])
+
     c = Case("no_psd")
     c.box(ACTIV, 0, 0, 2, 1)
     c.box(M["m1"], 0, 0, 2, 1)

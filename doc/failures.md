@@ -626,3 +626,52 @@ sources stepped from -0.2 to +0.2 V a side and every device's operating point pr
    before, item 3 of the top with its logic); startup (9.8 us) and power ran through at the same
    crossing. Not fixed: no second setting was tried in this pass, so the crossing has no
    filter_ac figures.
+
+## Every leaf drawn
+
+Layout checks (Magic's scripts under layout/, DRC in the kit's KLayout deck and LVS through
+signoff):
+
+| failure | cause | fix |
+|---|---|---|
+| tgate: M2.b and V2.b, and LVS "the ports a and ck are shorted" | the core's `mos` and `tworow` assume its long devices: at L = 0.13 um the finger pitch is 0.51 um, too tight for a metal2 or metal4 drop on every column, and the gate bar carried out to the right ran over the pmos drop | small-device rows (`sleaf` in layout/lib.tcl): each column its own drop (nmos on metal2, pmos through a via stack on metal4), the gate led out on metal1 to a column 0.56 um past the last diffusion column |
+| M2.d on fingers tied to a rail | the generator's 0.2 x 0.44 um metal2 strip is under metal2's least area | a 0.3 x 0.5 um pad on those columns |
+| tgate_bs: a to b 6.1 fF | port tracks ran the whole cell, under the bootstrap capacitor | ports reach the left edge only: 2.2 fF |
+| clkdrv LVS: W 8 against 10 um | Tcl integer division (10/4) drew 2 um fingers | finger widths as doubles |
+| M1.d on the 0.3 um fingers (clkdrv, bias) | the generator's pads under metal1's least area | pads extended away from the gate row |
+| bias M1.b, 0.175 um | the G label lies 5 nm off the gate contacts, so the gate bar came near the pads of the 0.29 um pmos | the bar snapped to the contact row |
+| bias M2.d at the rppd head | the head's metal2 pad held 0.133 um2 | pad enlarged |
+| bias TM1.b notches | the strap joining the decoupling array's top plates stopped short of them | it meets them |
+| bias: 80 x 80 um decoupling MIMs | the kit's Magic generator draws 30 um at most | each as nine 26.63 um units in parallel (m = 9), the same capacitance with its edge term (9612.0 against 9612.8 fF) |
+| arrays: via stack at the substrate tie | via1 to via4 stacked on one spot lacked metal overlap | a staircase with pads of both metals at each via |
+| arrays: Cnt.c at the substrate tie | no p diffusion around the contact | p diffusion painted around it |
+| arrays: TV1.d | TopVia1 drawn 1.3 um, so TopMetal1 overlapped it by less than 0.32 um | TopVia1 0.62 um |
+| arrays: Magic's MIM.i | via4 within 0.81 um of a MIM's or contact's edge | bottom-plate vias kept clear of the edges |
+| arrays: Slt.c (metal wider than 30 um without slits) | the hold loads' TopMetal1 36 um wide | the generator's contact cover at 78 %: 28 um, the MIM still 36.5 um square |
+| Magic's own DRC: MIM.e ("MiM cap spacing to unrelated metal6") at every top-plate connection | Magic reports it on a bare kit cap_cmim written to GDS and read back, and on the core (16); the kit's KLayout deck, which signoff runs, passes every cell | not fixed: signoff/pending, magic_drc_mim_e |
+
+Circuit figures the drawing moved:
+
+1. **tgate_bs on the extraction: on-resistance 25 % higher** (558 against 446 Ohm at tt, switch_ron
+   on the extracted and the schematic switch). Cause: the gate node's wiring (about 10 fF on g
+   and top) against the 9 um bootstrap capacitor left the boosted gate 0.1 V lower (1.494
+   against 1.590 V with a at 0.5 V; the extraction without its wiring capacitors gives 1.613).
+   Fix: the bootstrap capacitor 11.5 um square, 8 times the drawn gate node as the schematic
+   had it against its 15 fF: 472 Ohm extracted.
+2. **settle at ss_hot 40.21 ns with every leaf drawn** (limit 40; 34.9 on the schematic leaves).
+   Found by removing one group of extracted wiring at a time (settle at tt, 31.3 ns with the
+   arrays drawn, 25.5 with their wiring removed): arr2's l5p and l5n (K5's bottom plates, which
+   load v1 while integrator 2 samples it in the transfer phase, about 290 fF each) cost 2.6 ns;
+   arr1's virtual grounds g1p, g1n (161 fF, 86 of it to the metal5 shield under their tracks)
+   and r1p, r1n (82 fF) 2.1 ns; v1, l1, l4 1.1 ns; the drawn switches 0.7 ns at ss_hot, the
+   drawn clkdrv 0.34 ns. Cause: a metal4 line for every bottom-plate net under every column,
+   each from the bus to its topmost unit, under the plates of other nets and 1 um from the other
+   side's line. Fixes, one run each at ss_hot and tt: (a) the two sides' lines at a column's
+   edges and 1 um between plates (v1p to v1n 120 to 51 fF): 31.66 to 31.30 ns at tt; (b) the
+   bottom plates on metal3 lines in the channels beside their rows, under the shield, to trunks
+   at the sides (l5p 282 to 80 fF, v1p 282 to 150 fF): 38.09 ns at ss_hot, 29.74 at tt; (c)
+   clkdrv's delay inverters at L = 0.5 um (below).
+3. **clkdrv's late phases 0.6 ns later drawn** (ss_hot, 300 fF a line: late rise 2.13 against
+   1.53 ns after phi, early lead 1.20 against 0.81 ns). Cause: the wiring on the L = 0.6 um delay
+   inverters' nets (4.4 and 7.5 fF). Fix: L = 0.5 um: late rise 1.90 ns, early lead 0.41 ns
+   (ff_cold) to 0.99 ns (ss_hot), over the 0.36 ns the schematic had at ff_cold.
