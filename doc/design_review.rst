@@ -225,15 +225,15 @@ another run.
    * - DR-19
      - drawn switches cannot stand in for parameterised instances; the OTA benches lose their hold on them
      - limits
-     - one named cell a size, g labelled, on-resistance from node voltages, a hold on a missing node fails
-     - ota_loop at tt on drawn switches against the schematic; a copy with g unlabelled
-     - open: the switches are not drawn yet (signoff/pending, drawn_leaves)
+     - one named cell a size (tgate, tgate_s, tgate_bs, tgate_bs_s), no instance parameter in a drawn cell; g labelled in tgate_bs, a port of tgate_bs_s, named gs1p, gs1n, gs3p, gs3n in the cmfb; the frozen states hold each by name; the on-resistance judged from node voltages (each conducting switch's gate drive v(g) - v(a), frozen against clocked, gate_drive_diff_mv, limit 20 mV); a held node must rise 0.2 V over the supply and fall under 0.2 V in the clocked record (gate_lift_mv), or the deck fails
+     - filter_ac and settle at tt before and after the renaming (2f354ab against d79756c); ota_loop at tt with the drawn switches against the schematic switches (scratch configurations on the tree of 032ecc6, the other leaves as schematics); ota_noise at tt on a copy of tgate_bs drawn without its g label; the planted fault switch_renamed (CI)
+     - renaming: response_err_db 0.04261 against 0.04213, gain_500k_db -3.0426 against -3.0421, settle t_0p1_ns 26.644 against 26.641 (within 0.002 dB and 0.2 ns). Drawn against schematic switches: main-loop crossovers within 2.2 % (fu_main1_s1 97.1 against 95.0 MHz, fu_main2_s1 91.7 against 93.7), boost_ugf_ratio 1.460 against 1.493 (-2.2 %), pole_ugf_ratio 6.895 against 6.913 (-0.3 %); met. The unlabelled copy does not fail: signoff's extraction names g from the schematic through the LVS match, so the holds land (ota_noise at tt on that copy 14.245 nV/rtHz at 85 C; signoff/pending, switch_unlabelled_copy); a hold on a renamed switch fails every OTA bench at its clocked record's check (switch_renamed, caught in CI). @DR19CI@
    * - DR-20
      - the drawn top cannot be LVS-matched against the top that the rows simulate
      - ordinary
      - LVS schematics without wire estimates; back-annotated per-net capacitance through a generated include held by [[rebuilt]]
-     - LVS of the top; settle and filter_ac at ss_hot, back-annotated against the extracted top
-     - open: the top is not drawn yet (signoff/pending, drawn_leaves)
+     - LVS of every drawn leaf (signoff/blocks.toml); LVS of the top; settle and filter_ac at ss_hot, back-annotated against the extracted top
+     - answers so far: every drawn leaf's schematic holds no ideal element (the unit capacitor's bottom-plate estimate is gone with the arrays) and matches its layout; every port is on metal at its cell's edge. The estimates left are the wiring between the leaves (the integrators' g, v and r nets, the clock lines, run and ready in cells/ariboost.spice), which the drawn top's back-annotated include is to replace. Open: the top, its LVS schematic and LEF are not built (signoff/pending, assembled_top)
    * - DR-21
      - the fast-hot low-supply crossing was unguarded
      - limits

@@ -675,3 +675,10 @@ Circuit figures the drawing moved:
    1.53 ns after phi, early lead 1.20 against 0.81 ns). Cause: the wiring on the L = 0.6 um delay
    inverters' nets (4.4 and 7.5 fF). Fix: L = 0.5 um: late rise 1.90 ns, early lead 0.41 ns
    (ff_cold) to 0.99 ns (ss_hot), over the 0.36 ns the schematic had at ff_cold.
+4. **The planted copy of tgate_bs without its g label passed the OTA benches** (ota_noise at tt:
+   14.245 nV/rtHz at 85 C, gate_lift_mv 419; the fault would have gone uncaught). Cause: signoff's
+   extraction names every net after the schematic through the LVS match, so the unlabelled gate
+   still extracts as g and the holds land. Fix: the label is kept; the fault
+   that leaves a hold on no device is a switch renamed in the netlist while the bench still holds
+   its gate (switch_renamed, every OTA bench fails at its clocked record's check). The copy
+   without the label stays in doc/design_review.rst (DR-19) and on signoff/pending.
