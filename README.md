@@ -12,17 +12,17 @@ wide-swing current mirror with enhanced output impedance. That keeps the OTA's g
 at 1.08 V with the outputs at vcm +- 0.2 V a side, and no booster current enters the signal
 path.
 
-Every block is on transistors (sg13_lv MOS, cap_cmim, the kit's resistors), and every leaf of
-the filter is drawn in Magic, each by a short script under layout/ from the kit's device
-generators: the OTA core with its four boosters, the switches (one cell a size), both
-integrators' capacitor arrays, the CMFB, bias, the clock driver and the reset gating. Every bench
-of the filter simulates their extractions (capacitance only); the integrators and the top that
-join them are still netlists with estimated wire loads. The control logic (rtl/ctrl.sv) goes through the kit's stock OpenROAD
-flow, and its routed netlist, as the kit's transistor-level standard cells (cells/ctrl.spice),
-runs in the filter top in startup and power; filter_ac runs the same routed netlist in Icarus on
-the kit's Verilog cell models, through ngspice's d_cosim. A behavioural model
-(model/ariboost.py) takes its parameters from block runs at each corner and carries the long
-tone runs. The datasheet is doc/datasheet.md; signoff/pending lists everything that is not met.
+Every block is on transistors (sg13_lv MOS, cap_cmim, the kit's resistors), and every leaf of the
+filter is drawn in Magic, each by a short script under layout/ from the kit's device generators: the
+OTA core with its four boosters, the switches (one cell a size), both integrators' capacitor arrays,
+the CMFB, bias, the clock driver and the reset gating. Every bench of the filter simulates their
+extractions (capacitance only); the integrators and the top that join them are still netlists with
+estimated wire loads. The control logic (rtl/ctrl.sv) goes through the kit's stock OpenROAD flow,
+and its routed netlist, as the kit's transistor-level standard cells (cells/ctrl.spice), runs in the
+filter top in startup and power; filter_ac runs the same routed netlist in Icarus on the kit's
+Verilog cell models, through ngspice's d_cosim. A behavioural model (model/ariboost.py) takes its
+parameters from block runs at each corner and carries the long tone runs. The datasheet is
+doc/datasheet.md; signoff/pending lists everything that is not met.
 
 ## Block diagram
 
@@ -311,11 +311,12 @@ $PDK_ROOT, ngspice, Magic, netgen, KLayout, Python 3 and the sign-off tool):
     make          # the main job: every bench at tt side by side, each figure met or missed
     make test     # what CI runs (.ci/run installs what it uses, then calls this)
 
-`make` draws the OTA core, runs the control logic through its flow and bench, and runs every
+`make` draws every leaf, runs the control logic through its flow and bench, and runs every
 bench at tt side by side (the model and logic benches too); it fails only when a bench cannot
-run. `make test` runs the project's own tests, draws the OTA core and measures two of the kit's
-rules on it (layout/rules.py), runs the control logic through the stock flow (`make logic`),
-runs `signoff run signoff/ota.toml` and `signoff run signoff/ariboost.toml`, prints each bench's
+run. `make test` runs the project's own tests, draws every leaf and measures two of the kit's
+rules on each (layout/rules.py), runs the control logic through the stock flow (`make logic`),
+runs `signoff run signoff/ota.toml`, then `signoff run signoff/blocks.toml` beside `signoff run
+signoff/ariboost.toml`, prints each bench's
 CPU minutes and signoff/pending. Outside CI:
 
 - `make plain`: the OTA without boosters (cells/ota_plain.spice) against the boosted one, DC
@@ -346,13 +347,14 @@ failed is on signoff/pending.
 ```
 cells/      one block a file; cells/ariboost.spice is the filter top
 benches/    plain ngspice decks, one per figure family, their include files and post scripts
-layout/     the core's Magic script, the project's rule script, the layout picture
+layout/     one Magic script a drawn cell and their shared procedures, the project's rule script,
+            the layout pictures
 model/      the coefficient design and unit-count search; the measurement primitives; the
             behavioural model, its fits and its command bench (model/bench.py)
 rtl/        ctrl in SystemVerilog
 tb/         ctrl's self-checking bench and reset test (Icarus)
 flow/       ctrl through the stock OpenROAD flow; the routed netlist as transistor-level cells
-signoff/    the locked limits, the two configurations, the pending list; crossings.toml.in and
+signoff/    the locked limits, the three configurations, the pending list; crossings.toml.in and
             behaviour.toml.in, from which make crossings and make behaviour write theirs
 tests/      tests of the project's own code; cases/ (written here), faults/ (planted bugs)
 doc/        datasheet.md and its plots (doc/plots.py), design_review.rst (the review table),

@@ -41,11 +41,12 @@ makes the mirrors' lines, the boosters' set points from replicas of the rail dev
 common-mode levels. The control logic ctrl, clocked by phi1, holds the filter in reset while en
 is low and 17 periods after en rises, and raises ready 32 periods later.
 
-The OTA with its four boosters is drawn (layout/ota.tcl, 399.0 x 55.7 um) and every figure
-marked extracted below simulates Magic's extraction of it (capacitance only) in both
-integrators; every other block is a schematic with junction areas and estimated wire loads, and
-ctrl is its routed netlist as the kit's transistor-level cells with each net's routed wire
-capacitance.
+Every leaf is drawn (Magic scripts under layout/: the OTA core with its boosters, 399.0 x
+55.7 um; the capacitor arrays, 121.0 x 182.1 and 131.3 x 229.8 um; the switches, the CMFB,
+bias, the clock driver and the reset gating), and every figure marked extracted below simulates
+Magic's extraction of each (capacitance only); the integrators and the top that join the leaves
+are netlists with estimated wire loads between them, and ctrl is its routed netlist as the
+kit's transistor-level cells with each net's routed wire capacitance.
 
 ## Ports
 
