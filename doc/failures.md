@@ -680,5 +680,11 @@ Circuit figures the drawing moved:
    extraction names every net after the schematic through the LVS match, so the unlabelled gate
    still extracts as g and the holds land. Fix: the label is kept; the fault
    that leaves a hold on no device is a switch renamed in the netlist while the bench still holds
-   its gate (switch_renamed, every OTA bench fails at its clocked record's check). The copy
+   its gate (switch_renamed, every OTA bench stops at its clocked record's check). The copy
    without the label stays in doc/design_review.rst (DR-19) and on signoff/pending.
+5. **switch_renamed was not counted as caught on main_loop_pm** (the CI run of 490df56: "no item
+   of spec:main_loop_pm went from pass to fail", its four runs "gave no value"). Cause: signoff
+   counts a run that stops with an error as no value, not as a failed row, and a bench that
+   cannot read a held gate must stop rather than print a figure. Fix: the fault is an own test
+   (command and says): one ota_dc run at tt, 85 C, which passes on the project and stops with
+   "is no bootstrapped gate" on the patched copy.
