@@ -227,7 +227,7 @@ another run.
      - limits
      - one named cell a size (tgate, tgate_s, tgate_bs, tgate_bs_s), no instance parameter in a drawn cell; g labelled in tgate_bs, a port of tgate_bs_s, named gs1p, gs1n, gs3p, gs3n in the cmfb; the frozen states hold each by name; the on-resistance judged from node voltages (each conducting switch's gate drive v(g) - v(a), frozen against clocked, gate_drive_diff_mv, limit 20 mV); a held node must rise 0.2 V over the supply and fall under 0.2 V in the clocked record (gate_lift_mv), or the deck fails
      - filter_ac and settle at tt before and after the renaming (2f354ab against d79756c); ota_loop at tt with the drawn switches against the schematic switches (scratch configurations on the tree of 032ecc6 with the 11.5 um bootstrap capacitors of e76e3f4, the other leaves as schematics); ota_noise at tt on a copy of tgate_bs drawn without its g label; the planted fault switch_renamed (CI)
-     - renaming: response_err_db 0.04261 against 0.04213, gain_500k_db -3.0426 against -3.0421, settle t_0p1_ns 26.644 against 26.641 (within 0.002 dB and 0.2 ns). Drawn against schematic switches: main-loop crossovers within 2.2 % (fu_main1_s1 97.1 against 95.0 MHz, fu_main2_s1 91.7 against 93.7), boost_ugf_ratio 1.460 against 1.493 (-2.2 %), pole_ugf_ratio 6.895 against 6.913 (-0.3 %); met. The unlabelled copy does not fail: signoff's extraction names g from the schematic through the LVS match, so the holds land (ota_noise at tt on that copy, fe902e0 with its patch, 14.245 nV/rtHz at 85 C; signoff/pending, switch_unlabelled_copy); a hold on a renamed switch stops every OTA bench with an error at its clocked record's check (switch_renamed, an own test in signoff/ariboost.toml: one ota_dc run at tt, 85 C, which passes on the project and fails on the patched copy). @DR19CI@
+     - renaming: response_err_db 0.04261 against 0.04213, gain_500k_db -3.0426 against -3.0421, settle t_0p1_ns 26.644 against 26.641 (within 0.002 dB and 0.2 ns). Drawn against schematic switches: main-loop crossovers within 2.2 % (fu_main1_s1 97.1 against 95.0 MHz, fu_main2_s1 91.7 against 93.7), boost_ugf_ratio 1.460 against 1.493 (-2.2 %), pole_ugf_ratio 6.895 against 6.913 (-0.3 %); met. The unlabelled copy does not fail: signoff's extraction names g from the schematic through the LVS match, so the holds land (ota_noise at tt on that copy, fe902e0 with its patch, 14.245 nV/rtHz at 85 C; signoff/pending, switch_unlabelled_copy); a hold on a renamed switch stops every OTA bench with an error at its clocked record's check (switch_renamed, an own test in signoff/ariboost.toml: one ota_dc run at tt, 85 C, which passes on the project and fails on the patched copy). In the clean-clone CI run of 8f5dce8 (every leaf drawn): every held gate rises at least 301 mV over the supply (gate_lift_mv, ss -40 C 1.08 V; limit 200), the gate drives agree within 0.23 mV (gate_drive_diff_mv, limit 20), the frozen pins within 0.69 mV (op_diff_mv, limit 5)
    * - DR-20
      - the drawn top cannot be LVS-matched against the top that the rows simulate
      - ordinary

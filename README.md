@@ -74,71 +74,78 @@ vcmo through it.
 
 ## Results
 
-Figures of the clean-clone CI run of commit fef8c25 (`.ci/run`, empty HOME, 8 cores, exit 0):
-the sign-off runs of signoff/ariboost.toml (build/signoff/ariboost/spec/table.md and values.csv)
-and of signoff/ota.toml. In both the OTA is the extracted core (Magic, capacitance only; in the
-filter with its parallel fingers merged by layout/merge_fingers.py); ctrl is its routed netlist
-as the kit's transistor cells with each net's routed wire capacitance in startup and power, and
-as that routed netlist in Icarus (d_cosim) in filter_ac; every other block is a schematic with
-estimated wire loads. The OTA gain and noise rows run at 1.08 V and at -40 and 85 C at every
-corner (shown as -40 / 85), the rest at each corner's own supply (tt 1.2 V 27 C, ss_hot 1.08 V
-85 C, ss_cold 1.08 V -40 C, ff_cold 1.32 V -40 C); ss_hot and ss_cold share their process and
-passives, so their temperature points are the same runs. signoff's own table calls every figure
-of this configuration (kind models) "schematic"; the drawn core in it is the extraction.
+Figures of the clean-clone CI run of commit 8f5dce8 (`.ci/run`, empty HOME, 8 cores, exit 0):
+the sign-off runs of signoff/ariboost.toml (build/signoff/ariboost/spec/table.md and values.csv),
+signoff/blocks.toml and signoff/ota.toml. Every leaf is its extraction (Magic, capacitance only;
+the OTA's parallel fingers merged by layout/merge_fingers.py), which the run's decks name (each
+cell in a run folder's cells.spice opens with "extracted by Magic", the OTA "extracted by the
+project"); the integrators and the top are netlists with estimated wire loads between the
+leaves; ctrl is its routed netlist as the kit's transistor cells with each net's routed wire
+capacitance in startup and power, and as that routed netlist in Icarus (d_cosim) in filter_ac.
+The OTA gain and noise rows run at 1.08 V and at -40 and 85 C at every corner (shown as -40 /
+85), the rest at each corner's own supply (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -40
+C, ff_cold 1.32 V -40 C); ss_hot and ss_cold share their process and passives, so their
+temperature points are the same runs. signoff's own table calls the figures of this
+configuration (kind models) "configured": the extractions.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status | netlist | bench |
 |---|---|---|---|---|---|---|---|---|
-| from the supply ramp until bias, boost loops and output common mode have settled, clocks running (startup) | <= 10 us | 3.595 | 4.395 | 4.195 | 3.395 | met | extracted OTA | startup |
-| the same function at every corner (function) | <= 0.25 dB | 0.043 | 0.042 | 0.038 | 0.043 | met | extracted OTA | filter_ac |
-| largest error against unity DC gain and the Butterworth response (-0.263 dB at 250 kHz, -3.0 dB at 500 kHz) (function_tt) | <= 0.25 dB | 0.043 | - | - | - | met | extracted OTA | filter_ac |
-| filter gain at 500 kHz relative to DC: -3.0 dB within 0.25 dB (filter_gain_500k) | >= -3.25 and <= -2.75 dB | -3.043 | -3.042 | -3.038 | -3.043 | met | extracted OTA | filter_ac |
-| whole filter from its supply, clocks running, mean over a whole number of clock periods (power) | <= 2 mW | 1.596 | - | - | - | met | extracted OTA | power |
-| phase margin of each integrator's main loop, charge-transfer phase, feedback factor as in the filter (main_loop_pm) | >= 60 deg | 93.5 | 95.5 | 94.8 | 91.7 | met | extracted OTA | ota_loop |
-| phase margin of each gain-boost loop (every booster of the OTA) (boost_loop_pm) | >= 45 deg | 52.6 | 55.1 | 52.4 | 50.1 | met | extracted OTA | ota_loop |
-| phase margin of the common-mode feedback loop (cm_loop_pm) | >= 45 deg | 94.2 | 94.8 | 92.2 | 93.6 | met | extracted OTA | ota_loop |
-| each booster's unity-gain frequency over the main loop's closed-loop bandwidth (booster_above_loop) | >= 1 | 1.608 | 1.610 | 1.265 | 1.394 | met | extracted OTA | ota_loop |
-| each cascode's pole over its booster's unity-gain frequency (booster_below_pole) | >= 1 | 6.892 | 7.069 | 6.318 | 6.645 | met | extracted OTA | ota_loop |
-| model against the transistor filter: passband gain at 250 kHz, parameters from block runs at the same corner (model_agreement) | <= 0.1 dB | 0.0002 | 0.002 | 0.004 | 0.005 | met | model against extracted | model |
-| SFDR at 0.8 Vpp differential, from the model's long tone runs (sfdr (stretch)) | >= 70 dB | 87.4 | 87.0 | 89.1 | 88.1 | met | model against extracted | model |
-| first integrator, in the whole filter, within 0.1% of its final value after the charge-transfer edge, full-scale step (settle_0p1) | <= 40 ns | 26.6 | 34.9 | 25.3 | 19.6 | met | extracted OTA | settle |
-| first integrator within 0.01% after the charge-transfer edge (settle_0p01 (stretch)) | <= 40 ns | 35.1 | 42.5 | 33.2 | 26.0 | missed at ss_hot (stretch, gates nothing) | extracted OTA | settle |
+| from the supply ramp until bias, boost loops and output common mode have settled, clocks running (startup) | <= 10 us | 3.595 | 4.495 | 4.395 | 3.395 | met | extracted leaves | startup |
+| the same function at every corner (function) | <= 0.25 dB | 0.027 | 0.032 | 0.025 | 0.032 | met | extracted leaves | filter_ac |
+| largest error against unity DC gain and the Butterworth response (-0.263 dB at 250 kHz, -3.0 dB at 500 kHz) (function_tt) | <= 0.25 dB | 0.027 | - | - | - | met | extracted leaves | filter_ac |
+| filter gain at 500 kHz relative to DC: -3.0 dB within 0.25 dB (filter_gain_500k) | >= -3.25 and <= -2.75 dB | -3.027 | -3.032 | -3.025 | -3.032 | met | extracted leaves | filter_ac |
+| whole filter from its supply, clocks running, mean over a whole number of clock periods (power) | <= 2 mW | 1.617 | - | - | - | met | extracted leaves | power |
+| phase margin of each integrator's main loop, charge-transfer phase, feedback factor as in the filter (main_loop_pm) | >= 60 deg | 93.8 | 95.4 | 95.0 | 92.5 | met | extracted leaves | ota_loop |
+| phase margin of each gain-boost loop (every booster of the OTA) (boost_loop_pm) | >= 45 deg | 52.7 | 55.4 | 52.5 | 50.2 | met | extracted leaves | ota_loop |
+| phase margin of the common-mode feedback loop (cm_loop_pm) | >= 45 deg | 94.1 | 94.8 | 92.6 | 93.4 | met | extracted leaves | ota_loop |
+| each booster's unity-gain frequency over the main loop's closed-loop bandwidth (booster_above_loop) | >= 1 | 1.773 | 1.741 | 1.364 | 1.564 | met | extracted leaves | ota_loop |
+| each cascode's pole over its booster's unity-gain frequency (booster_below_pole) | >= 1 | 6.908 | 7.119 | 6.328 | 6.681 | met | extracted leaves | ota_loop |
+| model against the transistor filter: passband gain at 250 kHz, parameters from block runs at the same corner (model_agreement) | <= 0.1 dB | 0.032 | 0.028 | 0.029 | 0.036 | met | model against extracted leaves | model |
+| SFDR at 0.8 Vpp differential, from the model's long tone runs (sfdr (stretch)) | >= 70 dB | 87.6 | 87.2 | 89.3 | 88.3 | met | model against extracted leaves | model |
+| first integrator, in the whole filter, within 0.1% of its final value after the charge-transfer edge, full-scale step (settle_0p1) | <= 40 ns | 29.6 | 37.9 | 28.2 | 22.0 | met | extracted leaves | settle |
+| first integrator within 0.01% after the charge-transfer edge (settle_0p01 (stretch)) | <= 40 ns | 38.3 | 43.7 | 36.5 | 29.1 | missed at ss_hot (stretch, gates nothing) | extracted leaves | settle |
 | stock OpenROAD flow: routing violations in the final database (logic_route) | <= 0 | 0 | - | - | - | met | stock flow | logic_flow |
 | setup slack at the slow and the fast corner, 5% derate (logic_setup) | >= 0 ns | 9.635 | - | - | - | met | stock flow | logic_flow |
 | hold slack at the slow and the fast corner, 5% derate (logic_hold) | >= 0 ns | 0.103 | - | - | - | met | stock flow | logic_flow |
 | self-checking bench against the logic's model: mismatched outputs (logic_bench) | <= 0 | 0 | - | - | - | met | RTL and routed netlist (Icarus) | logic_tb |
 | reset test in Icarus: output bits unknown after reset (logic_reset) | <= 0 | 0 | - | - | - | met | RTL and routed netlist (Icarus) | logic_tb |
-| OTA input-referred noise density at 1 MHz, an estimate from .noise, at 1.08 V and at -40 and 85 C at every corner (ota_noise) | <= 15 nV/rtHz | 9.12 / 14.42 | 8.98 / 14.12 | 8.98 / 14.12 | 9.33 / 14.83 | met | extracted OTA | ota_noise |
-| OTA DC gain, differential, at 1.08 V and at -40 and 85 C at every corner, loaded as in the filter (ota_dc_gain) | >= 75 dB | 90.7 / 85.6 | 90.0 / 85.0 | 90.0 / 85.0 | 91.4 / 84.9 | met | extracted OTA | ota_dc |
-| least OTA DC gain over 30 fixed-seed mismatch samples at slow, -40 C, 1.08 V (ota_gain_mismatch) | >= 70 dB | - | - | least 89.4 (sample 8) | - | met | extracted OTA | ota_dc |
+| OTA input-referred noise density at 1 MHz, an estimate from .noise, at 1.08 V and at -40 and 85 C at every corner (ota_noise) | <= 15 nV/rtHz | 8.97 / 14.24 | 8.85 / 13.99 | 8.85 / 13.99 | 9.15 / 14.57 | met | extracted leaves | ota_noise |
+| OTA DC gain, differential, at 1.08 V and at -40 and 85 C at every corner, loaded as in the filter (ota_dc_gain) | >= 75 dB | 90.8 / 85.5 | 90.1 / 84.8 | 90.1 / 84.8 | 91.4 / 84.8 | met | extracted leaves | ota_dc |
+| least OTA DC gain over 30 fixed-seed mismatch samples at slow, -40 C, 1.08 V (ota_gain_mismatch) | >= 70 dB | - | - | least 89.5 (sample 26) | - | met | extracted leaves | ota_dc |
 
 signoff/ota.toml ends SIGNOFF PASS (drc, lvs, pex, the core's gain at every corner and
-temperature point, the planted layout fault). signoff/ariboost.toml ends SIGNOFF PASS: all 20
-rows met at every corner and point (the stretch row settle_0p01 misses at ss_hot and gates
-nothing), the [[rebuilt]] ctrl netlist equal to the flow's, and the three planted faults caught
-(k4_wrong_phase by function_tt, k6_unit_missing by model_agreement, ready_state_early by
-logic_bench). signoff/pending holds the project's own open items only.
+temperature point, the planted layout fault). signoff/blocks.toml ends SIGNOFF PASS: drc, lvs and
+pex of every drawn cell, settle_0p1 with every leaf extracted (37.90 ns at ss_hot, the worst
+corner), the planted layout fault arr_unit_swap caught by lvs. signoff/ariboost.toml ends SIGNOFF
+PASS: all 20 rows met at every corner and point (the stretch row settle_0p01 misses at ss_hot and
+gates nothing), the [[rebuilt]] ctrl netlist equal to the flow's, and the four planted faults
+caught (k4_wrong_phase by function_tt, k6_unit_missing, now one drawn K6 unit a side made dummy,
+by model_agreement, ready_state_early by logic_bench, switch_renamed by its own ota_dc run).
+signoff/pending holds the project's own open items only.
 
 More figures of the same run:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| OTA gain with the outputs at vcm +- 0.2 V a side, 1.08 V, -40 / 85 C (gain_swing_db) | 88.8 / 76.9 | 88.2 / 75.9 | 88.2 / 75.9 | 89.4 / 76.9 | ota_dc |
-| frozen operating point from the clocked one (op_diff_mv, limit 5; ota_loop's three states) | 0.71 | 0.70 | 0.71 | 0.53 | ota_loop |
-| DC gain (dc_gain_db) | 0.013 | 0.010 | 0.009 | 0.014 | filter_ac |
-| 250 kHz gain relative to DC (gain_250k_db) | -0.265 | -0.263 | -0.261 | -0.266 | filter_ac |
-| output offset (offset_mv) | -0.13 | -0.11 | -0.10 | -0.17 | filter_ac |
+| OTA gain with the outputs at vcm +- 0.2 V a side, 1.08 V, -40 / 85 C (gain_swing_db) | 88.9 / 75.7 | 88.1 / 72.5 | 88.1 / 72.5 | 89.4 / 76.7 | ota_dc |
+| frozen operating point from the clocked one (op_diff_mv, limit 5; ota_loop's three states) | 0.62 | 0.25 | 0.69 | 0.40 | ota_loop |
+| least rise of a held gate over the supply in the clocked record (gate_lift_mv, limit 200; ota_loop; ota_dc and ota_noise at 1.08 V: 301 at ss -40 C and up) | 374 | 446 | 301 | 416 | ota_loop |
+| largest gate drive v(g) - v(a) of a conducting switch, frozen against clocked (gate_drive_diff_mv, limit 20; ota_loop) | 0.22 | 0.08 | 0.23 | 0.19 | ota_loop |
+| DC gain (dc_gain_db) | 0.014 | 0.012 | 0.010 | 0.019 | filter_ac |
+| 250 kHz gain relative to DC (gain_250k_db) | -0.266 | -0.267 | -0.261 | -0.272 | filter_ac |
+| output offset (offset_mv) | -0.19 | -0.17 | -0.15 | -0.22 | filter_ac |
 | run rises, the logic in Icarus (t_run_us) | 2.10 | 2.10 | 2.10 | 2.10 | filter_ac |
-| set-point error, booster_n / booster_p (spe_n1p_mv / spe_p1n_mv) | 3.6 / -19.7 | -8.2 / -21.2 | -11.2 / -33.0 | 13.8 / -17.9 | settle |
-| folding nodes' least voltage / largest fall (fold_min_v, fold_drop_mv, limit 150) | 0.92 / 41 | 0.78 / 38 | 0.82 / 43 | 1.07 / 39 | settle |
-| output common mode from vcm one period after run rises (lv_cm1_mv) | 1.9 | 2.9 | -0.9 | 0.7 | startup |
-| DC gain error after the reset with a 0.1 V input held (dc_err_pct) | -1.2 | -1.6 | -1.0 | -0.8 | startup |
-| vcmo and vcmi settled (t_vcm_us, t_vcmi_us) | 3.0, 3.6 | 3.3, 4.4 | 3.4, 4.2 | 2.5, 2.9 | startup |
+| set-point error, booster_n / booster_p (spe_n1p_mv / spe_p1n_mv) | 3.6 / -19.7 | -8.3 / -21.2 | -11.2 / -33.0 | 13.8 / -17.9 | settle |
+| folding nodes' least voltage / largest fall (fold_min_v, fold_drop_mv, limit 150) | 0.92 / 38 | 0.78 / 34 | 0.83 / 38 | 1.08 / 37 | settle |
+| output common mode from vcm one period after run rises (lv_cm1_mv) | 3.8 | 4.2 | 0.2 | 4.8 | startup |
+| DC gain error after the reset with a 0.1 V input held (dc_err_pct) | -1.4 | -1.9 | -1.2 | -1.0 | startup |
+| vcmo and vcmi settled (t_vcm_us, t_vcmi_us) | 3.2, 3.6 | 3.4, 4.5 | 3.5, 4.4 | 2.6, 2.9 | startup |
 | ready rises (t_ready_pin_us; en at 1.4 us) | 6.301 | 6.302 | 6.302 | 6.301 | startup |
-| boosters and their held nodes from the rails after 1.4 us (rail_margin_mv) | 180 | 194 | 138 | 159 | startup |
-| model: 250 kHz gain, model / transistors (model_250k_db, tran_250k_db) | -0.2511 / -0.2509 | -0.2535 / -0.2555 | -0.2512 / -0.2551 | -0.2506 / -0.2554 | model |
-| model: integrator 1's settling pole (tau_ns) | 3.77 | 4.94 | 3.45 | 2.77 | model |
-| model: largest harmonic at 0.8 Vpp without noise (hd_dbc) | -114.7 | -93.7 | -113.6 | -126.8 | model |
-| model: sampled output noise, kT/C and the OTA's (noise_uvrms) | 172 | 179 | 141 | 159 | model |
+| boosters and their held nodes from the rails after 1.4 us (rail_margin_mv) | 178 | 193 | 136 | 156 | startup |
+| model: 250 kHz gain, model / transistors (model_250k_db, tran_250k_db) | -0.2511 / -0.2189 | -0.2539 / -0.2255 | -0.2512 / -0.2221 | -0.2506 / -0.2144 | model |
+| model: integrator 1's settling pole (tau_ns) | 4.11 | 5.19 | 3.74 | 3.06 | model |
+| model: largest harmonic at 0.8 Vpp without noise (hd_dbc) | -114.8 | -90.7 | -113.2 | -126.8 | model |
+| model: sampled output noise, kT/C and the OTA's (noise_uvrms) | 168 | 177 | 138 | 154 | model |
 
 logic_flow: setup slack is the least of slow and fast, hold likewise (5 % derate); ctrl is 11
 registers and 24 other cells, 35 in all (80 x 80 um core), about 490 transistors.
@@ -163,25 +170,46 @@ overload recovery, re-enable of the whole top, the slow-ramp start-up and the ho
 v1, each with the run that made it (`make behaviour`, `make slowramp`); the review table
 (doc/design_review.rst) gives every bench at the crossings of the ranges (`make crossings`).
 
+## What the drawn leaves moved
+
+Every leaf's extraction (the clean-clone CI run of 8f5dce8) against the same filter with every
+leaf but the core a schematic with estimated wire loads (the clean-clone CI run of 2f354ab on
+the same machine, its locked files as now), worst corner or each corner as shown:
+
+| figure | schematic leaves (2f354ab) | drawn leaves (8f5dce8) | what moved it |
+|---|---|---|---|
+| integrator 1 to 0.1 % (settle_0p1, ns; tt, ss_hot, ss_cold, ff_cold) | 26.6, 34.9, 25.3, 19.6 | 29.6, 37.9, 28.2, 22.0 | the arrays' wiring on the virtual grounds and on K5's bottom plates, which load v1 in the transfer phase; the drawn switches and clock driver (doc/failures.md, every leaf drawn, item 2) |
+| 500 kHz gain relative to DC (filter_gain_500k, dB) | -3.043, -3.042, -3.038, -3.043 | -3.027, -3.032, -3.025, -3.032 | not separated by leaf; the ideal of the unit counts is -3.0267 |
+| largest response error (function, dB) | 0.043 | 0.032 | as the 500 kHz gain |
+| 250 kHz gain relative to DC (gain_250k_db, dB) | -0.265, -0.263, -0.261, -0.266 | -0.266, -0.267, -0.261, -0.272 | within 0.006 dB |
+| output offset (offset_mv, mV) | -0.13, -0.11, -0.10, -0.17 | -0.19, -0.17, -0.15, -0.22 | not separated by leaf |
+| power at tt (mW) | 1.596 | 1.617 | not separated by leaf |
+| start-up to settled (startup, us; ss_hot, ss_cold) | 4.395, 4.195 | 4.495, 4.395 | vcmi, the last signal to settle, settles 0.1 to 0.2 us later; not separated by leaf |
+| main loop's crossover against the boosters (booster_above_loop; least, ss_cold) | 1.265 | 1.364 | the main loops' crossover is lower (ota_loop's fu_main); the drawn switches alone moved it by 2.2 % at most at tt (DR-19), the rest not separated |
+| model against transistors at 250 kHz (model_agreement, dB; worst) | 0.005 | 0.036 | the model bench's transistor tone run reads 0.03 dB more gain at 250 kHz than filter_ac does on the same circuit; cause not found |
+| OTA gain at vcm +- 0.2 V a side, 85 C, 1.08 V (gain_swing_db; ss) | 75.9 | 72.5 | the OTA benches' clocked record (0.6 us from a DC solve) leaves the output common mode unsettled, and where it stands depends on the netlist's floating nodes at the first solve: with the hold-phase loads as single capacitors the frozen outputs sit 35 mV higher than with each as 20 units, and the swing's ends move against the cascodes' headroom (doc/failures.md, every leaf drawn, item 6; signoff/pending, swing_margin) |
+| OTA noise at 1 MHz, 85 C, 1.08 V (worst, ff) | 14.83 | 14.57 | not separated by leaf |
+
 ## Margins
 
 Targets beyond the locked rows, at every locked corner and, for the OTA's gain and noise, at
 1.08 V and -40 and 85 C at each process corner (ff at 85 C and 1.08 V is the crossing that the
-fast corner missed). Worst figures of the clean-clone CI run of fef8c25 (extracted core), against
-the CI run of 2aacd71 and the runs of 732d96f before this work; SFDR at ff, 85 C, 1.08 V from the
-model bench at that point (main after c385062, the same circuits). The margin is the distance
-from the target in percent of the target; a negative margin is a target missed.
+fast corner missed). Worst figures of the runs of 732d96f and the CI run of 2aacd71 before the
+margins work, of the clean-clone CI run of fef8c25 after it (the core drawn, every other leaf a
+schematic; SFDR at ff, 85 C, 1.08 V from the model bench at that point, main after c385062), and
+of the clean-clone CI run of 8f5dce8 with every leaf drawn. The margin is the distance from the
+target in percent of the target, on the last column; a negative margin is a target missed.
 
-| figure | target | before (worst, where) | now (worst, where) | margin |
-|---|---|---|---|---|
-| OTA DC gain at 1.08 V (ota_dc gain_db) | >= 78 dB | 75.6, ff 85 C | 84.9, ff 85 C | +8.8 % |
-| OTA gain at vcm +- 0.2 V a side, 1.08 V (ota_dc gain_swing_db) | >= 75 dB | 58.8, ff 85 C | 75.9, ss 85 C | +1.2 % |
-| input-referred noise at 1 MHz (ota_noise vn_1mhz_nv) | <= 13.5 nV/rtHz | 15.33, ff 85 C (over the locked 15) | 14.83, ff 85 C | -9.8 % (missed: signoff/pending, noise_margin; +1.2 % on the locked 15) |
-| boost-loop phase margin (ota_loop pm_boost_deg) | >= 50 deg | 46.1, ff_cold | 50.1, ff_cold | +0.3 % |
-| booster UGF over the main loop's closed-loop bandwidth (boost_ugf_ratio) | >= 1.2 | 1.12, ss_cold | 1.27, ss_cold | +5.4 % |
-| integrator 1 to 0.1 % (settle t_0p1_ns) | <= 36 ns | 35.0, ss_hot | 34.9, ss_hot | +3.0 % |
-| power at tt (power power_mw) | <= 1.8 mW | 1.52 | 1.60 | +11.3 % |
-| SFDR at 0.8 Vpp, the model (model sfdr_db) | >= 80 dB | 81.6, ss_hot (small-signal gain at the level) | 86.3, ff 85 C (87.0 at ss_hot, the worst locked corner) | +7.9 % |
+| figure | target | before (worst, where) | fef8c25 (worst, where) | every leaf drawn, 8f5dce8 | margin |
+|---|---|---|---|---|---|
+| OTA DC gain at 1.08 V (ota_dc gain_db) | >= 78 dB | 75.6, ff 85 C | 84.9, ff 85 C | 84.8, ss 85 C | +8.7 % |
+| OTA gain at vcm +- 0.2 V a side, 1.08 V (ota_dc gain_swing_db) | >= 75 dB | 58.8, ff 85 C | 75.9, ss 85 C | 72.5, ss 85 C | -3.3 % (missed: signoff/pending, swing_margin) |
+| input-referred noise at 1 MHz (ota_noise vn_1mhz_nv) | <= 13.5 nV/rtHz | 15.33, ff 85 C (over the locked 15) | 14.83, ff 85 C | 14.57, ff 85 C | -7.9 % (missed: signoff/pending, noise_margin; +2.9 % on the locked 15) |
+| boost-loop phase margin (ota_loop pm_boost_deg) | >= 50 deg | 46.1, ff_cold | 50.1, ff_cold | 50.2, ff_cold | +0.5 % |
+| booster UGF over the main loop's closed-loop bandwidth (boost_ugf_ratio) | >= 1.2 | 1.12, ss_cold | 1.27, ss_cold | 1.36, ss_cold | +13.7 % |
+| integrator 1 to 0.1 % (settle t_0p1_ns) | <= 36 ns | 35.0, ss_hot | 34.9, ss_hot | 37.9, ss_hot | -5.3 % (missed: signoff/pending, settle_margin; +5.2 % on the locked 40) |
+| power at tt (power power_mw) | <= 1.8 mW | 1.52 | 1.60 | 1.62 | +10.2 % |
+| SFDR at 0.8 Vpp, the model (model sfdr_db) | >= 80 dB | 81.6, ss_hot (small-signal gain at the level) | 86.3, ff 85 C (87.0 at ss_hot, the worst locked corner) | 87.2, ss_hot (ff 85 C not rerun) | +9.0 % |
 
 What each change took, at tt 1.2 V (the OTA's supply current from its own pin in the core's
 bench: 568.5 uA before, 598.4 uA now, each of two OTAs; the power bench: +0.074 mW):
@@ -205,6 +233,44 @@ rose with its secant gain (doc/datasheet.md, distortion), not with the circuit.
 
 ## CI time
 
+The clean-clone CI run of 8f5dce8 (`.ci/run`, empty HOME, 8 cores, exit 0): CI cpu time 13,605 s
+(226.8 CPU-minutes: 13,531 s user, 74 s system), wall time 2,107 s (35.1 minutes) on 8 cores.
+signoff/ariboost.toml took 12,665 s of CPU and 1,999 s of wall time; signoff/blocks.toml, run
+beside it, 732 s and 285 s; signoff/ota.toml 40 s and 10 s. The clean-clone CI run of 2f354ab,
+the circuits before the leaves were drawn, on the same machine (its locked files as now: the
+lock's modes.limits.toml copied in): 13,137 s (219.0 CPU-minutes: 13,074 s user, 63 s system),
+2,087 s of wall time, both configurations SIGNOFF PASS. The drawn leaves and their
+configuration cost 3.6 % more CPU time and 20 s more wall time; on this machine both runs miss the
+30-minute aim on 8 cores (signoff/pending, ci_cpu_time). This machine is slower than the one of
+fef8c25's run below: 2f354ab's CI took 219 CPU-minutes here against 181 there for the same
+benches.
+
+Minutes of each simulation by bench and corner from the run of 8f5dce8, as .ci/run prints them
+(benches/run_times.py: each run is one ngspice thread, timed from its command file to its log;
+blocks.toml's four settle runs overlapped the filter's first runs, sixteen runs on eight cores,
+so their minutes read high; the faults' reruns are not in the table; ota_dc and ota_noise at
+their -40 / 85 C, 1.08 V points, ota_dc's ss_cold column the nominal run and its 30 mismatch
+samples), against the run of 2f354ab on the same machine:
+
+| bench | tt | ss_hot | ss_cold | ff_cold | all | 2f354ab |
+|---|---|---|---|---|---|---|
+| startup (whole top, transistor ctrl, 6.6 us) | 14.7 | 13.4 | 14.3 | 15.5 | 58.0 | 54.1 |
+| ota_dc (-40 / 85 C; ss_cold also 30 samples) | 0.8 / 0.8 | 0.9 / 0.7 | 33.3 + 0.9 / 0.8 | 0.9 / 0.7 | 39.8 | 42.3 |
+| filter_ac (whole top, ctrl in Icarus) | 8.1 | 7.8 | 8.0 | 8.2 | 32.1 | 29.5 |
+| ota_loop | 6.5 | 5.3 | 7.6 | 6.8 | 26.2 | 26.0 |
+| model | 4.4 | 3.8 | 4.2 | 4.2 | 16.6 | 15.6 |
+| settle | 2.8 | 2.8 | 2.8 | 2.8 | 11.1 | 11.5 |
+| power (whole top, transistor ctrl) | 10.5 | - | - | - | 10.5 | 10.0 |
+| ota_noise (-40 / 85 C) | 1.0 / 1.0 | 1.1 / 1.0 | 1.0 / 0.9 | 1.0 / 0.9 | 7.9 | 8.0 |
+| blocks.toml: settle, every leaf drawn | 4.5 | 4.6 | 4.5 | 4.3 | 17.9 | - |
+| all | | | | | 220.1 | 197.0 |
+
+The rest of CI's time is the faults (ariboost.toml's four: 452 s of wall time, k6_unit_missing's
+model at four corners the longest), make logic, the layout and the unit tests.
+
+The figures below are those of the clean-clone CI run of fef8c25 on the machine of that session,
+kept for the levers they name.
+
 The clean-clone CI run of fef8c25 (`.ci/run`, empty HOME, 8 cores, exit 0): CI cpu time 10,843 s
 (181 CPU-minutes: 10,791 s user, 51 s system), wall time 1,700 s (28.3 minutes) on 8 cores. The
 sign-off run of signoff/ariboost.toml took 10,645 s of CPU and 1,615 s of wall time: its 20 rows
@@ -214,12 +280,12 @@ benches; post-script headers and tests changed), took 11,320 s of CPU (189 CPU-m
 1,869 s (31.2 minutes) of wall time on the same machine, both configurations SIGNOFF PASS: the
 30-minute aim on 8 cores is met in one run and missed by 69 s in the other.
 
-Against eb76538 with the same locked files on this machine (`.ci/run` of a clone of eb76538 with
+Against eb76538 with the same locked files on that machine (`.ci/run` of a clone of eb76538 with
 signoff/*.limits.toml copied in, on 4 of the 8 cores, `taskset -c 0-3`, while other runs used the
 rest; patience 3 in its configuration so that no run was cut by signoff's time-outs): CI cpu time
 13,953 s (233 CPU-minutes: 13,900 s user, 53 s system). This run is 78 % of it, against the 60 %
-aimed at (about 140 CPU-minutes): signoff/pending, ci_cpu_time. On 2 cores the 181 CPU-minutes
-are about 95 minutes of wall time here, inside CI's 120, but on a 2-core machine 1.5 times slower
+aimed at (about 140 CPU-minutes; an aim since retired). On 2 cores the 181 CPU-minutes were
+about 95 minutes of wall time there, inside CI's 120, but on a 2-core machine 1.5 times slower
 about 140, over it.
 
 Minutes of each simulation by bench and corner from the same run, as .ci/run prints them
@@ -282,7 +348,8 @@ channel, ties, ports; layout/switch.tcl: the four switches; layout/array.tcl: th
 arrays). Every port is labelled on metal; substrate and well ties in every cell. signoff/blocks.toml
 checks every cell (the kit's KLayout DRC deck, LVS, capacitance-only extraction) and runs settle
 with all of them extracted; signoff/ariboost.toml simulates the same extractions in every bench.
-Sizes and extracted wiring from signoff/blocks.toml's run on 1735c48 (build/signoff/blocks):
+Sizes and extracted wiring from signoff/blocks.toml in the clean-clone CI run of 8f5dce8
+(build/signoff/blocks):
 
 | cell | what its layout holds | size (um) | wiring (fF) |
 |---|---|---|---|

@@ -75,11 +75,11 @@ The OTA's gain rows run at 1.08 V at every corner, whatever the corner's own sup
 
 ## Figures
 
-Every row of the specification at each corner, from the clean-clone CI run of commit fef8c25
+Every row of the specification at each corner, from the clean-clone CI run of commit 8f5dce8
 (`.ci/run`: `signoff run signoff/ariboost.toml`, build/signoff/ariboost/spec/values.csv). The
-netlist column says what each figure is: "extracted OTA" is the transistor circuit with the OTA
-as Magic's extraction of its drawn core (capacitance only) and every other block a schematic
-with estimated wire loads; "model against extracted" is the behavioural model
+netlist column says what each figure is: "extracted leaves" is the transistor circuit with every
+leaf as Magic's extraction of its drawing (capacitance only) and estimated wire loads between the
+leaves; "model against extracted leaves" is the behavioural model
 (model/ariboost.py), its parameters from that corner's block runs, set against a transistor run;
 the logic rows are ctrl's RTL and routed netlist in Icarus and the stock flow. The noise row is
 an estimate from .noise of the frozen filter (ngspice has no periodic noise analysis, and its
@@ -87,32 +87,37 @@ devices are silent in transient): the OTA's own devices, referred to its input a
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status | netlist | bench |
 |---|---|---|---|---|---|---|---|---|
-| from the supply ramp until bias, boost loops and output common mode have settled, clocks running (startup) | <= 10 us | 3.595 | 4.395 | 4.195 | 3.395 | met | extracted OTA | startup |
-| the same function at every corner (function) | <= 0.25 dB | 0.043 | 0.042 | 0.038 | 0.043 | met | extracted OTA | filter_ac |
-| largest error against unity DC gain and the Butterworth response (-0.263 dB at 250 kHz, -3.0 dB at 500 kHz) (function_tt) | <= 0.25 dB | 0.043 | - | - | - | met | extracted OTA | filter_ac |
-| filter gain at 500 kHz relative to DC: -3.0 dB within 0.25 dB (filter_gain_500k) | >= -3.25 and <= -2.75 dB | -3.043 | -3.042 | -3.038 | -3.043 | met | extracted OTA | filter_ac |
-| whole filter from its supply, clocks running, mean over a whole number of clock periods (power) | <= 2 mW | 1.596 | - | - | - | met | extracted OTA | power |
-| phase margin of each integrator's main loop, charge-transfer phase, feedback factor as in the filter (main_loop_pm) | >= 60 deg | 93.5 | 95.5 | 94.8 | 91.7 | met | extracted OTA | ota_loop |
-| phase margin of each gain-boost loop (every booster of the OTA) (boost_loop_pm) | >= 45 deg | 52.6 | 55.1 | 52.4 | 50.1 | met | extracted OTA | ota_loop |
-| phase margin of the common-mode feedback loop (cm_loop_pm) | >= 45 deg | 94.2 | 94.8 | 92.2 | 93.6 | met | extracted OTA | ota_loop |
-| each booster's unity-gain frequency over the main loop's closed-loop bandwidth (booster_above_loop) | >= 1 | 1.608 | 1.610 | 1.265 | 1.394 | met | extracted OTA | ota_loop |
-| each cascode's pole over its booster's unity-gain frequency (booster_below_pole) | >= 1 | 6.892 | 7.069 | 6.318 | 6.645 | met | extracted OTA | ota_loop |
-| model against the transistor filter: passband gain at 250 kHz, parameters from block runs at the same corner (model_agreement) | <= 0.1 dB | 0.0002 | 0.002 | 0.004 | 0.005 | met | model against extracted | model |
-| SFDR at 0.8 Vpp differential, from the model's long tone runs (sfdr (stretch)) | >= 70 dB | 87.4 | 87.0 | 89.1 | 88.1 | met | model against extracted | model |
-| first integrator, in the whole filter, within 0.1% of its final value after the charge-transfer edge, full-scale step (settle_0p1) | <= 40 ns | 26.6 | 34.9 | 25.3 | 19.6 | met | extracted OTA | settle |
-| first integrator within 0.01% after the charge-transfer edge (settle_0p01 (stretch)) | <= 40 ns | 35.1 | 42.5 | 33.2 | 26.0 | missed at ss_hot (stretch, gates nothing) | extracted OTA | settle |
+| from the supply ramp until bias, boost loops and output common mode have settled, clocks running (startup) | <= 10 us | 3.595 | 4.495 | 4.395 | 3.395 | met | extracted leaves | startup |
+| the same function at every corner (function) | <= 0.25 dB | 0.027 | 0.032 | 0.025 | 0.032 | met | extracted leaves | filter_ac |
+| largest error against unity DC gain and the Butterworth response (-0.263 dB at 250 kHz, -3.0 dB at 500 kHz) (function_tt) | <= 0.25 dB | 0.027 | - | - | - | met | extracted leaves | filter_ac |
+| filter gain at 500 kHz relative to DC: -3.0 dB within 0.25 dB (filter_gain_500k) | >= -3.25 and <= -2.75 dB | -3.027 | -3.032 | -3.025 | -3.032 | met | extracted leaves | filter_ac |
+| whole filter from its supply, clocks running, mean over a whole number of clock periods (power) | <= 2 mW | 1.617 | - | - | - | met | extracted leaves | power |
+| phase margin of each integrator's main loop, charge-transfer phase, feedback factor as in the filter (main_loop_pm) | >= 60 deg | 93.8 | 95.4 | 95.0 | 92.5 | met | extracted leaves | ota_loop |
+| phase margin of each gain-boost loop (every booster of the OTA) (boost_loop_pm) | >= 45 deg | 52.7 | 55.4 | 52.5 | 50.2 | met | extracted leaves | ota_loop |
+| phase margin of the common-mode feedback loop (cm_loop_pm) | >= 45 deg | 94.1 | 94.8 | 92.6 | 93.4 | met | extracted leaves | ota_loop |
+| each booster's unity-gain frequency over the main loop's closed-loop bandwidth (booster_above_loop) | >= 1 | 1.773 | 1.741 | 1.364 | 1.564 | met | extracted leaves | ota_loop |
+| each cascode's pole over its booster's unity-gain frequency (booster_below_pole) | >= 1 | 6.908 | 7.119 | 6.328 | 6.681 | met | extracted leaves | ota_loop |
+| model against the transistor filter: passband gain at 250 kHz, parameters from block runs at the same corner (model_agreement) | <= 0.1 dB | 0.032 | 0.028 | 0.029 | 0.036 | met | model against extracted leaves | model |
+| SFDR at 0.8 Vpp differential, from the model's long tone runs (sfdr (stretch)) | >= 70 dB | 87.6 | 87.2 | 89.3 | 88.3 | met | model against extracted leaves | model |
+| first integrator, in the whole filter, within 0.1% of its final value after the charge-transfer edge, full-scale step (settle_0p1) | <= 40 ns | 29.6 | 37.9 | 28.2 | 22.0 | met | extracted leaves | settle |
+| first integrator within 0.01% after the charge-transfer edge (settle_0p01 (stretch)) | <= 40 ns | 38.3 | 43.7 | 36.5 | 29.1 | missed at ss_hot (stretch, gates nothing) | extracted leaves | settle |
 | stock OpenROAD flow: routing violations in the final database (logic_route) | <= 0 | 0 | - | - | - | met | stock flow | logic_flow |
 | setup slack at the slow and the fast corner, 5% derate (logic_setup) | >= 0 ns | 9.635 | - | - | - | met | stock flow | logic_flow |
 | hold slack at the slow and the fast corner, 5% derate (logic_hold) | >= 0 ns | 0.103 | - | - | - | met | stock flow | logic_flow |
 | self-checking bench against the logic's model: mismatched outputs (logic_bench) | <= 0 | 0 | - | - | - | met | RTL and routed netlist (Icarus) | logic_tb |
 | reset test in Icarus: output bits unknown after reset (logic_reset) | <= 0 | 0 | - | - | - | met | RTL and routed netlist (Icarus) | logic_tb |
-| OTA input-referred noise density at 1 MHz, an estimate from .noise, at 1.08 V and at -40 and 85 C at every corner (ota_noise) | <= 15 nV/rtHz | 9.12 / 14.42 | 8.98 / 14.12 | 8.98 / 14.12 | 9.33 / 14.83 | met | extracted OTA | ota_noise |
-| OTA DC gain, differential, at 1.08 V and at -40 and 85 C at every corner, loaded as in the filter (ota_dc_gain) | >= 75 dB | 90.7 / 85.6 | 90.0 / 85.0 | 90.0 / 85.0 | 91.4 / 84.9 | met | extracted OTA | ota_dc |
-| least OTA DC gain over 30 fixed-seed mismatch samples at slow, -40 C, 1.08 V (ota_gain_mismatch) | >= 70 dB | - | - | least 89.4 (sample 8) | - | met | extracted OTA | ota_dc |
+| OTA input-referred noise density at 1 MHz, an estimate from .noise, at 1.08 V and at -40 and 85 C at every corner (ota_noise) | <= 15 nV/rtHz | 8.97 / 14.24 | 8.85 / 13.99 | 8.85 / 13.99 | 9.15 / 14.57 | met | extracted leaves | ota_noise |
+| OTA DC gain, differential, at 1.08 V and at -40 and 85 C at every corner, loaded as in the filter (ota_dc_gain) | >= 75 dB | 90.8 / 85.5 | 90.1 / 84.8 | 90.1 / 84.8 | 91.4 / 84.8 | met | extracted leaves | ota_dc |
+| least OTA DC gain over 30 fixed-seed mismatch samples at slow, -40 C, 1.08 V (ota_gain_mismatch) | >= 70 dB | - | - | least 89.5 (sample 26) | - | met | extracted leaves | ota_dc |
 
-Offset is untrimmed: -0.10 to -0.17 mV at the output (filter_ac, same run). Power is at tt,
+Offset is untrimmed: -0.15 to -0.22 mV at the output (filter_ac, same run). Power is at tt,
 1.2 V, zero input, the 10 uA reference counted and the clock sources not. The stretch row
-settle_0p01 misses at ss_hot (42.5 ns against 40); it gates nothing.
+settle_0p01 misses at ss_hot (43.7 ns against 40); it gates nothing. Against the same filter
+with every leaf but the core a schematic (README, what the drawn leaves moved), the drawn leaves
+slow integrator 1's settling by about 3 ns at every corner and raise the 500 kHz gain by 0.01 to
+0.016 dB. The sections below (plain OTA, distortion from earlier runs, supply rejection,
+overload, re-enable, slow ramp, the hold-phase kick) come from runs on the schematic leaves,
+each naming its commit; they were not rerun with the leaves drawn.
 
 ## Boosted against plain
 
@@ -150,12 +155,12 @@ largest harmonic of the same runs without noise, apart from the noise floor.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff, 85 C, 1.08 V |
 |---|---|---|---|---|---|
-| SFDR, model (sfdr_db) | 87.4 | 87.0 | 89.1 | 88.1 | 86.3 |
-| largest harmonic, model without noise (hd_dbc, dBc) | -114.7 | -93.7 | -113.6 | -126.8 | -94.8 |
+| SFDR, model (sfdr_db) | 87.6 | 87.2 | 89.3 | 88.3 | 86.3 |
+| largest harmonic, model without noise (hd_dbc, dBc) | -114.8 | -90.7 | -113.2 | -126.8 | -94.8 |
 
-Runs: the four corners from the CI run of fef8c25; ff, 85 C, 1.08 V from the model bench at
-that point (`signoff sim ... model --corner ff_cold --at temp=85 --at vdd=1.08`, main after
-c385062, the circuits of the CI run). Where SFDR sits above the harmonics' level, the largest
+Runs: the four corners from the CI run of 8f5dce8 (every leaf drawn); ff, 85 C, 1.08 V from the
+model bench at that point on the schematic leaves (`signoff sim ... model --corner ff_cold --at
+temp=85 --at vdd=1.08`, main after c385062, the circuits of the CI run of fef8c25), not rerun. Where SFDR sits above the harmonics' level, the largest
 other bin is the model's own sampled noise.
 
 One transistor tone run checks the model's harmonics: the analog part at 0.8 Vpp differential

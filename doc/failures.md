@@ -688,3 +688,25 @@ Circuit figures the drawing moved:
    cannot read a held gate must stop rather than print a figure. Fix: the fault is an own test
    (command and says): one ota_dc run at tt, 85 C, which passes on the project and stops with
    "is no bootstrapped gate" on the patched copy.
+6. **gain_swing_db at ss, 85 C, 1.08 V fell from 75.9 to 72.5 dB** (ota_dc in the CI run of
+   8f5dce8 against that of 2f354ab; the DC gain 85.0 to 84.8 dB). Found by swapping one leaf at a
+   time between drawn and schematic (ota_dc at ss_hot, 85 C, each a scratch configuration on the
+   tree of 8f5dce8): drawn cmfb, bias, switches or arrays alone each left it at 71.4 to 72.5 dB,
+   and with every leaf a schematic it was 70.1 dB (69.7 to 70.1 with the 9 um bootstrap
+   capacitors, then the old bias or the old clkdrv put back as well; 70.9 with every leaf drawn
+   and 9 um bootstrap capacitors); 75.8 dB came back only with the hold-phase loads as 20 units
+   each, as before, in place of one 36.5 um capacitor of the same capacitance (2.204 against
+   2.202 pF at wcs). Cause: the clocked record the frozen state copies is 0.6 us long from a DC
+   solve, and the output common mode has not settled there: the outputs sit at 0.542 V with
+   vcm at 0.529 V with single hold loads, at 0.507 V with vcm at 0.519 V with 20 units (the
+   levels printed at the frozen index). The hold load's top plate floats in phase 2, and the
+   first solve's floating nodes differ between the two netlists. At +-0.2 V a side the
+   cascodes sit at the edge of their headroom, so 35 mV of common mode moves the gain there by
+   6 dB. Not fixed: the figure is a margin target (signoff/pending, swing_margin); a longer
+   clocked record or a start from settled levels is the lever, and costs every OTA bench.
+7. **model_agreement rose from 0.005 to 0.036 dB** (limit 0.1; the CI run of 8f5dce8): the
+   model bench's transistor tone run reads 0.03 dB more gain at 250 kHz (-0.219 against -0.251
+   dB at tt) than filter_ac reads on the same circuit (-0.266 relative to DC, unchanged from the
+   schematic leaves). Its fit window is 2 us, half a period of the 250 kHz tone, from 0.5 us after
+   the reset; the unsettled common mode of item 6 may move it. Cause not found; the planted fault
+   k6_unit_missing is still caught by 0.35 dB.
