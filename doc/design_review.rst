@@ -142,8 +142,8 @@ another run.
      - OTA benches judged a circuit whose switches are off
      - high
      - every bootstrapped gate and the references held at their clocked level in the frozen states
-     - opcheck.spice: ron_frozen_err_pct (limit 20 %)
-     - ron_frozen_err_pct 0.008 % at worst (limit 20 %); loops judged on the clocked circuit
+     - opcheck.spice: ron_frozen_err_pct (limit 20 %), read from the devices' gds; since the switches were drawn (DR-19), gate_drive_diff_mv (limit 20 mV) and gate_lift_mv (at least 200) from node voltages
+     - ron_frozen_err_pct 0.008 % at worst (limit 20 %), the run of 37ad017; gate_drive_diff_mv 0.23 mV at worst and gate_lift_mv 301 mV at least in the CI run of 8f5dce8; loops judged on the clocked circuit
    * - R-3
      - half the mismatch samples gave no figure
      - high
@@ -531,7 +531,10 @@ ota_dc, ota_noise, ota_loop (benches/opcheck.spice, probes.spice, loop_ac.spice,
 noise_share.py)
    The filter with its probe pairs opened runs a clocked transient, then is frozen in reset,
    phase 1 or phase 2 and held to the transient's levels there (DR-5, DR-19): the operating
-   point fails above 5 mV from the clocked one. ota_loop's post reads each loop as a Tian return
+   point fails above 5 mV from the clocked one. Every held bootstrapped gate (by its labelled or
+   ported name) must rise 0.2 V over the supply and fall under 0.2 V in the clocked record, or
+   the bench stops (gate_lift_mv); each conducting switch's gate drive v(g) - v(a), frozen
+   against clocked, must agree within 20 mV (gate_drive_diff_mv). ota_loop's post reads each loop as a Tian return
    ratio (positive at DC for negative feedback) and prints each pair's margin and unity-gain
    frequency, the least margin of each group (main, boost, CM), boost_ugf_ratio (each
    booster's unity-gain frequency over its OTA's main-loop crossover in the same state) and

@@ -160,8 +160,8 @@ largest harmonic of the same runs without noise, apart from the noise floor.
 
 Runs: the four corners from the CI run of 8f5dce8 (every leaf drawn); ff, 85 C, 1.08 V from the
 model bench at that point on the schematic leaves (`signoff sim ... model --corner ff_cold --at
-temp=85 --at vdd=1.08`, main after c385062, the circuits of the CI run of fef8c25), not rerun. Where SFDR sits above the harmonics' level, the largest
-other bin is the model's own sampled noise.
+temp=85 --at vdd=1.08`, main after c385062, the circuits of the CI run of fef8c25), not rerun. Where
+SFDR sits above the harmonics' level, the largest other bin is the model's own sampled noise.
 
 One transistor tone run checks the model's harmonics: the analog part at 0.8 Vpp differential
 and 195.3 kHz, a coherent record of 256 output samples, noiseless (`make tone`,
