@@ -706,7 +706,11 @@ Circuit figures the drawing moved:
    clocked record or a start from settled levels is the lever, and costs every OTA bench.
 7. **model_agreement rose from 0.005 to 0.036 dB** (limit 0.1; the CI run of 8f5dce8): the
    model bench's transistor tone run reads 0.03 dB more gain at 250 kHz (-0.219 against -0.251
-   dB at tt) than filter_ac reads on the same circuit (-0.266 relative to DC, unchanged from the
-   schematic leaves). Its fit window is 2 us, half a period of the 250 kHz tone, from 0.5 us after
-   the reset; the unsettled common mode of item 6 may move it. Cause not found; the planted fault
-   k6_unit_missing is still caught by 0.35 dB.
+   dB at tt) than filter_ac reads on the same circuit (-0.266 relative to DC, DC +0.014, as with
+   the schematic leaves). The model bench at tt on scratch configurations of 8f5dce8's tree: the
+   arrays as schematics and every other leaf drawn, 0.003 dB; bias as a schematic, 0.032; every
+   leaf a schematic, 0.002 (0.0006 with 20-unit hold loads). So the drawn arrays move it. The
+   model bench fits half a period of the 250 kHz tone, 2 us from 0.5 us after a reset that starts
+   from a DC solve, where filter_ac fits two tones over 2 us long after its reset; the drawn
+   arrays' floating nodes at that first solve, as in item 6, are the suspect. Not confirmed, not
+   fixed; the planted fault k6_unit_missing is still caught by 0.35 dB.
