@@ -187,7 +187,7 @@ the same machine, its locked files as now), worst corner or each corner as shown
 | start-up to settled (startup, us; ss_hot, ss_cold) | 4.395, 4.195 | 4.495, 4.395 | vcmi, the last signal to settle, settles 0.1 to 0.2 us later; not separated by leaf |
 | main loop's crossover against the boosters (booster_above_loop; least, ss_cold) | 1.265 | 1.364 | the main loops' crossover is lower (ota_loop's fu_main); the drawn switches alone moved it by 2.2 % at most at tt (DR-19), the rest not separated |
 | model against transistors at 250 kHz (model_agreement, dB; worst) | 0.005 | 0.036 | the model bench's transistor tone run reads 0.03 dB more gain at 250 kHz than filter_ac does on the same circuit, and only with the arrays drawn (0.003 dB with them as schematics); its half-period fit just after a reset from a DC solve is the suspect, not confirmed (doc/failures.md, every leaf drawn, item 7) |
-| OTA gain at vcm +- 0.2 V a side, 85 C, 1.08 V (gain_swing_db; ss) | 75.9 | 72.5 | the OTA benches' clocked record (0.6 us from a DC solve) leaves the output common mode unsettled, and where it stands depends on the netlist's floating nodes at the first solve: with the hold-phase loads as single capacitors the frozen outputs sit 35 mV higher than with each as 20 units, and the swing's ends move against the cascodes' headroom (doc/failures.md, every leaf drawn, item 6; signoff/pending, swing_margin) |
+| OTA gain at vcm +- 0.2 V a side, 85 C, 1.08 V (gain_swing_db; ss) | 75.9 | 72.5 | the OTA benches' clocked record (0.6 us from a DC solve) leaves the output common mode unsettled, and where it stands depends on the netlist's floating nodes at the first solve: with the hold-phase loads as single capacitors the frozen outputs sit 35 mV higher than with each as 20 units, and the swing's ends move against the cascodes' headroom; with 1.2 us records the figures of both netlists lie at 73 to 75 dB and still move (doc/failures.md, every leaf drawn, item 6; signoff/pending, swing_margin) |
 | OTA noise at 1 MHz, 85 C, 1.08 V (worst, ff) | 14.83 | 14.57 | not separated by leaf |
 
 ## Margins

@@ -702,8 +702,14 @@ Circuit figures the drawing moved:
    levels printed at the frozen index). The hold load's top plate floats in phase 2, and the
    first solve's floating nodes differ between the two netlists. At +-0.2 V a side the
    cascodes sit at the edge of their headroom, so 35 mV of common mode moves the gain there by
-   6 dB. Not fixed: the figure is a margin target (signoff/pending, swing_margin); a longer
-   clocked record or a start from settled levels is the lever, and costs every OTA bench.
+   6 dB. Longer records, two and four more reset periods before the same three periods out of
+   reset (scratch copies of ota_dc and opcheck.spice, ss_hot, 85 C): 0.8 us gives 73.8 dB with
+   every leaf drawn, 74.9 with every leaf a schematic and 20-unit hold loads, 71.5 with single
+   ones; 1.2 us gives 74.8, 73.8 and 72.9. The three still do not meet, and each moves by 1 to
+   2 dB with the record: the output common mode is still settling after 1.2 us, and the 75.9 dB
+   of the schematic leaves' CI run was one point of that spread, not a settled figure. Not fixed:
+   the figure is a margin target (signoff/pending, swing_margin); a start from settled levels
+   (the common-mode loop's capacitors at their clocked charge) is the lever, for every OTA bench.
 7. **model_agreement rose from 0.005 to 0.036 dB** (limit 0.1; the CI run of 8f5dce8): the
    model bench's transistor tone run reads 0.03 dB more gain at 250 kHz (-0.219 against -0.251
    dB at tt) than filter_ac reads on the same circuit (-0.266 relative to DC, DC +0.014, as with
