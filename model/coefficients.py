@@ -36,6 +36,8 @@ import sys
 
 import numpy as np
 
+import measure
+
 FS = 10e6                       # clock, Hz
 F_3DB = 500e3                   # -3.0103 dB point of the sampled output, Hz
 F_PASS = 250e3                  # passband check frequency, Hz
@@ -284,7 +286,6 @@ def netlist_counts(path):
     return out
 
 
-
 # the drawn arrays' branches: (top net, bottom net) of a unit -> (count, side)
 ARRAY_BRANCHES = {
     "arr1": {("g1n", "v1p"): ("na", "p"), ("g1p", "v1n"): ("na", "n"),
@@ -294,14 +295,6 @@ ARRAY_BRANCHES = {
              ("r2n", "l5p"): ("n5", "p"), ("r2p", "l5n"): ("n5", "n"),
              ("r2n", "l6p"): ("n6", "p"), ("r2p", "l6n"): ("n6", "n")},
 }
-_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def _length_um(text):
-    m = re.fullmatch(r"([0-9]+(?:\.[0-9]*)?(?:e[-+]?[0-9]+)?)([fpnum]?)", text.lower())
-    if not m:
-        raise ValueError(f"not a length: {text!r}")
-    return float(m.group(1)) * _SI.get(m.group(2), 1.0) * 1e6
 
 
 def array_counts(paths):
@@ -334,7 +327,7 @@ def array_counts(paths):
             elif inside and words[0][0] in "xX" and "cap_cmim" in words:
                 k = words.index("cap_cmim")
                 params = dict(w.lower().split("=", 1) for w in words[k + 1:])
-                w, l = _length_um(params["w"]), _length_um(params["l"])
+                w, l = (measure.spice_number(params[k]) * 1e6 for k in ("w", "l"))
                 if abs(w - l) > 1e-9:
                     raise ValueError(f"{path}: {words[0]} is not square")
                 caps.append((words[0], words[1], words[2], w))
