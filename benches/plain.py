@@ -50,6 +50,16 @@ def toml_value(v):
     raise ValueError(f"cannot write {v!r} as TOML")
 
 
+def corner_limits(cfg):
+    """The included locked file that holds the corners (the configuration may include several)."""
+    files = cfg["include"] if isinstance(cfg["include"], list) else [cfg["include"]]
+    held = [tomllib.loads((ROOT / f).read_text()) for f in files]
+    held = [h for h in held if "corner" in h]
+    if len(held) != 1:
+        raise ValueError(f"{len(held)} included files hold corners, not one")
+    return held[0]
+
+
 def plain_config(cfg, limits, corners, deck_dir):
     """Text of the plain configuration: cells with ota_plain, the chosen corners, both benches."""
     lines = [f"# written by benches/plain.py from {CONFIG}: the OTA without boosters",
@@ -93,7 +103,7 @@ def write_plain(out, corners):
             title, rest = text.split("\n", 1)
             (decks / Path(b["deck"]).name).write_text(
                 f"{title} (copy by benches/plain.py, ota without boosters)\n{rest}")
-    limits = tomllib.loads((ROOT / cfg["include"]).read_text())
+    limits = corner_limits(cfg)
     path = out / "ariboost_plain.toml"
     path.write_text(plain_config(cfg, limits, corners, decks.relative_to(ROOT)))
     return path

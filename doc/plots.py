@@ -29,7 +29,7 @@ import coefficients as co  # noqa: E402
 import measure  # noqa: E402
 from noise_share import read_raw_ascii  # noqa: E402
 import filter_fit  # noqa: E402
-from plain import parse_figures, toml_value  # noqa: E402
+from plain import corner_limits, parse_figures, toml_value  # noqa: E402
 
 FCLK = 10e6
 CONFIG = "signoff/ariboost.toml"
@@ -162,7 +162,7 @@ def run_folder(out, bench, corner):
 def write_config(out):
     """The plot runs' configuration and the noise sweep's deck under out; the config's path."""
     cfg = tomllib.loads((ROOT / CONFIG).read_text(encoding="utf-8"))
-    limits = tomllib.loads((ROOT / cfg["include"]).read_text(encoding="utf-8"))
+    limits = corner_limits(cfg)
     decks = out / "benches"
     decks.mkdir(parents=True, exist_ok=True)
     for f in (ROOT / "benches").glob("*.spice"):

@@ -50,7 +50,7 @@ def test_plain_cell_has_the_ota_ports_and_core_devices():
 
 def test_config_parses_and_holds_the_plain_cell(tmp_path):
     cfg = tomllib.loads((REPO / plain.CONFIG).read_text())
-    limits = tomllib.loads((REPO / cfg["include"]).read_text())
+    limits = plain.corner_limits(cfg)
     text = plain.plain_config(cfg, limits, ["tt", "ss_hot"], Path("build/plain/benches"))
     assert text.splitlines()[0].startswith("# written by benches/plain.py")
     got = tomllib.loads(text)
