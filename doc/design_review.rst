@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of the plan's review (DR-1 to DR-21), the second review's cases and the findings
+Every finding of the plan's reviews (DR-1 to DR-26), the second review's cases and the findings
 on the first cut (R-1 to R-13) and on the signed-off filter (R2-1 to R2-8), with the test or run
 that answers each and its result. Figures of DR-17 to R2-8 are from the clean-clone CI run of
 commit fef8c25, the rest from the clean-clone CI run of commit 37ad017 (``.ci/run``: the sign-off runs
@@ -240,6 +240,36 @@ another run.
      - the locked gain and noise rows run at -40 and 85 C at 1.08 V at every corner
      - ota_dc_gain and ota_noise at ff_cold, 85 C, 1.08 V in CI
      - ota_dc_gain at ff_cold, 85 C, 1.08 V: 84.9 dB; ota_noise there 14.83 nV/rtHz; both met
+   * - DR-22
+     - vcmi falls with the bandwidth code and leaves its switches off at ss_cold
+     - limits
+     - vcmi and vcmo hold their level at every code; only the mirror lines and the replicas of scaled devices follow it
+     - bias's operating point at code 00 at ss_cold, tt and ff 85 C; switch_ron at vcmi at code 00; the code-00 function row at ss_cold
+     - open: the bandwidth code is not built (signoff/pending, fourth_order and the modes' rows)
+   * - DR-23
+     - one bias recovers four integrators' charge, and ready comes first
+     - limits
+     - vcmi's branch sized for four integrators; ariboost4's start-up rows at code 11 and 00 at ss, -40 C, 1.32 V
+     - startup4 and startup4_62k5 (signoff/modes.limits.toml)
+     - open: ariboost4 is not built (signoff/pending, ariboost:spec:startup4 and startup4_62k5)
+   * - DR-24
+     - the slowest code costs about 3.7 times a fast run
+     - budgets
+     - a code-k deck takes a print step 2^k times longer; the variant's rows and their cost listed
+     - the code-00 run at tt at both steps; the clean-clone CI run
+     - open: no code-k deck exists yet
+   * - DR-25
+     - a second configuration runs after the first and adds its own tail
+     - budgets
+     - every locked row of the filters in the one models configuration; the drawn leaves' configuration keeps one short row
+     - the clean-clone CI run's wall time by configuration (README, CI time)
+     - so far: signoff/ariboost.toml includes signoff/modes.limits.toml beside ariboost.limits.toml (one pool; its rows open until their benches exist); signoff/blocks.toml has one row (settle) and runs beside signoff/ariboost.toml: 285 s of wall time inside ariboost's 1,999 s (the CI run of 8f5dce8)
+   * - DR-26
+     - ready can rise while the clock and the code disagree
+     - mode changes
+     - the code never asks for less current than the clock needs (clock down, then code; code up, then clock), stated on the datasheet
+     - a re-enable bench at ss_hot, 11 to 00 and back; ctrl's bench with a code change in the count
+     - open: the bandwidth code is not built
    * - slow ramp
      - start-up from a slow supply ramp was never run; ready's count shortened to 32 periods
      - medium
