@@ -328,6 +328,16 @@ another run.
 Crossings
 ---------
 
+With every leaf drawn (``make crossings CROSSINGS=ff_hot_lv BENCHES="settle ota_loop filter_ac
+startup power model switch_ron"`` on the tree of eee34f1, the circuits of 8f5dce8; ota_dc and
+ota_noise run at ff, 85 C, 1.08 V in CI): at ff, 85 C, 1.08 V settle_0p1 36.46 ns, ota_loop
+pm_main_deg 93.7, pm_boost_deg 55.5, pm_cm_deg 94.9, boost_ugf_ratio 1.69, pole_ugf_ratio 7.54
+(op_diff_mv 0.25, gate_lift_mv 385), filter_ac response_err_db 0.028 and gain_500k_db -3.028
+(offset -0.15 mV), startup t_ready_us 3.595 (vcmi at 2.70 us, ready at 6.30 us, rail margin 199
+mV), power 1.48 mW, the model's err_250k_db 0.042 and sfdr_db 86.5, switch_ron 569 Ohm at most
+for tgate_bs. Every row's limit holds there. The other three crossings were not rerun with the
+leaves drawn.
+
 ``make crossings`` (scratch corners outside CI, signoff/crossings.toml.in with the benches of
 ``signoff/ariboost.toml``, extracted OTA; the circuits of commit 732d96f): the whole filter's
 benches at each crossing the ranges allow, run at commits 7611aa8 (startup), 0f1fc63 (filter_ac and
