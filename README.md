@@ -123,6 +123,14 @@ caught (k4_wrong_phase by function_tt, k6_unit_missing, now one drawn K6 unit a 
 by model_agreement, ready_state_early by logic_bench, switch_renamed by its own ota_dc run).
 signoff/pending holds the project's own open items only.
 
+Since 4aebdbd signoff/ariboost.toml also includes the locked signoff/modes.limits.toml (the
+fourth-order variant's and the bandwidth code's rows, in one pool with the filter's). Their twelve
+rows have no bench yet and stand on signoff/pending, so the configuration ends SIGNOFF OPEN, which
+is not signed off: the clean-clone CI run of eee34f1 (exit 0) gave the same 20 rows' figures as
+8f5dce8's, value for value, SIGNOFF PASS for signoff/ota.toml and signoff/blocks.toml, and
+SIGNOFF OPEN for signoff/ariboost.toml with only those twelve rows open and its four faults caught
+(13,188 s of CPU, 2,226 s of wall time, while make crossings ran three runs beside it).
+
 More figures of the same run:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
