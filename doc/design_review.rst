@@ -2,7 +2,7 @@ Design review
 =============
 
 Every finding of the plan's reviews (DR-1 to DR-26), the second review's cases and the findings
-on the first cut (R-1 to R-13) and on the signed-off filter (R2-1 to R2-8), with the test or run
+on the first cut (R-1 to R-13) and on the signed-off filter (R2-1 to R2-9), with the test or run
 that answers each and its result. Figures of DR-17 to R2-8 are from the clean-clone CI run of
 commit fef8c25, the rest from the clean-clone CI run of commit 37ad017 (``.ci/run``: the sign-off runs
 of ``signoff/ariboost.toml`` and ``signoff/ota.toml``), with the OTA extracted, unless a row names
@@ -324,6 +324,12 @@ another run.
      - the model's gain at a level is now the secant gain, v / e(v), e(v) the integral of 1 / (the measured small-signal gain) from the operating point: the charge a transfer leaves goes with it; hd_dbc from the long tone runs without noise; the 195 kHz record's harmonics printed (hd2_195k_dbc, hd3_195k_dbc)
      - ``make tone`` (benches/tone_hd.sp: the analog part at 0.8 Vpp differential, 195.3 kHz, a coherent record of 256 output samples, noiseless) at ss_hot, commit 41b5be7 on the circuits of 732d96f, against the model with that corner's parameters from the model bench of 732d96f
      - transistors: HD3 -92.62 dBc, HD2 -122.0, HD5 -107.9. Model, small-signal gain at the level (before): HD3 -81.82; secant gain (now): HD3 -94.95, 2.3 dB under the transistors, the rest the parabola through three measured gains. In the CI run of fef8c25 the model's largest harmonic without noise is -93.7 dBc at ss_hot and -114 to -127 at the other corners; SFDR 87.0 to 89.1 dB, set by the model's sampled noise (86.3 dB at ff, 85 C, 1.08 V)
+   * - R2-9
+     - the text claimed over 75 dB at full swing
+     - low
+     - narrowed: over 75 dB at the operating point, under it at full swing, 85 C
+     - read of README, datasheet, pending
+     - done; gain_swing_db 72.5 dB at ss, 85 C (8f5dce8)
 
 Crossings
 ---------

@@ -9,8 +9,8 @@ gate on the node it holds (a PMOS input on the sink's drain for the NMOS cascode
 on the folding node for the PMOS cascodes), with a replica of that input on a level-shift node
 of its own, so that the cascode's source sits one knee plus about 40 mV from its rail, as in a
 wide-swing current mirror with enhanced output impedance. That keeps the OTA's gain above 75 dB
-at 1.08 V with the outputs at vcm +- 0.2 V a side, and no booster current enters the signal
-path.
+at 1.08 V at its operating point; with the outputs at vcm +- 0.2 V a side it falls below 75 dB at
+85 C (gain_swing_db). No booster current enters the signal path.
 
 Every block is on transistors (sg13_lv MOS, cap_cmim, the kit's resistors), and every leaf of the
 filter is drawn in Magic, each by a short script under layout/ from the kit's device generators: the
@@ -195,7 +195,7 @@ the same machine, its locked files as now), worst corner or each corner as shown
 | start-up to settled (startup, us; ss_hot, ss_cold) | 4.395, 4.195 | 4.495, 4.395 | vcmi, the last signal to settle, settles 0.1 to 0.2 us later; not separated by leaf |
 | main loop's crossover against the boosters (booster_above_loop; least, ss_cold) | 1.265 | 1.364 | the main loops' crossover is lower (ota_loop's fu_main); the drawn switches alone moved it by 2.2 % at most at tt (DR-19), the rest not separated |
 | model against transistors at 250 kHz (model_agreement, dB; worst) | 0.005 | 0.036 | the model bench's transistor tone run reads 0.03 dB more gain at 250 kHz than filter_ac does on the same circuit, and only with the arrays drawn (0.003 dB with them as schematics); its half-period fit just after a reset from a DC solve is the suspect, not confirmed (doc/failures.md, every leaf drawn, item 7) |
-| OTA gain at vcm +- 0.2 V a side, 85 C, 1.08 V (gain_swing_db; ss) | 75.9 | 72.5 | the OTA benches' clocked record (0.6 us from a DC solve) leaves the output common mode unsettled, and where it stands depends on the netlist's floating nodes at the first solve: with the hold-phase loads as single capacitors the frozen outputs sit 35 mV higher than with each as 20 units, and the swing's ends move against the cascodes' headroom; with 1.2 us records the figures of both netlists lie at 73 to 75 dB and still move (doc/failures.md, every leaf drawn, item 6; signoff/pending, swing_margin) |
+| OTA gain at vcm +- 0.2 V a side, 85 C, 1.08 V (gain_swing_db; ss) | 75.9 | 72.5 | the OTA benches' clocked record (0.6 us from a DC solve) leaves the output common mode unsettled, and where it stands depends on the netlist's floating nodes at the first solve: with the hold-phase loads as single capacitors the frozen outputs sit 35 mV higher than with each as 20 units, and the swing's ends move against the cascodes' headroom; with 0.8 and 1.2 us records the figures still move by 1 to 2 dB with the record's length, so neither column is a settled figure; with every leaf drawn each record length run (0.6 us in CI, 72.5 dB; 0.8 and 1.2 us on scratch copies of ota_dc, 73.8 and 74.8 dB) puts it below 75 dB at ss, 85 C (doc/failures.md, every leaf drawn, item 6; signoff/pending, swing_margin) |
 | OTA noise at 1 MHz, 85 C, 1.08 V (worst, ff) | 14.83 | 14.57 | not separated by leaf |
 
 ## Margins

@@ -35,8 +35,9 @@ amplifier whose input is a gate on the node it holds (a PMOS input on the sink's
 NMOS cascodes, an NMOS input on the folding node for the PMOS cascodes), with a replica of that
 input on a level-shift node of its own, as in a wide-swing current mirror with enhanced output
 impedance. Each cascode's source so sits one knee plus about 40 mV from its rail, which keeps the
-gain above 75 dB at 1.08 V with the outputs at vcm +- 0.2 V a side; no booster current enters
-the signal path. A switched-capacitor CMFB sets each OTA's output common mode; a bias block
+gain above 75 dB at 1.08 V at its operating point; with the outputs at vcm +- 0.2 V a side it
+falls below 75 dB at 85 C (gain_swing_db, README, more figures). No booster current enters the
+signal path. A switched-capacitor CMFB sets each OTA's output common mode; a bias block
 makes the mirrors' lines, the boosters' set points from replicas of the rail devices, and the
 common-mode levels. The control logic ctrl, clocked by phi1, holds the filter in reset while en
 is low and 17 periods after en rises, and raises ready 32 periods later.
@@ -139,9 +140,13 @@ OTA with boosters (cells/ota.spice, its drawn core extracted) against the same c
 | integrator 1 to 0.01 %, worst period (ns) | tt | 35.36 | 41.66 | -6.31 |
 | integrator 1 to 0.01 %, worst period (ns) | ss_hot | 42.62 | 43.42 | -0.80 |
 
-The boosters add about 40 dB of DC gain at 1.08 V and keep the gain over 75 dB at full swing,
-where the plain core gives 38 to 43 dB; they also settle integrator 1 slightly faster, since the
-plain core's cascode lines move with each transfer.
+The boosters add about 40 dB of DC gain at 1.08 V, and 39 to 41 dB with the outputs at vcm +-
+0.2 V a side, where the plain core gives 38 to 43 dB; they also settle integrator 1 slightly
+faster, since the plain core's cascode lines move with each transfer. The table's rows at vcm +-
+0.2 V a side are those of the OTA before the margins work (commit 5640118), not of the present
+one: the present OTA's gain there falls below 75 dB at 85 C (gain_swing_db 72.5 dB at ss, 85 C,
+1.08 V in the clean-clone CI run of 8f5dce8, from a clocked record in which the output common
+mode has not settled; signoff/pending, swing_margin).
 
 ## Distortion
 

@@ -720,3 +720,12 @@ Circuit figures the drawing moved:
    from a DC solve, where filter_ac fits two tones over 2 us long after its reset; the drawn
    arrays' floating nodes at that first solve, as in item 6, are the suspect. Not confirmed, not
    fixed; the planted fault k6_unit_missing is still caught by 0.35 dB.
+8. **The design text claimed the OTA's gain above 75 dB at 1.08 V with the outputs at vcm +- 0.2
+   V a side** (README's opening, the datasheet's design and boosted-against-plain sections), where
+   gain_swing_db read 72.5 dB at ss, 85 C in the CI run of 8f5dce8 (item 6). Cause: the text
+   rested on the locked corners' figures of earlier runs (77.0 dB at ss_hot, DR-2) and was not
+   narrowed when the figure fell under 75 dB (58.8 at ff, 85 C before the margins work; 72.5 with
+   every leaf drawn). Fix, documents only: above 75 dB at the operating point, below it at full
+   swing at 85 C; the boosted-against-plain table's swing rows named as the earlier OTA's; the
+   range "73 to 75 dB" of the README and swing_margin withdrawn, since no record length run gives a
+   settled figure. The circuit is unchanged and swing_margin stays open.
