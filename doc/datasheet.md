@@ -36,7 +36,7 @@ NMOS cascodes, an NMOS input on the folding node for the PMOS cascodes), with a 
 input on a level-shift node of its own, as in a wide-swing current mirror with enhanced output
 impedance. Each cascode's source so sits one knee plus about 40 mV from its rail, which keeps the
 gain above 75 dB at 1.08 V at its operating point; with the outputs at vcm +- 0.2 V a side it
-falls below 75 dB at 85 C (gain_swing_db, README, more figures). No booster current enters the
+falls below 75 dB at 85 C (gain_swing_db; README, results). No booster current enters the
 signal path. A switched-capacitor CMFB sets each OTA's output common mode; a bias block
 makes the mirrors' lines, the boosters' set points from replicas of the rail devices, and the
 common-mode levels. The control logic ctrl, clocked by phi1, holds the filter in reset while en
