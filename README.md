@@ -251,7 +251,11 @@ lock's modes.limits.toml copied in): 13,137 s (219.0 CPU-minutes: 13,074 s user,
 configuration cost 3.6 % more CPU time and 20 s more wall time; on this machine both runs miss the
 30-minute aim on 8 cores (signoff/pending, ci_cpu_time). This machine is slower than the one of
 fef8c25's run below: 2f354ab's CI took 219 CPU-minutes here against 181 there for the same
-benches.
+benches. The clean-clone CI run of a0c6c1c (documents changed only since 3a3021f; exit 0, SIGNOFF
+PASS for ota and blocks, SIGNOFF OPEN for ariboost with only the modes' twelve rows open, its
+four faults caught, gain_swing_db 72.46 dB at ss, 85 C as before) took 18,436 s of CPU (18,362 s
+user, 73 s system) and 2,931 s of wall time on 8 cores, in a later session on a machine whose
+CPU figures are not compared with those above.
 
 Minutes of each simulation by bench and corner from the run of 8f5dce8, as .ci/run prints them
 (benches/run_times.py: each run is one ngspice thread, timed from its command file to its log;
