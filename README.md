@@ -253,7 +253,9 @@ configuration cost 3.6 % more CPU time and 20 s more wall time; on this machine 
 fef8c25's run below: 2f354ab's CI took 219 CPU-minutes here against 181 there for the same
 benches. The clean-clone CI run of a0c6c1c (documents changed only since 3a3021f; exit 0, SIGNOFF
 PASS for ota and blocks, SIGNOFF OPEN for ariboost with only the modes' twelve rows open, its
-four faults caught, gain_swing_db 72.46 dB at ss, 85 C as before) took 18,436 s of CPU (18,362 s
+four faults caught; of its figures only these, the stretch notes (sfdr 87.15 dB, settle_0p01
+43.72 ns at ss_hot) and a gain_swing_db of 72.46 dB among its ota_dc logs were read, and its run
+folders were not kept) took 18,436 s of CPU (18,362 s
 user, 73 s system) and 2,931 s of wall time on 8 cores, in a later session on a machine whose
 CPU figures are not compared with those above.
 
